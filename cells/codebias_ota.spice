@@ -1,0 +1,15 @@
+* codebias_ota
+* Five-transistor OTA: pfet_01v8 input pair, nfet_01v8 mirror load. INP drives the device on the
+* load's diode side, so OUT rises with INP. The tail current comes in at ITAIL from the mirror.
+
+.subckt codebias_ota VDD VSS INP INN OUT ITAIL
+* input pair, own well at the tail
+* 80 um2 each for offset; weak inversion at 27 nA a side
+xp1 dx INP ITAIL ITAIL sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.015 nrs=0.015
+xp2 OUT INN ITAIL ITAIL sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.015 nrs=0.015
+
+* mirror load
+* long L for gain and 80 um2 for offset
+xn1 dx dx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
+xn2 OUT dx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
+.ends codebias_ota
