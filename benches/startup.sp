@@ -1,13 +1,20 @@
-* codebias_ref start-up testbench
+codebias startup: the reference after a supply ramp and from its zero-current state
 
-* reference with the generator's mirror on PB
-xref VDD 0 PB codebias_ref
-xmir VDD PB TOP ITAIL ILEVEL codebias_mirror
-
-* mirror outputs held as the generator holds them
-vtop TOP 0 1.0
-vlevel ILEVEL 0 0.75
-vtail ITAIL 0 1.0
+* whole generator at code 64, code pins through 1 kohm, outputs held at 0.85 V
+vcode cs 0 pwl(0 {zerorun*vdd} 10u {vdd} 100u {vdd})
+rc0 0 C0 1k
+rc1 0 C1 1k
+rc2 0 C2 1k
+rc3 0 C3 1k
+rc4 0 C4 1k
+rc5 0 C5 1k
+rc6 cs C6 1k
+vo0 OUT0 0 0.85
+vo1 OUT1 0 0.85
+vo2 OUT2 0 0.85
+vo3 OUT3 0 0.85
+.include $ROOT/cells/codebias.spice
+xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 
 * supply: ramp from 0 V, or already up when zerorun = 1
 .param zerorun=0
@@ -15,7 +22,7 @@ vdd VDD 0 pwl(0 {zerorun*vdd} 10u {vdd} 100u {vdd})
 
 * zero-current state, held only for the operating point ahead of each transient
 * The ramp run starts at 0 V, where these zeros are the natural solution anyway.
-.ic v(PB)={zerorun*vdd} v(xref.ng)=0 v(xref.rtop)=0 v(xref.sense)=0
+.ic v(xdut.pb)={zerorun*vdd} v(xdut.xref.ng)=0 v(xdut.xref.rtop)=0 v(xdut.xref.sense)=0
 
 * replica of the degeneration, to turn V(RTOP) into I_ref at this corner and temperature
 * Keep these four segments equal to the cell's own, since iref_ua is read through them.
@@ -27,7 +34,7 @@ xrep3 Q3 0 0 sky130_fd_pr__res_high_po w=0.69 l=13.8
 
 .control
 set num_threads=1
-save v(xref.rtop) i(vrep) @m.xref.xs1.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.xref.rtop) i(vrep) @m.xdut.xref.xs1.msky130_fd_pr__nfet_01v8[id]
 
 * run the supply ramp
 echo "startup: supply ramp 0 to vdd in 10 us"
@@ -35,11 +42,11 @@ tran 20n 60u
 let t90 = -1
 let vfin = -1
 let ifin = 0
-meas tran vfin avg v(xref.rtop) from=55u to=60u
+meas tran vfin avg v(xdut.xref.rtop) from=55u to=60u
 meas tran ifin avg i(vrep) from=55u to=60u
-meas tran ires avg @m.xref.xs1.msky130_fd_pr__nfet_01v8[id] from=55u to=60u
+meas tran ires avg @m.xdut.xref.xs1.msky130_fd_pr__nfet_01v8[id] from=55u to=60u
 let thr = 0.9*vfin
-meas tran t90 when v(xref.rtop)=$&thr rise=1
+meas tran t90 when v(xdut.xref.rtop)=$&thr rise=1
 
 * check the ramp run
 if vfin > 0 and ifin < 0
@@ -66,9 +73,9 @@ reset
 tran 20n 60u
 let tzero = -1
 let vzfin = -1
-meas tran vzfin avg v(xref.rtop) from=55u to=60u
+meas tran vzfin avg v(xdut.xref.rtop) from=55u to=60u
 let thz = 0.9*vzfin
-meas tran tzero when v(xref.rtop)=$&thz rise=1
+meas tran tzero when v(xdut.xref.rtop)=$&thz rise=1
 if tzero > 0
   let zero_exit_us = tzero*1e6
   echo "zero_exit_us = $&zero_exit_us"

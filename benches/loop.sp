@@ -1,0 +1,103 @@
+codebias loop: output-node regulating loop broken at the OTA's INP, loop gain at five codes
+
+* supply
+vdd VDD 0 {vdd}
+
+* code pins, each from a 1 kohm source
+vc0 cs0 0 0
+vc1 cs1 0 0
+vc2 cs2 0 0
+vc3 cs3 0 0
+vc4 cs4 0 0
+vc5 cs5 0 0
+vc6 cs6 0 0
+rc0 cs0 C0 1k
+rc1 cs1 C1 1k
+rc2 cs2 C2 1k
+rc3 cs3 C3 1k
+rc4 cs4 C4 1k
+rc5 cs5 C5 1k
+rc6 cs6 C6 1k
+
+* outputs held at 0.85 V
+vo0 OUT0 0 0.85
+vo1 OUT1 0 0.85
+vo2 OUT2 0 0.85
+vo3 OUT3 0 0.85
+
+* generator from its blocks, wired as cells/codebias.spice except at the OTA's INP
+xref VDD 0 PB codebias_ref
+xmir VDD PB TOP ITAIL ILEVEL codebias_mirror
+xdrv VDD 0 C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5 GO6 GD0 GD1 GD2 GD3 GD4 GD5 GD6 codebias_drive
+xlad TOP NODE 0 0 VDD GO0 GO1 GO2 GO3 GO4 GO5 GO6 GD0 GD1 GD2 GD3 GD4 GD5 GD6 codebias_ladder
+xlev ILEVEL VREF VCASC 0 codebias_level
+xota VDD 0 INP VREF NGATE ITAIL codebias_ota
+xsink NODE NGATE VCASC 0 OUT0 OUT1 OUT2 OUT3 codebias_sink
+
+* wire estimates, as in the top level
+cwire_top TOP 0 100f
+cwire_node NODE 0 150f
+cwire_ngate NGATE 0 150f
+cwire_vref VREF 0 50f
+cwire_vcasc VCASC 0 100f
+cwire_out0 OUT0 0 50f
+cwire_out1 OUT1 0 50f
+cwire_out2 OUT2 0 50f
+cwire_out3 OUT3 0 50f
+
+* loop break: DC through the inductor, AC injected at INP
+* 1e12 H is already over 6 Gohm at 1 mHz, so the loop is open over the whole sweep (1e15 H gives the
+* same margins).
+lbreak NODE INP 1e12
+cinject INP inj 1
+vinject inj 0 dc 0 ac 1
+
+* replica of the OTA's input capacitance on NODE
+* Set after each operating point to the input pfet's cgg (about 0.21 pF). That counts its whole gate
+* charge, which is a little pessimistic, since the tail follows INP by half.
+crep NODE 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(NODE) v(INP) v(NGATE) v(VREF) @m.xota.xp1.msky130_fd_pr__pfet_01v8[cgg]
++ @m.xsink.xm0.msky130_fd_pr__nfet_01v8[id] @m.xsink.xm0.msky130_fd_pr__nfet_01v8[gm]
+let vhi = @vdd[dc]
+echo "loop: codes 1, 2, 8, 64 and 127, op then ac each"
+
+* run each code
+foreach code 1 2 8 64 127
+  let c = $code
+  alter vc0 dc = vhi*(floor(c/1)-2*floor(c/2))
+  alter vc1 dc = vhi*(floor(c/2)-2*floor(c/4))
+  alter vc2 dc = vhi*(floor(c/4)-2*floor(c/8))
+  alter vc3 dc = vhi*(floor(c/8)-2*floor(c/16))
+  alter vc4 dc = vhi*(floor(c/16)-2*floor(c/32))
+  alter vc5 dc = vhi*(floor(c/32)-2*floor(c/64))
+  alter vc6 dc = vhi*(floor(c/64)-2*floor(c/128))
+  destroy all
+  op
+  let cin = @m.xota.xp1.msky130_fd_pr__pfet_01v8[cgg]
+  let im0 = @m.xsink.xm0.msky130_fd_pr__nfet_01v8[id]
+  let gm0 = @m.xsink.xm0.msky130_fd_pr__nfet_01v8[gm]
+  let vnode = v(NODE)
+  let vref = v(VREF)
+  let vgate = v(NGATE)
+  echo "loop: code $code op: node $&vnode vref $&vref ngate $&vgate im0 $&im0 gm0 $&gm0 cin $&cin"
+  alter crep c = cin
+
+  * skip the ac when the op has not settled NODE on VREF, so the post script finds no file
+  if abs(vnode - vref) < 0.02
+    ac dec 20 1m 100meg
+    let tloop = -v(NODE)/v(INP)
+    set datafile = loop_code{$code}.txt
+    wrdata $datafile tloop
+  else
+    echo "ERROR loop: code $code, NODE not regulated at the operating point"
+  end
+  destroy all
+end
+echo "loop: done"
+.endc
+.end

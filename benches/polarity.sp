@@ -1,0 +1,66 @@
+codebias polarity: the loop pulls NODE to VREF from either side
+
+.param cfrom=1 cto=1 node0=0
+
+* supply
+vdd VDD 0 {vdd}
+
+* code pins: 1 kohm sources with 2 ns edges at 20 us
+vc0 cs0 0 pwl(0 {vdd*(floor(cfrom/1)-2*floor(cfrom/2))} 20u {vdd*(floor(cfrom/1)-2*floor(cfrom/2))} 20.002u {vdd*(floor(cto/1)-2*floor(cto/2))})
+vc1 cs1 0 pwl(0 {vdd*(floor(cfrom/2)-2*floor(cfrom/4))} 20u {vdd*(floor(cfrom/2)-2*floor(cfrom/4))} 20.002u {vdd*(floor(cto/2)-2*floor(cto/4))})
+vc2 cs2 0 pwl(0 {vdd*(floor(cfrom/4)-2*floor(cfrom/8))} 20u {vdd*(floor(cfrom/4)-2*floor(cfrom/8))} 20.002u {vdd*(floor(cto/4)-2*floor(cto/8))})
+vc3 cs3 0 pwl(0 {vdd*(floor(cfrom/8)-2*floor(cfrom/16))} 20u {vdd*(floor(cfrom/8)-2*floor(cfrom/16))} 20.002u {vdd*(floor(cto/8)-2*floor(cto/16))})
+vc4 cs4 0 pwl(0 {vdd*(floor(cfrom/16)-2*floor(cfrom/32))} 20u {vdd*(floor(cfrom/16)-2*floor(cfrom/32))} 20.002u {vdd*(floor(cto/16)-2*floor(cto/32))})
+vc5 cs5 0 pwl(0 {vdd*(floor(cfrom/32)-2*floor(cfrom/64))} 20u {vdd*(floor(cfrom/32)-2*floor(cfrom/64))} 20.002u {vdd*(floor(cto/32)-2*floor(cto/64))})
+vc6 cs6 0 pwl(0 {vdd*(floor(cfrom/64)-2*floor(cfrom/128))} 20u {vdd*(floor(cfrom/64)-2*floor(cfrom/128))} 20.002u {vdd*(floor(cto/64)-2*floor(cto/128))})
+rc0 cs0 C0 1k
+rc1 cs1 C1 1k
+rc2 cs2 C2 1k
+rc3 cs3 C3 1k
+rc4 cs4 C4 1k
+rc5 cs5 C5 1k
+rc6 cs6 C6 1k
+
+* outputs held at 0.85 V
+vo0 OUT0 0 0.85
+vo1 OUT1 0 0.85
+vo2 OUT2 0 0.85
+vo3 OUT3 0 0.85
+
+.include $ROOT/cells/codebias.spice
+xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
+
+* NODE start, held during the operating point only
+.ic v(xdut.node)={node0}
+
+.control
+set num_threads=1
+save v(xdut.node) v(xdut.vref)
+compose codes values 1 64 127 1 64 127
+compose starts values 0 0 0 0.6 0.6 0.6
+let run = 0
+while run < 6
+  let code = codes[run]
+  let start = starts[run]
+  echo "polarity: code $&code, NODE from $&start V"
+  alterparam cfrom = $&code
+  alterparam cto = $&code
+  alterparam node0 = $&start
+  reset
+  tran 1u 1.5m
+  let offset = abs(v(xdut.node) - v(xdut.vref))
+  meas tran finalerr avg offset from=1.4m to=1.5m
+  meas tran firstnode find v(xdut.node) at=0
+  meas tran treach when offset=5m cross=LAST
+  let err_mv = finalerr*1e3
+  let reach_us = treach*1e6
+  if abs(firstnode - start) < 0.02 and finalerr < 5m
+    echo "node_error_mv = $&err_mv"
+    echo "reach_us = $&reach_us"
+  else
+    echo "ERROR: NODE did not start from $&start V or did not reach VREF"
+  end
+  let run = run + 1
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+codebias step: code steps and recovery of the output-node loop
+
+.param cfrom=0 cto=1
+
+* supply
+vdd VDD 0 {vdd}
+
+* code pins: 1 kohm sources with 2 ns edges at 20 us
+vc0 cs0 0 pwl(0 {vdd*(floor(cfrom/1)-2*floor(cfrom/2))} 20u {vdd*(floor(cfrom/1)-2*floor(cfrom/2))} 20.002u {vdd*(floor(cto/1)-2*floor(cto/2))})
+vc1 cs1 0 pwl(0 {vdd*(floor(cfrom/2)-2*floor(cfrom/4))} 20u {vdd*(floor(cfrom/2)-2*floor(cfrom/4))} 20.002u {vdd*(floor(cto/2)-2*floor(cto/4))})
+vc2 cs2 0 pwl(0 {vdd*(floor(cfrom/4)-2*floor(cfrom/8))} 20u {vdd*(floor(cfrom/4)-2*floor(cfrom/8))} 20.002u {vdd*(floor(cto/4)-2*floor(cto/8))})
+vc3 cs3 0 pwl(0 {vdd*(floor(cfrom/8)-2*floor(cfrom/16))} 20u {vdd*(floor(cfrom/8)-2*floor(cfrom/16))} 20.002u {vdd*(floor(cto/8)-2*floor(cto/16))})
+vc4 cs4 0 pwl(0 {vdd*(floor(cfrom/16)-2*floor(cfrom/32))} 20u {vdd*(floor(cfrom/16)-2*floor(cfrom/32))} 20.002u {vdd*(floor(cto/16)-2*floor(cto/32))})
+vc5 cs5 0 pwl(0 {vdd*(floor(cfrom/32)-2*floor(cfrom/64))} 20u {vdd*(floor(cfrom/32)-2*floor(cfrom/64))} 20.002u {vdd*(floor(cto/32)-2*floor(cto/64))})
+vc6 cs6 0 pwl(0 {vdd*(floor(cfrom/64)-2*floor(cfrom/128))} 20u {vdd*(floor(cfrom/64)-2*floor(cfrom/128))} 20.002u {vdd*(floor(cto/64)-2*floor(cto/128))})
+rc0 cs0 C0 1k
+rc1 cs1 C1 1k
+rc2 cs2 C2 1k
+rc3 cs3 C3 1k
+rc4 cs4 C4 1k
+rc5 cs5 C5 1k
+rc6 cs6 C6 1k
+
+* outputs held at 0.85 V
+vo0 OUT0 0 0.85
+vo1 OUT1 0 0.85
+vo2 OUT2 0 0.85
+vo3 OUT3 0 0.85
+
+.include $ROOT/cells/codebias.spice
+xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
+
+.control
+set num_threads=1
+save i(vo0)
+compose froms values 127 0 63
+compose tos values 0 1 64
+let lsb = 0
+let run = 0
+while run < 3
+  let cf = froms[run]
+  let ct = tos[run]
+  echo "step: code $&cf to $&ct"
+  alterparam cfrom = $&cf
+  alterparam cto = $&ct
+  reset
+  tran 100n 320u
+  let iout = -i(vo0)
+  meas tran before avg iout from=10u to=19u
+  meas tran after avg iout from=300u to=320u
+  meas tran glitch max iout from=20u to=20.5u
+  meas tran peak max iout from=20.5u to=320u
+  meas tran dip min iout from=20.5u to=320u
+
+  * LSB from the full-scale run, which goes first
+  if run = 0
+    let lsb = before/127
+  end
+
+  * settling is read after the switches' own edge, 0.5 us
+  * The drive edges couple charge into the outputs for a few ns. That glitch is printed
+  * apart, so that the overshoot belongs to the loop.
+  let err = abs(iout - after)
+  let band = 0.25*lsb
+  meas tran tset when err=band cross=LAST
+  let swing = after - before
+  if lsb > 0 and abs(swing) > 0.5*lsb and tset > 20u
+    let settle_us = (tset - 20u)*1e6
+    if swing > 0
+      let overshoot_pct = 100*(peak - after)/swing
+    else
+      let overshoot_pct = 100*(after - dip)/(-swing)
+    end
+    echo "settle_us = $&settle_us"
+    let glitch_lsb = (glitch - max(before, after))/lsb
+    echo "overshoot_pct = $&overshoot_pct"
+    echo "glitch_lsb = $&glitch_lsb"
+  else
+    echo "ERROR: step $&cf to $&ct not measured"
+  end
+  let run = run + 1
+end
+.endc
+.end
