@@ -51,3 +51,18 @@ has no model (the nfet_01v8 bins end at 20 um). The pair stays at 20/4 um and th
 ## Loop data file name
 The first loop run wrote one file named `loop_code` and failed, because ngspice reads `$code.txt` as
 one variable name. The deck builds the name as `loop_code{$code}.txt`.
+
+## Pinch-off margin short at every corner
+The pinch bench reads margin_v = 0.084 V at tt, 0.098 V at ss_cold and -0.034 V at ff_hot, against
+at least 0.15 V at ff_hot. The code-64 current never stays flat below pinch-off: the arms' drain-end
+output conductance alone moves the MSB split by -0.18 to -0.23 %/V near NODE = 0.1 V, which uses up
+the 0.05 LSB allowance within 0.15 to 0.2 V. At ff_hot the split bends from about 0.34 V, well below
+the 0.56 V that the plan estimated, while the loop holds NODE at 0.29 V there. No fix yet: a lower
+NODE at ff_hot, a DUMP held at the NODE level, or a ladder with a higher drain-end pinch-off are the
+candidates. The row pinch_margin is pending.
+
+## Pinch bench took minutes under signoff
+At ff_hot the pinch bench took 2 min 12 s under signoff and 3 s in a plain ngspice run. signoff runs
+ngspice in its HSPICE-compatible mode, in which every point of the NODE sweep needed gmin stepping to
+solve the whole generator that the same deck holds for its regulated NODE level. That generator's
+supply is now switched off after its operating point, and the bench takes 8 s.
