@@ -121,6 +121,8 @@ def test_ratio_spread(tmp_path):
     figures = figures_of(run_tool(tmp_path).stdout)
     ratios = np.array([1.02, 1, 1, 1])
     assert figures["ratio_spread_pct"] == pytest.approx(0.02 / ratios.mean() * 100, rel=1e-6)
+    assert figures["ratio_code1"] == pytest.approx(1.02, rel=1e-9)
+    assert figures["ratio_code16"] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_failed_operating_point_in_log(tmp_path):

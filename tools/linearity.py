@@ -83,6 +83,9 @@ def analyse(points):
         steps.append(dnl[63] + 1)
         ratio = np.array([current[c] / points["im0"][c] for c in RATIO_CODES])
         spreads.append((ratio.max() - ratio.min()) / ratio.mean() * 100)
+        if len(spreads) == 1:
+            for code, value in zip(RATIO_CODES, ratio):
+                figures[f"ratio_code{code}"] = float(value)
     regulated = slice(1, CODES)
     drains = np.min([points[f"md{k}"] for k in range(1, 5)], axis=0)
     figures["bad_codes"] = int(bad.sum())
@@ -101,6 +104,8 @@ def report(figures):
     for name in ("dnl_lsb", "inl_lsb", "i0_lsb", "step_63_64_lsb", "ratio_spread_pct", "v_top",
                  "drain_margin_mv", "fs_ua"):
         lines.append(f"{name} = {figures[name]:.6g}")
+    for code in RATIO_CODES:
+        lines.append(f"ratio_code{code} = {figures[f'ratio_code{code}']:.6g}")
     lines.append(f"v_node = {figures['v_node_min']:.6g}")
     lines.append(f"v_node = {figures['v_node_max']:.6g}")
     return "\n".join(lines)

@@ -66,3 +66,13 @@ At ff_hot the pinch bench took 2 min 12 s under signoff and 3 s in a plain ngspi
 ngspice in its HSPICE-compatible mode, in which every point of the NODE sweep needed gmin stepping to
 solve the whole generator that the same deck holds for its regulated NODE level. That generator's
 supply is now switched off after its operating point, and the bench takes 8 s.
+
+## Slow tail after a code step
+After the 63 to 64 step at tt, OUT0 is within 0.25 LSB 0.6 us after the edge, then drifts by 0.1 LSB
+over the next 300 us. The loop's margin at code 64 is 93 degrees, so this is no ringing. The cause
+is not found yet, and the step bench's overshoot figure reads the tail (33%).
+
+## Recovery from code 0
+At code 0 the OTA drives NGATE to VSS. After a step to code 1, NGATE slews at about 2 mV/us for 45 us
+before the output moves, overshoots once by 30% and settles within 0.25 LSB after 181 us at tt. The
+code is a static pin, so this is a datasheet figure, not a fault.
