@@ -1,7 +1,7 @@
 * codebias_ladder
 * 7-bit MOSFET-only R-2R current divider (Vittoz, "Passive and Parasitic Devices in CMOS",
 * sections "MOS transistor operated as a pseudo-resistor" and "Example of application: R-2R D/A
-* converter"). Each R is one unit pfet_01v8_lvt, each 2R arm one unit plus its on switch, also a unit.
+* converter"). Each R is one unit pfet_01v8_lvt, each 2R arm one unit plus its on switch, sized as a unit.
 * Every gate of the ladder and every on switch sits at VG, all in one well, so the split is exact in
 * any inversion region while NODE and DUMP stay past the drain-end pinch-off.
 *
@@ -10,8 +10,9 @@
 * Switches are sized as the second half of their 2R. In the kit's BSIM4 cards a unit pseudo-resistor
 * does not split current exactly as its R-2R prototype: the source-referenced model misses the
 * superposition by 1 to 13% a stage, worst where a stage runs near weak inversion. Each arm's switch
-* width is therefore trimmed at tt, 27 C (45.34 to 52.79 um against the 48 um unit), which brings the
-* weights within 0.02 LSB there. The same trims leave -0.4 LSB at ss_cold and +0.7 LSB at ff_hot.
+* width is therefore trimmed at tt, 27 C, by python3 tools/ladder_trim.py (45.34 to 52.79 um against
+* the 48 um unit), which brings the weights within 0.02 LSB there. The same trims leave -0.4 LSB at
+* ss_cold and +0.7 LSB at ff_hot.
 
 .subckt codebias_ladder TOP NODE DUMP VG WELL GO0 GO1 GO2 GO3 GO4 GO5 GO6 GD0 GD1 GD2 GD3 GD4 GD5 GD6
 

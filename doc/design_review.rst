@@ -83,7 +83,8 @@ Every figure here is from the schematic, at tt unless a corner is named.
    * - 8
      - VREF is PTAT and leaves the 0.15 to 0.30 V window at a corner.
      - serious
-     - VREF centred at 0.21 V at 27 C; OTA offset sigma about 1.1 mV.
+     - VREF centred at 0.21 V at 27 C; OTA offset sigma about 1.1 mV (from the kit's mismatch
+       constants, and 1.09 mV over 60 seeds in a plain ngspice deck of the OTA that is not kept).
      - Row ``node_window`` at every corner.
      - Passes: NODE from 0.166 V (ss_cold) to 0.290 V (ff_hot), 0.215 V at tt.
    * - 9

@@ -125,7 +125,17 @@ On a fresh machine two commands do the set-up and the work:
     make test       # pytest, then signoff run on each configuration in signoff/
 
 Both install the Python packages (numpy, scipy, pytest) if they are missing. `make sweep
-CORNER=ff_hot` sweeps another corner.
+CORNER=ff_hot` sweeps another corner. Like `signoff sim`, `make sweep` exits non-zero when a row that
+the sweep prints is missed at that corner; at tt that is `output_ratio`, which is pending.
+
+## Scripts
+
+| script | use |
+|---|---|
+| `tools/linearity.py` | DNL, INL (endpoint), bad codes and the loop's levels from the sweep; fails on a failed operating point |
+| `tools/phase_margin.py` | phase margin and DC loop gain from the loop bench's AC data |
+| `tools/pinch.py` | pinch-off level and split slope from the pinch bench's sweeps |
+| `tools/ladder_trim.py` | switch trims of the ladder at tt, and the trimmed ladder's DNL at each corner |
 
 ## Documents
 

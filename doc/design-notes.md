@@ -3,48 +3,53 @@
 Each entry is a failure met while the generator was designed: what failed, its cause and its fix.
 
 ## Ladder split error in the kit's models
-The first sweep at tt gave a DNL of +1.7 LSB at code 64 and an INL of 0.9 LSB, with the ladder
-drawn exactly as its R-2R prototype (29 equal units of 48/9.6 um). The MSB arm took 50.65% of TOP.
-A two-stage split bench showed the same error on its own, falling only from 2.7% to 1% as L grew
-from 0.5 to 20 um, and changing sign near 5 uA in weak inversion. The kit's BSIM4 cards are
+The first sweep at tt (`make sweep`, schematic) gave a DNL of +1.7 LSB at code 64 and an INL of
+0.9 LSB, with the ladder built exactly as its R-2R prototype (29 equal units of 48/9.6 um). The MSB
+arm took 50.65% of TOP. A plain ngspice deck of a two-stage split (not kept) showed the same error on
+its own, falling only from 2.7% to 1% as L grew from 0.5 to 20 um, and changing sign near 5 uA in
+weak inversion. The kit's BSIM4 cards are
 source-referenced, so a non-saturated unit and a pinched unit do not add up as the pseudo-resistor
 theory says (Vittoz, "Passive and Parasitic Devices in CMOS", section "MOS transistor operated as a
 pseudo-resistor"). Each arm's switch width is trimmed at tt, 27 C, by a Newton search on the seven bit
-currents (45.34 to 52.79 um against the 48 um unit). The sweep at tt then gives a DNL of 0.017 LSB.
+currents, `python3 tools/ladder_trim.py` (45.34 to 52.79 um against the 48 um unit). The sweep at tt
+then gives a DNL of 0.017 LSB.
 The same trims leave about -0.4 LSB at ss_cold and +0.7 LSB at ff_hot on the MSB, because the
 model's error depends on temperature and process. Other unit shapes of the same area (34/13.6,
 68/6.8, 100/4.6, 30/19 um) leave 0.6 to 0.7 LSB at ff_hot after the same trim, so the corners stay
 open (doc/attempts/function-corners.md).
 
 ## Output to M0 ratio moves with the code
-The sweep at tt shows the OUT0 to M0 ratio at 1.0226 at code 1 and 1.0016 at code 127, a spread of
-2.1% against the 0.3% that the design review asks for. The cascode bias puts each mirror drain
+The sweep at tt (`make sweep`, schematic) shows the OUT0 to M0 ratio at 1.0228 at code 1 and 1.0017
+at code 127, a spread of 2.1% against the 0.3% that the design review asks for. The cascode bias puts each mirror drain
 n UT ln(127/k) above NODE, 165 mV at code 1, and nfet_01v8 in the 8 to 20 um length bin shows an
-output conductance that barely falls with L (2.2% for 180 mV at 155 nA, for L from 8 to 16 um). The
+output conductance that barely falls with L: a plain ngspice deck of one mirror pair (not kept) gave
+2.2% for a 180 mV drain step at 155 nA, for L from 8 to 16 um. The
 resulting INL is 0.13 LSB at tt. No fix yet: the row output_ratio is pending.
 
 ## OTA tail from a narrow device
-A single pfet_01v8 of 0.42/20 um for the 50 nA tail stops ngspice at ss with a model fault
-(Pclm not positive). Narrow pfets also carry far more than their W/L says. The tail is two 0.6/16 um
+In a plain ngspice deck of the mirror (not kept), a single pfet_01v8 of 0.42/20 um for the 50 nA
+tail stopped ngspice at ss with a model fault (Pclm not positive). Narrow pfets also carry far more than their W/L says. The tail is two 0.6/16 um
 devices in series, about 55 nA.
 
 ## Reference resistor read short
-Four 12.5 um res_high_po segments gave 2.75 uA at tt instead of 2.5 uA, because each segment also
+A first startup bench of the reference and mirror alone (not kept) showed that four 12.5 um
+res_high_po segments gave 2.75 uA at tt instead of 2.5 uA, because each segment also
 carries about 0.4 kohm of head resistance. The segments are 13.8 um long, which gives 2.50 uA.
 
 ## Polarity runs too short
-The first polarity bench stopped 200 us after releasing NODE from 0 V or 0.6 V and read errors of 15 to
+The first polarity bench (`make bench BENCH=polarity`) stopped 200 us after releasing NODE from 0 V or 0.6 V and read errors of 15 to
 650 mV. The loop slews NGATE at the tail current over Cc and the sink gates, about 2 mV/us, so
 recovery from a rail takes up to 0.75 ms. The runs now last 1.5 ms, and NODE settles within 1 mV.
 
 ## OTA gain with its inputs at 0 V at ff_hot
-With both inputs at 0 V at ff_hot the input pair's source sits so low that the gain falls below 40 dB
+In a plain ngspice deck of the OTA with an ideal 55 nA tail (not kept), with both inputs at 0 V at
+ff_hot the input pair's source sits so low that the gain falls below 40 dB
 once OUT is above 0.47 V (25.7 dB at 0.565 V, the code-127 gate level). In the loop the inputs sit at
 VREF, 0.29 V at ff_hot, where the gain is 45.3 to 46.1 dB over the whole NGATE range, and it holds
 40 dB down to 0.1 V of input. No change was made.
 
 ## OTA pair and load lengths
-An input pair at L 8 um gave 39.6 dB at tt against 45.3 dB at L 4 um, because gm per current drops at
+In the same OTA deck, an input pair at L 8 um gave 39.6 dB at tt against 45.3 dB at L 4 um, because gm per current drops at
 long L in the kit's pfet cards while the load's gds sets the output conductance. A load at L 40 um
 has no model (the nfet_01v8 bins end at 20 um). The pair stays at 20/4 um and the load at 4/20 um.
 
@@ -53,7 +58,7 @@ The first loop run wrote one file named `loop_code` and failed, because ngspice 
 one variable name. The deck builds the name as `loop_code{$code}.txt`.
 
 ## Pinch-off margin short at every corner
-The pinch bench reads margin_v = 0.084 V at tt, 0.098 V at ss_cold and -0.034 V at ff_hot, against
+The pinch bench (`make bench BENCH=pinch CORNER=...`, schematic) reads margin_v = 0.084 V at tt, 0.098 V at ss_cold and -0.034 V at ff_hot, against
 at least 0.15 V at ff_hot. The code-64 current never stays flat below pinch-off: the arms' drain-end
 output conductance alone moves the MSB split by -0.18 to -0.23 %/V near NODE = 0.1 V, which uses up
 the 0.05 LSB allowance within 0.15 to 0.2 V. At ff_hot the split bends from about 0.34 V, well below
@@ -68,7 +73,7 @@ solve the whole generator that the same deck holds for its regulated NODE level.
 supply is now switched off after its operating point, and the bench takes 8 s.
 
 ## Slow tail after a code step
-After the 63 to 64 step at tt, OUT0 is within 0.25 LSB 0.6 us after the edge, then drifts by 0.1 LSB
+After the 63 to 64 step at tt (`make bench BENCH=step`, schematic), OUT0 is within 0.25 LSB 0.6 us after the edge, then drifts by 0.1 LSB
 over the next 300 us. The loop's margin at code 64 is 93 degrees, so this is no ringing. The cause
 is not found yet, and the step bench's overshoot figure reads the tail (33%).
 
