@@ -63,7 +63,7 @@ vo3 OUT3 0 0.85
 .include $ROOT/cells/codebias.spice
 xdut VDDUT 0 D0 D1 D2 D3 D4 D5 D6 OUT0 OUT1 OUT2 OUT3 codebias
 
-* tighten the tolerance because 0.05 LSB is only 4e-4 of the code-64 current
+* hold the tolerance under the 4e-4 of the code-64 current that 0.05 LSB is
 .options reltol=1e-4
 
 .control
