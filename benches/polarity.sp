@@ -1,18 +1,18 @@
 codebias polarity: the loop pulls NODE to VREF from either side
 
-.param cfrom=1 cto=1 node0=0
+.param code=1 node0=0
 
 * supply
 vdd VDD 0 {vdd}
 
-* code pins: 1 kohm sources with 2 ns edges at 20 us
-vc0 cs0 0 pwl(0 {vdd*(floor(cfrom/1)-2*floor(cfrom/2))} 20u {vdd*(floor(cfrom/1)-2*floor(cfrom/2))} 20.002u {vdd*(floor(cto/1)-2*floor(cto/2))})
-vc1 cs1 0 pwl(0 {vdd*(floor(cfrom/2)-2*floor(cfrom/4))} 20u {vdd*(floor(cfrom/2)-2*floor(cfrom/4))} 20.002u {vdd*(floor(cto/2)-2*floor(cto/4))})
-vc2 cs2 0 pwl(0 {vdd*(floor(cfrom/4)-2*floor(cfrom/8))} 20u {vdd*(floor(cfrom/4)-2*floor(cfrom/8))} 20.002u {vdd*(floor(cto/4)-2*floor(cto/8))})
-vc3 cs3 0 pwl(0 {vdd*(floor(cfrom/8)-2*floor(cfrom/16))} 20u {vdd*(floor(cfrom/8)-2*floor(cfrom/16))} 20.002u {vdd*(floor(cto/8)-2*floor(cto/16))})
-vc4 cs4 0 pwl(0 {vdd*(floor(cfrom/16)-2*floor(cfrom/32))} 20u {vdd*(floor(cfrom/16)-2*floor(cfrom/32))} 20.002u {vdd*(floor(cto/16)-2*floor(cto/32))})
-vc5 cs5 0 pwl(0 {vdd*(floor(cfrom/32)-2*floor(cfrom/64))} 20u {vdd*(floor(cfrom/32)-2*floor(cfrom/64))} 20.002u {vdd*(floor(cto/32)-2*floor(cto/64))})
-vc6 cs6 0 pwl(0 {vdd*(floor(cfrom/64)-2*floor(cfrom/128))} 20u {vdd*(floor(cfrom/64)-2*floor(cfrom/128))} 20.002u {vdd*(floor(cto/64)-2*floor(cto/128))})
+* code pins, static, each from a 1 kohm source
+vc0 cs0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vc1 cs1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc2 cs2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc3 cs3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vc4 cs4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vc5 cs5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vc6 cs6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 rc0 cs0 C0 1k
 rc1 cs1 C1 1k
 rc2 cs2 C2 1k
@@ -43,8 +43,7 @@ while run < 6
   let code = codes[run]
   let start = starts[run]
   echo "polarity: code $&code, NODE from $&start V"
-  alterparam cfrom = $&code
-  alterparam cto = $&code
+  alterparam code = $&code
   alterparam node0 = $&start
   reset
   tran 1u 1.5m
