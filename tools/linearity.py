@@ -72,7 +72,7 @@ def analyse(points):
     outputs = [points[f"i{k}"] for k in range(4)]
     bad = np.zeros(CODES, dtype=bool)
     figures = {"dnl_lsb": 0.0, "inl_lsb": 0.0, "i0_lsb": 0.0}
-    steps, spreads = [], []
+    steps, ratios = [], []
     for current in outputs:
         lsb, dnl, inl = endpoint(current)
         bad[1:] |= np.abs(dnl) > 0.5
@@ -81,16 +81,14 @@ def analyse(points):
         figures["inl_lsb"] = max(figures["inl_lsb"], float(np.max(np.abs(inl))))
         figures["i0_lsb"] = max(figures["i0_lsb"], float(current[0] / lsb))
         steps.append(dnl[63] + 1)
-        ratio = np.array([current[c] / points["im0"][c] for c in RATIO_CODES])
-        spreads.append((ratio.max() - ratio.min()) / ratio.mean() * 100)
-        if len(spreads) == 1:
-            for code, value in zip(RATIO_CODES, ratio):
-                figures[f"ratio_code{code}"] = float(value)
+        ratios.append(np.array([current[c] / points["im0"][c] for c in RATIO_CODES]))
     regulated = slice(1, CODES)
     drains = np.min([points[f"md{k}"] for k in range(1, 5)], axis=0)
     figures["bad_codes"] = int(bad.sum())
     figures["step_63_64_lsb"] = float(worst(np.array(steps) - 1) + 1)
-    figures["ratio_spread_pct"] = float(max(spreads))
+    figures["ratio_spread_pct"] = float(max((r.max() - r.min()) / r.mean() * 100 for r in ratios))
+    for code, value in zip(RATIO_CODES, ratios[0]):
+        figures[f"ratio_code{code}"] = float(value)
     figures["v_top"] = float(points["vtop"].max())
     figures["v_node_min"] = float(points["vnode"][regulated].min())
     figures["v_node_max"] = float(points["vnode"][regulated].max())
