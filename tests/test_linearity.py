@@ -39,6 +39,12 @@ def write_run(folder, data, log="No. of Data Rows : 1\n"):
         handle.write(log)
 
 
+def use_case(folder, case, target):
+    """Put a committed case file in place of one the run wrote."""
+    with open(os.path.join(CASES, case)) as source, open(os.path.join(folder, target), "w") as out:
+        out.write(source.read())
+
+
 def run_tool(folder):
     return subprocess.run([sys.executable, TOOL, str(folder)], capture_output=True, text=True)
 
@@ -127,10 +133,7 @@ def test_ratio_spread(tmp_path):
 
 def test_failed_operating_point_in_log(tmp_path):
     write_run(tmp_path, points(ladder([0] * 7)))
-    with open(os.path.join(CASES, "sweep_failed_op.log")) as handle:
-        log = handle.read()
-    with open(tmp_path / "run.log", "w") as handle:
-        handle.write(log)
+    use_case(tmp_path, "sweep_failed_op.log", "run.log")
     result = run_tool(tmp_path)
     assert result.returncode != 0
     assert "ERROR" in result.stdout
@@ -153,10 +156,7 @@ def test_missing_log(tmp_path):
 
 def test_garbled_points(tmp_path):
     write_run(tmp_path, points(ladder([0] * 7)))
-    with open(os.path.join(CASES, "sweep_points_garbled.txt")) as handle:
-        garbled = handle.read()
-    with open(tmp_path / "sweep_points.txt", "w") as handle:
-        handle.write(garbled)
+    use_case(tmp_path, "sweep_points_garbled.txt", "sweep_points.txt")
     result = run_tool(tmp_path)
     assert result.returncode != 0
     assert "bad_codes" not in result.stdout
