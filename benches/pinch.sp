@@ -1,7 +1,16 @@
-codebias pinch: ladder split against a forced NODE, and the generator's own NODE level
+codebias pinch: pinch-off of one arm unit, the ladder split against a forced NODE, and NODE's level
 
 * supply
 vdd VDD 0 {vdd}
+
+* one arm unit at its own gate and well, drain at 0 V, source swept
+* Keep its size equal to the ladder's unit.
+vunit USRC 0 0
+xunit 0 0 USRC VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=9.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121
+
+* the run's temperature in kelvin, for U_T
+btemp TK 0 v=temper+273.15
+rtemp TK 0 1meg
 
 * feed as in the generator
 xref VDD 0 PB codebias_ref
@@ -69,22 +78,29 @@ xdut VDDUT 0 D0 D1 D2 D3 D4 D5 D6 OUT0 OUT1 OUT2 OUT3 codebias
 .control
 set num_threads=1
 set wr_singlescale
-save v(NODE) i(vforce) v(xdut.node) v(xdut.itail)
+save v(NODE) i(vforce) v(xdut.node) v(xdut.itail) i(vunit) v(TK)
 
 * read the generator's operating point
 echo "pinch: operating point of the whole generator, code 64"
 op
 let node_level = v(xdut.node)
 let tail_level = v(xdut.itail)
-wrdata pinch_op.txt node_level tail_level
+let temp_k = v(TK)
+wrdata pinch_op.txt node_level tail_level temp_k
 alter vtail dc = tail_level
 alter vddut dc = 0
 alter vd6 dc = 0
 echo "pinch: regulated NODE $&node_level V, tail held at $&tail_level V"
 
-* sweep the forcing source
-echo "pinch: NODE swept through 0 to 0.6 V at code 64"
-dc vforce 0 0.6 2m
+* sweep the lone unit's source for V_P
+echo "pinch: arm unit, source swept 0 to 1 V with the drain at 0 V"
+dc vunit 0 1 5m
+let unit_i = -i(vunit)
+wrdata pinch_unit.txt unit_i
+
+* sweep the forcing source, from below 0 V so that NODE passes 0 V
+echo "pinch: NODE swept through -0.1 to 0.6 V at code 64"
+dc vforce -0.1 0.6 5m
 let node64 = v(NODE)
 let force64 = i(vforce)
 
@@ -97,7 +113,7 @@ alter vc3 dc = @vc6[dc]
 alter vc4 dc = @vc6[dc]
 alter vc5 dc = @vc6[dc]
 set sweep64 = $curplot
-dc vforce 0 0.6 2m
+dc vforce -0.1 0.6 5m
 let node127 = v(NODE)
 let top127 = i(vforce)*128/127
 wrdata pinch_sweep.txt {$sweep64}.node64 {$sweep64}.force64 node127 top127

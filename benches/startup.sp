@@ -16,6 +16,9 @@ vo3 OUT3 0 0.85
 .include $ROOT/cells/codebias.spice
 xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 
+* gear integration, since the trapezoidal rule rings on the held outputs' currents
+.options method=gear
+
 * supply: ramp from 0 V, or already up when zerorun = 1
 .param zerorun=0
 vdd VDD 0 pwl(0 {zerorun*vdd} 10u {vdd} 100u {vdd})
@@ -34,11 +37,13 @@ xrep3 Q3 0 0 sky130_fd_pr__res_high_po w=0.69 l=13.8
 
 .control
 set num_threads=1
-save v(xdut.xref.rtop) i(vrep) @m.xdut.xref.xs1.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.xref.rtop) i(vrep) @m.xdut.xref.xs1.msky130_fd_pr__nfet_01v8[id] i(vo0)
 
-* run the supply ramp
-echo "startup: supply ramp 0 to vdd in 10 us"
-tran 20n 60u
+* run the supply ramp, long enough for the outputs
+* The outputs come up long after the reference, because NGATE slews from VSS at the OTA's tail
+* current into Cc and the sink gates.
+echo "startup: supply ramp 0 to vdd in 10 us, outputs followed to 600 us"
+tran 20n 600u 0 50n
 let t90 = -1
 let vfin = -1
 let ifin = 0
@@ -47,6 +52,15 @@ meas tran ifin avg i(vrep) from=55u to=60u
 meas tran ires avg @m.xdut.xref.xs1.msky130_fd_pr__nfet_01v8[id] from=55u to=60u
 let thr = 0.9*vfin
 meas tran t90 when v(xdut.xref.rtop)=$&thr rise=1
+
+* the outputs' own 90% time
+let out_t90 = -1
+let ifinal = 0
+let iout = -i(vo0)
+meas tran ifinal avg iout from=560u to=600u
+meas tran ilate avg iout from=520u to=560u
+let othr = 0.9*ifinal
+meas tran out_t90 when iout=$&othr rise=1
 
 * check the ramp run
 if vfin > 0 and ifin < 0
@@ -64,6 +78,12 @@ if t90 > 0
   echo "t90_us = $&t90_us"
 else
   echo "ERROR: t90 not measured"
+end
+if out_t90 > 0 and ifinal > 0 and abs(ifinal - ilate) < 0.01*ifinal
+  let out_t90_us = out_t90*1e6
+  echo "out_t90_us = $&out_t90_us"
+else
+  echo "ERROR: the outputs did not settle by 600 us"
 end
 
 * rerun from the zero-current state with the supply up

@@ -30,9 +30,14 @@ vo3 OUT3 0 0.85
 .include $ROOT/cells/codebias.spice
 xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 
+* gear integration
+* The trapezoidal rule rings point to point on the currents of the held outputs, by 0.4 LSB after
+* the 63 to 64 step, which the final average then reads as a slow tail.
+.options method=gear
+
 .control
 set num_threads=1
-save i(vo0)
+save i(vo0) v(xdut.node) v(xdut.vref)
 compose froms values 127 0 63
 compose tos values 0 1 64
 let lsb = 0
@@ -48,18 +53,36 @@ while run < 3
   let iout = -i(vo0)
   meas tran before avg iout from=10u to=19u
   meas tran after avg iout from=300u to=320u
-  meas tran glitch max iout from=20u to=20.5u
-  meas tran peak max iout from=20.5u to=320u
-  meas tran dip min iout from=20.5u to=320u
+  meas tran vref_final avg v(xdut.vref) from=300u to=320u
 
   * LSB from the full-scale run, which goes first
   if run = 0
     let lsb = before/127
   end
 
-  * settling is read after the switches' own edge, 0.5 us
-  * The drive edges couple charge into the outputs for a few ns. That glitch is printed
-  * apart, so that the overshoot belongs to the loop.
+  * end of the switches' charge glitch
+  * The switch gates' charge kicks NODE at the edge, and the loop's fast path brings it back within
+  * a microsecond. The glitch ends where NODE last comes back within 5 mV of VREF in the first
+  * 5 us, and the overshoot is read after it. After a step to code 0, NODE leaves VREF for good, so
+  * that step has no glitch figures and its overshoot is read from 0.5 us.
+  let node_err = abs(v(xdut.node) - vref_final)
+  meas tran node_err_late find node_err at=25u
+  let tback = 20.5u
+  meas tran tback when node_err=5m cross=LAST from=20.002u to=25u
+  let regulated = 0
+  let tglitch = 20.5u
+  if node_err_late < 0.005
+    let regulated = 1
+    let tglitch = tback
+  end
+  meas tran glitch max iout from=20u to=$&tglitch
+  meas tran glitch_dip min iout from=20u to=$&tglitch
+  let deviation = iout - after
+  meas tran charge integ deviation from=20u to=$&tglitch
+  meas tran peak max iout from=$&tglitch to=320u
+  meas tran dip min iout from=$&tglitch to=320u
+
+  * settling within 0.25 LSB of the final current
   let err = abs(iout - after)
   let band = 0.25*lsb
   meas tran tset when err=band cross=LAST
@@ -68,13 +91,24 @@ while run < 3
     let settle_us = (tset - 20u)*1e6
     if swing > 0
       let overshoot_pct = 100*(peak - after)/swing
+      let glitch_lsb = (glitch - after)/lsb
     else
       let overshoot_pct = 100*(after - dip)/(-swing)
+      let glitch_lsb = (glitch_dip - after)/lsb
     end
     echo "settle_us = $&settle_us"
-    let glitch_lsb = (glitch - max(before, after))/lsb
     echo "overshoot_pct = $&overshoot_pct"
-    echo "glitch_lsb = $&glitch_lsb"
+    if regulated
+      let glitch_us = (tglitch - 20u)*1e6
+      let glitch_pc = charge*1e12
+      let glitch_lsb_us = charge/lsb*1e6
+      echo "glitch_lsb = $&glitch_lsb"
+      echo "glitch_us = $&glitch_us"
+      echo "glitch_pc = $&glitch_pc"
+      echo "glitch_lsb_us = $&glitch_lsb_us"
+    else
+      echo "step: NODE is not back at VREF 5 us after the edge, so no glitch is read apart"
+    end
   else
     echo "ERROR: step $&cf to $&ct not measured"
   end
