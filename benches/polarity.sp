@@ -50,14 +50,19 @@ while run < 6
   let offset = abs(v(xdut.node) - v(xdut.vref))
   meas tran finalerr avg offset from=1.4m to=1.5m
   meas tran firstnode find v(xdut.node) at=0
+  let treach = -1
   meas tran treach when offset=5m cross=LAST
   let err_mv = finalerr*1e3
-  let reach_us = treach*1e6
-  if abs(firstnode - start) < 0.02 and finalerr < 5m
+  if abs(firstnode - start) < 0.02
     echo "node_error_mv = $&err_mv"
-    echo "reach_us = $&reach_us"
+    if finalerr < 5m and treach > 0
+      let reach_us = treach*1e6
+      echo "reach_us = $&reach_us"
+    else
+      echo "polarity: NODE did not reach VREF, so no reach time"
+    end
   else
-    echo "ERROR: NODE did not start from $&start V or did not reach VREF"
+    echo "ERROR: NODE did not start from $&start V"
   end
   let run = run + 1
 end

@@ -73,11 +73,37 @@ solve the whole generator that the same deck holds for its regulated NODE level.
 supply is now switched off after its operating point, and the bench takes 8 s.
 
 ## Slow tail after a code step
-After the 63 to 64 step at tt (`make bench BENCH=step`, schematic), OUT0 is within 0.25 LSB 0.6 us after the edge, then drifts by 0.1 LSB
-over the next 300 us. The loop's margin at code 64 is 93 degrees, so this is no ringing. The cause
-is not found yet, and the step bench's overshoot figure reads the tail (33%).
+After the 63 to 64 step at tt (`make bench BENCH=step`, schematic), OUT0 seemed to drift by 0.1 LSB
+over 300 us, and the overshoot figure read 33%. The drift was no circuit effect. The trapezoidal
+rule rang point to point on the current of the held output, alternating by 0.06 uA (0.4 LSB) between
+two branches, and the printed points fell on one branch while the averages read both. The step and
+startup benches now integrate with gear (`.options method=gear`). The 63 to 64 step then settles
+within 0.25 LSB 0.39 us after the edge, and its overshoot is read after the switches' charge glitch,
+which ends where NODE is back within 5 mV of VREF (0.71 us after the edge at tt).
 
 ## Recovery from code 0
 At code 0 the OTA drives NGATE to VSS. After a step to code 1, NGATE slews at about 2 mV/us for 45 us
 before the output moves, overshoots once by 30% and settles within 0.25 LSB after 181 us at tt. The
 code is a static pin, so this is a datasheet figure, not a fault.
+
+## Pinch-off measured by the split's knee
+The first pinch bench took V_P where the code-64 current had fallen by 0.05 LSB from its value at
+NODE = 0.1 V, which counts the arms' output conductance past pinch-off as pinch-off itself (0.046 V
+of margin at tt and -0.040 V at ff_hot on the segmented 24/9.6 um ladder). The bench now measures
+V_P on one arm unit at its own gate and well, with its drain at 0 V, as the source level at which
+U_T g_ms/I has fallen to 0.74, the EKV pinch-off level where the forward current is ln^2 2 of
+I_spec. Run with `make bench BENCH=pinch CORNER=ff_hot` (schematic), it gives 0.408 V at ff_hot and
+0.356 V at ff, 1.62 V, 125 C. The knee is still printed (knee_margin_v, a stretch row).
+
+## Pinch bench slow under signoff
+The pinch bench took 12 s in plain ngspice and 1 min 51 s under signoff, whose compatibility mode
+made every point of its three DC sweeps cost about 0.1 s with the 144-unit ladder in the deck. The
+sweeps now step by 5 mV instead of 2 mV, and the split's slope is fitted over 20 mV either side of
+NODE instead of 10 mV. The bench takes about 70 s a corner.
+
+## No n-well junction model in the combined library
+The OTA pair's well sits on ITAIL, and its junction to the substrate was not modelled. The combined
+library (libs.tech/combined) has no card named ps2nw. Its `sky130_fd_pr__model__parasitic__diode_pd2nw`
+carries the n-well to p-substrate constants (cj 9.155e-5 F/m2, mj 0.4509, js 4.21e-18 A/m2, the same
+as the ps2nw card of libs.tech/ngspice), with area in um2 and perimeter in um. A plain ngspice deck
+(not kept) read 114.5 fF at 1 V of reverse bias for 1,000 um2 and 130 um, as those constants give.
