@@ -1,4 +1,4 @@
-codebias loop: output-node regulating loop broken at the OTA's INP, loop gain at five codes
+codebias loop: output-node and cascode-bias loops, each broken at its OTA's input, at five codes
 
 * supply
 vdd VDD 0 {vdd}
@@ -25,14 +25,15 @@ vo1 OUT1 0 0.85
 vo2 OUT2 0 0.85
 vo3 OUT3 0 0.85
 
-* generator from its blocks, wired as cells/codebias.spice except at the OTA's INP
+* generator from its blocks, wired as cells/codebias.spice except at the two OTA inputs
 xref VDD 0 PB codebias_ref
-xmir VDD PB TOP ITAIL ILEVEL codebias_mirror
+xmir VDD PB TOP ITAIL ILEVEL CTAIL codebias_mirror
 xdrv VDD 0 C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_drive
 xlad TOP NODE 0 0 VDD GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_ladder
-xlev ILEVEL VREF VCASC 0 codebias_level
+xlev ILEVEL VREF 0 codebias_level
 xota VDD 0 INP VREF NGATE ITAIL codebias_ota
 xsink NODE NGATE VCASC 0 OUT0 OUT1 OUT2 OUT3 codebias_sink
+xcasc VDD 0 NGATE NODE VCASC CTAIL RDRAIN SENSE codebias_casc
 
 * wire estimates, as in the top level
 cwire_top TOP 0 100f
@@ -40,6 +41,7 @@ cwire_node NODE 0 150f
 cwire_ngate NGATE 0 150f
 cwire_vref VREF 0 50f
 cwire_vcasc VCASC 0 100f
+cwire_rdrain RDRAIN 0 50f
 cwire_out0 OUT0 0 50f
 cwire_out1 OUT1 0 50f
 cwire_out2 OUT2 0 50f
@@ -57,14 +59,23 @@ vinject inj 0 dc 0 ac 1
 * charge, which is a little pessimistic, since the tail follows INP by half.
 crep NODE 0 1p
 
+* cascode-bias loop break, the same way, between the replica drain and the OTA's SENSE input
+* The other loop stays closed during each AC run: its inductor is shorted to 1 pH, its injection
+* and replica capacitors opened to 1 aF.
+lcbreak RDRAIN SENSE 1e12
+ccinject SENSE cinj 1
+vcinject cinj 0 dc 0 ac 1
+ccrep RDRAIN 0 1p
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(NODE) v(INP) v(NGATE) v(VREF) @m.xota.xp1.msky130_fd_pr__pfet_01v8[cgg]
++ v(RDRAIN) v(SENSE) v(VCASC) @m.xcasc.xp2.msky130_fd_pr__pfet_01v8[cgg]
 + @m.xsink.xm0.msky130_fd_pr__nfet_01v8[id] @m.xsink.xm0.msky130_fd_pr__nfet_01v8[gm]
 let vhi = @vdd[dc]
-echo "loop: codes 1, 2, 8, 64 and 127, op then ac each"
+echo "loop: codes 1, 2, 8, 64 and 127, op then ac of each loop"
 
 * run each code
 foreach code 1 2 8 64 127
@@ -84,18 +95,51 @@ foreach code 1 2 8 64 127
   let vnode = v(NODE)
   let vref = v(VREF)
   let vgate = v(NGATE)
+  let ccin = @m.xcasc.xp2.msky130_fd_pr__pfet_01v8[cgg]
+  let vdrain = v(RDRAIN)
+  let vcasc = v(VCASC)
   echo "loop: code $code op: node $&vnode vref $&vref ngate $&vgate im0 $&im0 gm0 $&gm0 cin $&cin"
-  alter crep c = cin
+  echo "loop: code $code op: replica drain $&vdrain vcasc $&vcasc cin $&ccin"
+  set opplot = $curplot
 
   * skip the ac when the op has not settled NODE on VREF, so the post script finds no file
   if abs(vnode - vref) < 0.02
+    alter crep c = cin
+    alter lcbreak = 1e-12
+    alter ccinject c = 1e-18
+    alter ccrep c = 1e-18
+    alter @vcinject[acmag] = 0
+    alter @vinject[acmag] = 1
     ac dec 20 1m 100meg
     let tloop = -v(NODE)/v(INP)
     set datafile = loop_code{$code}.txt
     wrdata $datafile tloop
+    setplot $opplot
   else
     echo "ERROR loop: code $code, NODE not regulated at the operating point"
   end
+
+  * break the cascode-bias loop, close the output-node loop
+  if abs(vdrain - vnode) < 0.02
+    alter lcbreak = 1e12
+    alter ccinject c = 1
+    alter ccrep c = ccin
+    alter @vcinject[acmag] = 1
+    alter lbreak = 1e-12
+    alter cinject c = 1e-18
+    alter crep c = 1e-18
+    alter @vinject[acmag] = 0
+    ac dec 20 1m 100meg
+    let tcasc = -v(RDRAIN)/v(SENSE)
+    set datafile = casc_code{$code}.txt
+    wrdata $datafile tcasc
+  else
+    echo "ERROR loop: code $code, replica drain not held at NODE at the operating point"
+  end
+
+  * restore the output-node break for the next code
+  alter lbreak = 1e12
+  alter cinject c = 1
   destroy all
 end
 echo "loop: done"

@@ -5,11 +5,11 @@ vdd VDD 0 {vdd}
 
 * feed as in the generator
 xref VDD 0 PB codebias_ref
-xmir VDD PB TOP ITAIL ILEVEL codebias_mirror
+xmir VDD PB TOP ITAIL ILEVEL CTAIL codebias_mirror
 
 * mirror's other branches loaded as the generator loads them
 * ITAIL is reset below to the generator's own tail voltage at this corner.
-xlev ILEVEL VREF VCASC 0 codebias_level
+xlev ILEVEL VREF 0 codebias_level
 vtail ITAIL 0 1.0
 
 * code pins at 64, each from a 1 kohm source

@@ -1,25 +1,49 @@
 * codebias_level
-* Output-node level and cascode bias: an nfet_01v8 diode over a res_high_po string. The tap gives
-* VREF = I_level R_tap, PTAT with no resistor spread; the diode's gate gives VCASC.
+* Output-node level: the PTAT level current runs through an nfet_01v8 diode over a res_high_po
+* drop, and a res_high_po tap string across the pair divides the diode's CTAT V_GS plus the PTAT
+* drop, so VREF = (V_GS + I R_drop) R_tap / R_string, flat to a few mV from -40 to 125 C.
+* Every resistor is a ratio, to the reference's own resistor or within the string, so the poly
+* spread cancels and V_GS alone sets the process spread, a quarter of it at VREF.
 
-.subckt codebias_level ILEVEL VREF VCASC VSS
-* cascode replica at full-scale density
-* W/L is the cascode's 40/1 times I_level/I_FS (2.5/19.8), so at full scale every mirror drain sits
-* at the diode's source, just above VREF
-xdiode ILEVEL ILEVEL DS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+.subckt codebias_level ILEVEL VREF VSS
+* CTAT diode
+* W/L 10 holds 2.1 uA near weak inversion, where V_GS falls fastest with temperature
+xdiode ILEVEL ILEVEL S VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
-* filter towards the cascode gates
-* 20 kohm with the gates' load keeps the outputs' kicks off the diode
-xrf ILEVEL VCASC VSS sky130_fd_pr__res_high_po w=0.69 l=40
+* PTAT drop, about 63 kohm
+* nine segments of the reference resistor's own shape, so the drop follows n UT ln 8 without the
+* poly spread; the count sets the PTAT slope that cancels the diode's
+xrd0 S rd1 VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
+xrd1 rd1 rd2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
+xrd2 rd2 rd3 VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
+xrd3 rd3 rd4 VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
+xrd4 rd4 rd5 VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
+xrd5 rd5 rd6 VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
+xrd6 rd6 rd7 VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
+xrd7 rd7 rd8 VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
+xrd8 rd8 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13.8
 
-* headroom step above the tap
-* about 15 mV, so no mirror drain falls below NODE at full scale
-xrh DS VREF VSS sky130_fd_pr__res_high_po w=0.69 l=10
-
-* tap string, about 84 kohm
-* 0.21 V at 2.5 uA and 27 C; four equal bars for layout
-xr0 VREF r1 VSS sky130_fd_pr__res_high_po w=0.69 l=45
-xr1 r1 r2 VSS sky130_fd_pr__res_high_po w=0.69 l=45
-xr2 r2 r3 VSS sky130_fd_pr__res_high_po w=0.69 l=45
-xr3 r3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=45
+* tap string, twenty equal bars, about 1.8 Mohm
+* It takes about 0.4 uA of the level current. The tap sits five bars up, so VREF is exactly a
+* quarter of the diode's gate level.
+xrs0 ILEVEL rs1 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs1 rs1 rs2 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs2 rs2 rs3 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs3 rs3 rs4 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs4 rs4 rs5 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs5 rs5 rs6 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs6 rs6 rs7 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs7 rs7 rs8 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs8 rs8 rs9 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs9 rs9 rs10 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs10 rs10 rs11 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs11 rs11 rs12 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs12 rs12 rs13 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs13 rs13 rs14 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs14 rs14 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs15 VREF rs16 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs16 rs16 rs17 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs17 rs17 rs18 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs18 rs18 rs19 VSS sky130_fd_pr__res_high_po w=0.35 l=95
+xrs19 rs19 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95
 .ends codebias_level

@@ -1,8 +1,9 @@
 * codebias_mirror
 * Long-L pfet_01v8 current mirror of equal unit devices (W 16 um, L 8 um), common centroid with the
-* reference's own two units. TOP = 8 units, ILEVEL = 1 unit, ITAIL from a narrow long stack.
+* reference's own two units. TOP = 8 units, ILEVEL = 1 unit, ITAIL and CTAIL each from a narrow
+* long stack.
 
-.subckt codebias_mirror VDD PB TOP ITAIL ILEVEL
+.subckt codebias_mirror VDD PB TOP ITAIL ILEVEL CTAIL
 * top feed, 8 units
 * L 8 um for V_A near 38 V, W/L 2 keeps V_SD(sat) near 0.17 V at 2.5 uA
 xtop0 TOP PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
@@ -22,4 +23,8 @@ xlevel ILEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.
 * gives a model fault (Pclm) at ss.
 xtail0 tailmid PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48 nrs=0.48
 xtail1 ITAIL PB tailmid VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48 nrs=0.48
+
+* cascode-bias OTA tail, the same stack
+xctail0 ctailmid PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48 nrs=0.48
+xctail1 CTAIL PB ctailmid VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48 nrs=0.48
 .ends codebias_mirror

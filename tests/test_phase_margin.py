@@ -41,19 +41,32 @@ def write_loop(path, frequency, loop):
             handle.write(f" {f:.10e} {t.real:.10e} {t.imag:.10e} \n")
 
 
-def write_codes(folder, loops):
+def write_codes(folder, loops, prefix="loop"):
     for code, loop in zip(CODES, loops):
-        write_loop(folder / f"loop_code{code}.txt", FREQUENCY, loop)
+        write_loop(folder / f"{prefix}_code{code}.txt", FREQUENCY, loop)
 
 
-def run_script(folder):
+def run_script(folder, names=False):
     result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+    print(result.stdout)
     figures = {}
+    order = []
     for line in result.stdout.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             figures.setdefault(name, []).append(float(value))
+            order.append(name)
+    if names:
+        return result.returncode, figures, order
     return result.returncode, figures
+
+
+def main_figures(figures):
+    return {name: value for name, value in figures.items() if not name.startswith("casc_")}
+
+
+def cascode_figures(figures):
+    return {name: value for name, value in figures.items() if name.startswith("casc_")}
 
 
 # two-stage Miller loop near the generator's: crossing near 10 kHz, second pole 20 kHz
@@ -61,6 +74,19 @@ GAIN = 1e4
 POLE1 = 2 * np.pi * 1.0
 POLE2 = 2 * np.pi * 20e3
 ZERO = 2 * np.pi * 200e3
+
+# cascode-bias loop: one dominant pole at VCASC, the replica drain's pole above the crossing
+CASC_GAIN = 150
+CASC_POLE1 = 2 * np.pi * 180
+CASC_ZERO = 2 * np.pi * 1e9
+
+
+def cascode_loop(pole2):
+    return miller_loop(FREQUENCY, CASC_GAIN, CASC_POLE1, pole2, CASC_ZERO)
+
+
+def write_cascode(folder, poles=(2 * np.pi * 150e3,) * 5):
+    write_codes(folder, [cascode_loop(pole) for pole in poles], prefix="casc")
 
 
 def test_known_margin():
@@ -98,6 +124,7 @@ def test_negative_dc_gain():
 def test_script_prints_every_code(tmp_path):
     loops = [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES]
     write_codes(tmp_path, loops)
+    write_cascode(tmp_path)
     status, figures = run_script(tmp_path)
     assert status == 0
     assert len(figures["pm_deg"]) == 5
@@ -111,6 +138,7 @@ def test_unequal_margins(tmp_path, order):
     if order == "falling":
         poles = poles[::-1]
     write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, pole, ZERO) for pole in poles])
+    write_cascode(tmp_path)
     status, figures = run_script(tmp_path)
     assert status == 0
 
@@ -130,6 +158,7 @@ def test_one_code_with_wrong_sign(tmp_path):
     loops = [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES]
     loops[3] = -loops[3]
     write_codes(tmp_path, loops)
+    write_cascode(tmp_path)
     status, figures = run_script(tmp_path)
     assert status == 0
     assert figures["dc_return_sign"] == [-1]
@@ -138,15 +167,17 @@ def test_one_code_with_wrong_sign(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES])
+    write_cascode(tmp_path)
     (tmp_path / "loop_code64.txt").unlink()
     status, figures = run_script(tmp_path)
     assert status != 0
-    assert figures == {}
+    assert main_figures(figures) == {}
 
 
 @pytest.mark.parametrize("damage", ["text", "columns", "truncated", "header", "nan"])
 def test_garbled_file_fails(tmp_path, damage):
     write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES])
+    write_cascode(tmp_path)
     path = tmp_path / "loop_code8.txt"
     lines = path.read_text().splitlines()
     frequency = lines[50].split()[0]
@@ -163,14 +194,15 @@ def test_garbled_file_fails(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     status, figures = run_script(tmp_path)
     assert status != 0
-    assert figures == {}
+    assert main_figures(figures) == {}
 
 
 def test_no_unity_crossing_fails(tmp_path):
     write_codes(tmp_path, [miller_loop(FREQUENCY, 0.5, POLE1, POLE2, ZERO) for _ in CODES])
+    write_cascode(tmp_path)
     status, figures = run_script(tmp_path)
     assert status != 0
-    assert figures == {}
+    assert main_figures(figures) == {}
 
 
 def test_worst_of_several_crossings():
@@ -197,3 +229,93 @@ def test_worst_of_several_crossings():
     print(f"margins {expected}, got {figures['pm_deg']:.2f} deg")
     assert figures["pm_deg"] == pytest.approx(min(expected), abs=1)
     assert figures["pm_deg"] < expected[0] - 30
+
+
+# --- cascode-bias loop, casc_codeN.txt -----------------------------------------------------------
+
+def test_cascode_known_margins(tmp_path):
+    poles = [2 * np.pi * f for f in (60e3, 90e3, 150e3, 400e3, 1e6)]
+    write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES])
+    write_cascode(tmp_path, poles)
+    status, figures = run_script(tmp_path)
+    assert status == 0
+
+    # each code keeps its own margin, against the closed form
+    expected = [closed_form_margin(CASC_GAIN, CASC_POLE1, pole, CASC_ZERO) for pole in poles]
+    print(f"expected {expected}")
+    assert 40 < min(expected) < 70
+    for code, margin in zip(CODES, expected):
+        assert figures[f"casc_pm_code{code}_deg"][0] == pytest.approx(margin, abs=0.3)
+    assert figures["casc_pm_deg"] == pytest.approx(expected, abs=0.3)
+    assert figures["casc_dc_loop_gain_db"] == pytest.approx([20 * np.log10(CASC_GAIN)] * 5, abs=0.01)
+    assert figures["casc_dc_return_sign"] == [1]
+
+    # the output-node loop's figures are untouched by the cascode files
+    assert figures["pm_deg"] == pytest.approx([closed_form_margin(GAIN, POLE1, POLE2, ZERO)] * 5, abs=0.3)
+    assert figures["dc_return_sign"] == [1]
+
+
+def test_cascode_figures_follow_the_old_ones(tmp_path):
+    write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES])
+    write_cascode(tmp_path)
+    status, _, order = run_script(tmp_path, names=True)
+    assert status == 0
+    old = (["pm_deg", "dc_loop_gain_db"] * 5 + [f"pm_code{code}_deg" for code in CODES]
+           + ["pm_worst_deg", "pm_worst_code", "dc_return_sign"])
+    assert order[:len(old)] == old
+    assert all(name.startswith("casc_") for name in order[len(old):])
+
+
+def test_cascode_wrong_sign(tmp_path):
+    write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES])
+    loops = [cascode_loop(2 * np.pi * 150e3) for _ in CODES]
+    loops[0] = -loops[0]
+    write_codes(tmp_path, loops, prefix="casc")
+    status, figures = run_script(tmp_path)
+    assert status == 0
+    assert figures["casc_dc_return_sign"] == [-1]
+    assert figures["dc_return_sign"] == [1]
+    assert figures["casc_pm_code1_deg"][0] < 0
+
+
+def test_cascode_missing_file_fails(tmp_path):
+    write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES])
+    write_cascode(tmp_path)
+    (tmp_path / "casc_code2.txt").unlink()
+    status, figures = run_script(tmp_path)
+    assert status != 0
+    assert cascode_figures(figures) == {}
+    assert len(figures["pm_deg"]) == 5
+
+
+def test_cascode_files_all_missing_fails(tmp_path):
+    write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES])
+    status, figures = run_script(tmp_path)
+    assert status != 0
+    assert cascode_figures(figures) == {}
+
+
+@pytest.mark.parametrize("damage", ["text", "columns", "truncated", "header", "nan", "falling"])
+def test_cascode_garbled_file_fails(tmp_path, damage):
+    write_codes(tmp_path, [miller_loop(FREQUENCY, GAIN, POLE1, POLE2, ZERO) for _ in CODES])
+    write_cascode(tmp_path)
+    path = tmp_path / "casc_code127.txt"
+    lines = path.read_text().splitlines()
+    frequency = lines[80].split()[0]
+    if damage == "text":
+        lines[80] = f" {frequency} 1.0e+00 oops"
+    elif damage == "columns":
+        lines[80] = lines[80] + " 1.0e+00"
+    elif damage == "truncated":
+        lines = lines[:6]
+    elif damage == "header":
+        lines[0] = " 1.0 2.0 3.0"
+    elif damage == "nan":
+        lines[80] = f" {frequency} 1.0e+00 inf"
+    elif damage == "falling":
+        lines[80], lines[81] = lines[81], lines[80]
+    path.write_text("\n".join(lines) + "\n")
+    status, figures = run_script(tmp_path)
+    assert status != 0
+    assert cascode_figures(figures) == {}
+    assert figures["dc_return_sign"] == [1]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Phase margin of the codebias regulating loop
+# Phase margins of the codebias output-node and cascode-bias loops
 
 import os
 import sys
@@ -13,7 +13,8 @@ class LoopDataError(Exception):
     pass
 
 
-# Each file holds a wrdata header, then frequency, Re(T) and Im(T) a row, with T = -v(NODE)/v(INP).
+# Each file holds a wrdata header, then frequency, Re(T) and Im(T) a row, with T = -v(NODE)/v(INP)
+# in loop_codeN.txt and T = -v(RDRAIN)/v(SENSE) in casc_codeN.txt.
 def read_loop(path):
     if not os.path.isfile(path):
         raise LoopDataError(f"{path}: missing")
@@ -78,31 +79,54 @@ def loop_figures(frequency, loop):
     }
 
 
+def read_codes(folder, prefix, label):
+    results = {}
+    for code in CODES:
+        path = os.path.join(folder, f"{prefix}_code{code}.txt")
+        results[code] = loop_figures(*read_loop(path))
+        print(f"phase_margin: {label}code {code}, unity crossing at {results[code]['crossing_hz']:.4g} Hz")
+    return results
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    status = 0
 
-    # read every code before printing, so a bad file prints no figure
-    results = {}
+    # read every code of a loop before printing, so a bad file prints no figure of that loop
     try:
-        for code in CODES:
-            path = os.path.join(folder, f"loop_code{code}.txt")
-            results[code] = loop_figures(*read_loop(path))
-            print(f"phase_margin: code {code}, unity crossing at {results[code]['crossing_hz']:.4g} Hz")
+        results = read_codes(folder, "loop", "")
     except LoopDataError as error:
         print(f"ERROR phase_margin: {error}")
-        return 1
+        results = None
+        status = 1
+    try:
+        cascode = read_codes(folder, "casc", "cascode-bias loop, ")
+    except LoopDataError as error:
+        print(f"ERROR phase_margin: {error}")
+        cascode = None
+        status = 1
 
-    # print the figures
-    for code in CODES:
-        print(f"pm_deg = {results[code]['pm_deg']:.3f}")
-        print(f"dc_loop_gain_db = {results[code]['dc_loop_gain_db']:.3f}")
-    for code in CODES:
-        print(f"pm_code{code}_deg = {results[code]['pm_deg']:.3f}")
-    worst_code = min(CODES, key=lambda code: results[code]["pm_deg"])
-    print(f"pm_worst_deg = {results[worst_code]['pm_deg']:.3f}")
-    print(f"pm_worst_code = {worst_code}")
-    print(f"dc_return_sign = {min(results[code]['dc_return_sign'] for code in CODES)}")
-    return 0
+    # print the output-node loop's figures
+    if results is not None:
+        for code in CODES:
+            print(f"pm_deg = {results[code]['pm_deg']:.3f}")
+            print(f"dc_loop_gain_db = {results[code]['dc_loop_gain_db']:.3f}")
+        for code in CODES:
+            print(f"pm_code{code}_deg = {results[code]['pm_deg']:.3f}")
+        worst_code = min(CODES, key=lambda code: results[code]["pm_deg"])
+        print(f"pm_worst_deg = {results[worst_code]['pm_deg']:.3f}")
+        print(f"pm_worst_code = {worst_code}")
+        print(f"dc_return_sign = {min(results[code]['dc_return_sign'] for code in CODES)}")
+
+    # print the cascode-bias loop's figures
+    if cascode is not None:
+        for code in CODES:
+            print(f"casc_pm_deg = {cascode[code]['pm_deg']:.3f}")
+            print(f"casc_dc_loop_gain_db = {cascode[code]['dc_loop_gain_db']:.3f}")
+        for code in CODES:
+            print(f"casc_pm_code{code}_deg = {cascode[code]['pm_deg']:.3f}")
+        print(f"casc_dc_return_sign = {min(cascode[code]['dc_return_sign'] for code in CODES)}")
+    return status
 
 
 if __name__ == "__main__":

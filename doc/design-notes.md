@@ -81,3 +81,37 @@ is not found yet, and the step bench's overshoot figure reads the tail (33%).
 At code 0 the OTA drives NGATE to VSS. After a step to code 1, NGATE slews at about 2 mV/us for 45 us
 before the output moves, overshoots once by 30% and settles within 0.25 LSB after 181 us at tt. The
 code is a static pin, so this is a datasheet figure, not a fault.
+
+## PTAT output-node level
+The first-cut level ran the PTAT level current into a tap string, so VREF went from 0.166 V at
+ss_cold to 0.290 V at ff_hot. No PTAT level can keep NODE 150 mV below the arms' pinch-off at 125 C
+(0.356 V at ff, 1.62 V) and above 0.15 V at -40 C with the OTA's 3 sigma offset. The level current now
+runs through an nfet_01v8 diode (20/2 um) over nine segments of the reference resistor's own shape,
+and a tap string of twenty equal bars across the pair gives VREF as a quarter of the diode's gate
+level, so the PTAT drop cancels the diode's falling V_GS. In plain ngspice decks of the reference,
+mirror and level (not kept), VREF stayed within 176 to 184 mV from -40 to 125 C at tt, ss and ff at
+1.62 and 1.98 V, and within 192 mV with ss devices and low resistors. The sweep bench at tt, ss_cold
+and ff_hot with `--at temp=-40,125`, and at ff_hot with `--at vdd=1.62`, reads VREF from 176.8 to
+181.5 mV and NODE from 176.1 to 181.9 mV.
+
+## Cascode bias loop margin at code 1
+The first cascode-bias loop (`signoff sim signoff/codebias.toml loop --corner tt`, schematic) had
+54 degrees at code 1, with its crossing at 114 kHz. At code 1 the replica carries about 19 nA, so
+the pole at its mirror drain comes down near 160 kHz, and VCASC carried only the cascodes' gates.
+A 30 x 30 um MIM capacitor on VCASC (about 1.8 pF) brings the crossing to 27 kHz and the margin to
+80 degrees or more at every code at tt, ss_cold and ff_hot.
+
+## Cascode OTA output headroom
+In a plain ngspice deck (not kept), a pfet_01v8 pair with its well at its tail sat 0.84 V above
+ground at ff_hot, only 76 mV above the 0.76 V that VCASC needs at full scale. The cascode OTA's pair
+has its well at VDD, which raises its V_SG and leaves 0.26 V there. That pair shares the VDD well,
+so it needs no well diode of its own.
+
+## Mirror drains a few mV below NODE
+With the cascode-bias loop the output to M0 ratio spread falls from 2.1% to 0.011% at tt, and the INL
+without mismatch to 0.094 LSB (`signoff sim signoff/codebias.toml sweep --corner tt --samples 0`).
+The mirror drains still sit 3.9 to 5.0 mV below NODE at tt, 2.0 to 3.2 mV at ss_cold and 5.8 to
+6.9 mV at ff_hot, so the row mirror_drains (at least 0 mV) is missed. About 0.6 to 1.7 mV is the
+cascode OTA's own error, since VCASC sits 0.1 to 0.3 V above the load's diode level at a gain of
+43 dB. The rest, 2.2 to 3.8 mV at tt, is the 40/1 um cascodes' drain-induced shift, because the
+replica's cascode drain is at VDD and the outputs at 0.85 V. No fix yet.
