@@ -90,7 +90,8 @@ runs through an nfet_01v8 diode (20/2 um) over nine segments of the reference re
 and a tap string of twenty equal bars across the pair gives VREF as a quarter of the diode's gate
 level, so the PTAT drop cancels the diode's falling V_GS. In plain ngspice decks of the reference,
 mirror and level (not kept), VREF stayed within 176 to 184 mV from -40 to 125 C at tt, ss and ff at
-1.62 and 1.98 V, and within 192 mV with ss devices and low resistors. The sweep bench at tt, ss_cold
+1.62 and 1.98 V, and within 172 to 188 mV with the resistor corner swapped (ss devices with low
+resistors, ff devices with high resistors). The sweep bench at tt, ss_cold
 and ff_hot with `--at temp=-40,125`, and at ff_hot with `--at vdd=1.62`, reads VREF from 176.8 to
 181.5 mV and NODE from 176.1 to 181.9 mV.
 
