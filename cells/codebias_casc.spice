@@ -12,8 +12,8 @@
 xrm RDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
 * replica cascode
-* 5/1 um is the output cascode's 40/1 over eight, so its V_GS is the outputs'
-xrc VDD VCASC RDRAIN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+* 5/2 um is the output cascode's 40/2 over eight, so its V_GS is the outputs'
+xrc VDD VCASC RDRAIN VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 
 * input pair, well at VDD
 * INP (NODE) drives the load's diode side, so VCASC falls as RDRAIN rises. The well at VDD

@@ -14,11 +14,12 @@ xm3 md3 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.5
 xm4 md4 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0.0018 nrs=0.0018
 
 * cascodes
-* W/L 40 at L 1 um: moderate inversion at full scale, so 0.15 V of V_DS holds them saturated
-xc1 OUT0 VCASC md1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
-xc2 OUT1 VCASC md2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
-xc3 OUT2 VCASC md3 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
-xc4 OUT3 VCASC md4 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
+* W/L 20 at L 2 um: moderate inversion at full scale, so 0.15 V of V_DS holds them saturated, and
+* L 2 um cuts the drain-induced shift between the outputs (0.5 to 1.2 V) and the replica at VDD
+xc1 OUT0 VCASC md1 VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
+xc2 OUT1 VCASC md2 VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
+xc3 OUT2 VCASC md3 VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
+xc4 OUT3 VCASC md4 VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
 
 * Miller capacitor, about 10 pF
 * four 35 x 35 um MIM plates
