@@ -26,10 +26,11 @@ xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 set num_threads=1
 save i(vo0) i(vo1) i(vo2) i(vo3)
 
-* sweep one output at a time
+* sweep one output at a time, in 50 mV steps: the current moves monotonically with the pin, so its
+* extremes are at the ends, and each point of the whole generator costs 1 to 4 s under signoff
 foreach out 0 1 2 3
   echo "compliance: OUT$out from 0.5 to 1.2 V"
-  dc vo$out 0.5 1.2 0.01
+  dc vo$out 0.5 1.2 0.05
   let iout = -i(vo$out)
   meas dc inom find iout at=0.85
   meas dc imax max iout

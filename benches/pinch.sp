@@ -6,7 +6,7 @@ vdd VDD 0 {vdd}
 * one arm unit at its own gate and well, drain at 0 V, source swept
 * Keep its size equal to the ladder's unit.
 vunit USRC 0 0
-xunit 0 0 USRC VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=9.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121
+xunit 0 0 USRC VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 
 * the run's temperature in kelvin, for U_T
 btemp TK 0 v=temper+273.15

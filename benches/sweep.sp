@@ -1,16 +1,20 @@
-codebias sweep: whole generator, all 128 codes, one operating point each
+codebias sweep: whole generator, all 128 codes, one DC sweep of the code
 
 * supply
 vdd VDD 0 {vdd}
 
 * code pins, each from a 1 kohm source
-vc0 cs0 0 0
-vc1 cs1 0 0
-vc2 cs2 0 0
-vc3 cs3 0 0
-vc4 cs4 0 0
-vc5 cs5 0 0
-vc6 cs6 0 0
+* One DC sweep of CODE from 0 to 127 steps the seven pins through every code, so each code's
+* operating point starts from the last one's (128 separate operating points took about 5 s each
+* with the 144-unit ladder). (CODE + 0.5)/2^k rounds the swept level before the bit is taken.
+vcode CODE 0 0
+bc0 cs0 0 v = v(VDD)*(floor((v(CODE)+0.5)/1)-2*floor((v(CODE)+0.5)/2))
+bc1 cs1 0 v = v(VDD)*(floor((v(CODE)+0.5)/2)-2*floor((v(CODE)+0.5)/4))
+bc2 cs2 0 v = v(VDD)*(floor((v(CODE)+0.5)/4)-2*floor((v(CODE)+0.5)/8))
+bc3 cs3 0 v = v(VDD)*(floor((v(CODE)+0.5)/8)-2*floor((v(CODE)+0.5)/16))
+bc4 cs4 0 v = v(VDD)*(floor((v(CODE)+0.5)/16)-2*floor((v(CODE)+0.5)/32))
+bc5 cs5 0 v = v(VDD)*(floor((v(CODE)+0.5)/32)-2*floor((v(CODE)+0.5)/64))
+bc6 cs6 0 v = v(VDD)*(floor((v(CODE)+0.5)/64)-2*floor((v(CODE)+0.5)/128))
 rc0 cs0 C0 1k
 rc1 cs1 C1 1k
 rc2 cs2 C2 1k
@@ -31,43 +35,26 @@ xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 .control
 set num_threads=1
 set wr_singlescale
-set appendwrite
-save i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.top) v(xdut.node) v(xdut.vref) v(xdut.ngate)
+save v(CODE) i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.top) v(xdut.node) v(xdut.vref) v(xdut.ngate)
 + v(xdut.xsink.md1) v(xdut.xsink.md2) v(xdut.xsink.md3) v(xdut.xsink.md4)
 + @m.xdut.xsink.xm0.msky130_fd_pr__nfet_01v8[id]
-let vhi = @vdd[dc]
-echo "sweep: 128 codes, one operating point each"
-
-* step through every code
-let code = 0
-while code < 128
-  alter vc0 dc = vhi*(floor(code/1)-2*floor(code/2))
-  alter vc1 dc = vhi*(floor(code/2)-2*floor(code/4))
-  alter vc2 dc = vhi*(floor(code/4)-2*floor(code/8))
-  alter vc3 dc = vhi*(floor(code/8)-2*floor(code/16))
-  alter vc4 dc = vhi*(floor(code/16)-2*floor(code/32))
-  alter vc5 dc = vhi*(floor(code/32)-2*floor(code/64))
-  alter vc6 dc = vhi*(floor(code/64)-2*floor(code/128))
-  destroy all
-  op
-  let i0 = -i(vo0)
-  let i1 = -i(vo1)
-  let i2 = -i(vo2)
-  let i3 = -i(vo3)
-  let im0 = @m.xdut.xsink.xm0.msky130_fd_pr__nfet_01v8[id]
-  let vtop = v(xdut.top)
-  let vnode = v(xdut.node)
-  let vref = v(xdut.vref)
-  let vgate = v(xdut.ngate)
-  let md1 = v(xdut.xsink.md1)
-  let md2 = v(xdut.xsink.md2)
-  let md3 = v(xdut.xsink.md3)
-  let md4 = v(xdut.xsink.md4)
-  wrdata sweep_points.txt code i0 i1 i2 i3 im0 vtop vnode vref vgate md1 md2 md3 md4
-  if code % 16 = 15
-    echo "sweep: code $&code done"
-  end
-  let code = code + 1
-end
+echo "sweep: 128 codes, one DC sweep"
+dc vcode 0 127 1
+let code = v(CODE)
+let i0 = -i(vo0)
+let i1 = -i(vo1)
+let i2 = -i(vo2)
+let i3 = -i(vo3)
+let im0 = @m.xdut.xsink.xm0.msky130_fd_pr__nfet_01v8[id]
+let vtop = v(xdut.top)
+let vnode = v(xdut.node)
+let vref = v(xdut.vref)
+let vgate = v(xdut.ngate)
+let md1 = v(xdut.xsink.md1)
+let md2 = v(xdut.xsink.md2)
+let md3 = v(xdut.xsink.md3)
+let md4 = v(xdut.xsink.md4)
+wrdata sweep_points.txt code i0 i1 i2 i3 im0 vtop vnode vref vgate md1 md2 md3 md4
+echo "sweep: codes 0 to 127 done"
 .endc
 .end

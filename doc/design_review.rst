@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and again by a second reading of the plan and
-the specification. Each fault found is listed below with its failing case, its severity, the fix,
-the bench or test that covers it and the state of that test. A state names the run that gave it.
-Every figure here is from the schematic, at tt unless a corner is named.
+The plan was reviewed before any circuit was designed (findings 1 to 11), again after the first
+cut and the changed plan (findings 12 to 20, the numbers of the design review), and by a second
+reading of the plan and the specification (rows 21 and 22). Each fault found is listed below with its
+failing case, its severity, the fix, the bench or test that covers it and the state of that test. A
+state names the run that gave it. Every figure here is from the schematic, at tt unless a corner is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -21,86 +23,95 @@ Every figure here is from the schematic, at tt unless a corner is named.
      - serious
      - NODE drives INP, the input on the load's diode side.
      - ``benches/polarity.sp`` (NODE released from 0 V and 0.6 V at codes 1, 64, 127);
-       ``benches/loop.sp`` prints ``dc_return_sign``.
-     - Passes at tt: NODE within 0.7 mV of VREF in all six runs, sign +1
-       (``make bench BENCH=polarity``, ``make bench BENCH=loop``).
+       ``benches/loop.sp`` prints ``dc_return_sign``; the planted fault ``ota_inputs_exchanged``
+       (the OTA's inputs swapped, a patch on a copy) must fail row ``polarity``.
+     - Passes: NODE within 0.25 to 0.76 mV of VREF in all 18 runs at tt, ss_cold and ff_hot, sign +1
+       at every corner (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). With the fault applied, NODE misses VREF by 208 to 1201 mV and the row
+       fails (``signoff run signoff/codebias.toml``, fault section).
    * - 2
      - A 5 uA tail against 4.6 uS of gm0 at code 1 gives about -75 degrees of phase margin.
      - serious
      - 55 nA tail from the mirror, Cc of 10 pF (MIM), Rz of 220 kohm (res_high_po).
      - ``benches/loop.sp`` (pm at codes 1, 2, 8, 64, 127, every corner); ``benches/step.sp``
-       (0 to 1, 63 to 64).
-     - Phase margin passes at every corner: worst 66.3 degrees at code 1 at ff_hot, 71.5 at tt
-       (``signoff run signoff/codebias.toml``). The 0 to 1 step at tt is open: after about 45 us of
-       slew from NGATE at VSS it overshoots once by 30% (0.3 LSB) and settles within 0.25 LSB in
-       181 us, without ringing (``make bench BENCH=step``).
+       (0 to 1, 63 to 64, 127 to 0).
+     - Phase margin passes at every corner: worst 68.8 degrees at code 1 at ff_hot, 72.1 at tt and
+       72.9 at ss_cold (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The 0 to 1 step at tt slews from NGATE at VSS, overshoots once by 35%
+       (0.35 LSB) and settles within 0.25 LSB in 154 us, without ringing.
    * - 3
      - A break at NGATE sees two high impedances and drops the Miller load.
      - serious
      - Break at INP: 1e12 H from NODE, 1 F injection, replica of the input pfet's cgg on NODE.
        ``tools/phase_margin.py`` is tested on an analytic two-stage Miller loop.
      - ``tests/test_phase_margin.py``; PM at code 64 against the 63 to 64 step.
-     - Passes: 16 pytest cases. At code 64 the margin is 93.4 degrees, which predicts no
-       ringing, and the 63 to 64 step at tt shows none: OUT0 is within 0.25 LSB 0.6 us after the
-       edge, after a 3.5 LSB charge-injection glitch, and then drifts by 0.1 LSB over 300 us. That
-       slow tail is what ``overshoot_pct`` reads (33%); its cause is not found yet.
+     - Passes: the pytest cases pass (``make pytest``). At code 64 the margin is 94.0 degrees at tt,
+       which predicts no ringing. The earlier state of this row read the step's 33% overshoot as a slow
+       tail of unknown cause and marked the test passed: the tail was the trapezoidal rule's ringing after
+       the switches' charge glitch (doc/design-notes.md, "Slow tail after a code step"), so the step had not
+       been measured. With gear integration and the overshoot read after the glitch (finding 18), the 63
+       to 64 step at tt settles within 0.25 LSB 0.48 us after the edge with 9.7% overshoot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
    * - 4
      - A cascode replica at the level current puts the mirror drains 55 to 100 mV below NODE.
      - serious
-     - The level diode runs at full-scale density (W/L 5/1 against the cascodes' 40/1), with a
-       15 mV step above the tap.
+     - First a level diode at full-scale density; now ``codebias_casc`` (finding 15), whose loop holds
+       a replica's mirror drain at NODE.
      - ``benches/sweep.sp`` prints ``drain_margin_mv`` (row ``mirror_drains``, min 0) and
        ``ratio_spread_pct`` (row ``output_ratio``, max 0.3%).
-     - Drains: passes, at least 14 mV above NODE at every corner. Ratio: open, 2.09% at tt
-       (1.0228 at code 1 to 1.0017 at code 127), because nfet_01v8 in the 8 to 20 um bin shows
-       2.2% for the 165 mV drain step at 155 nA whatever its length. INL without mismatch is 0.13 LSB
-       at tt and 0.38 LSB at ss_cold. Listed in ``signoff/pending``.
+     - Ratio: passes, 0.0055% at tt (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). Drains: open, 2.0 mV below NODE at tt, 0.02 mV at
+       ss_cold and 4.6 mV at ff_hot: part is the cascode OTA's finite gain (43 dB) and the rest the
+       cascodes' drain-induced shift, since the replica's cascode drain is at VDD and the outputs at
+       0.85 V. Listed in ``signoff/pending``.
    * - 5
      - The loop pins NODE, so the sweep cannot show the pinch-off margin.
      - serious
-     - ``benches/pinch.sp`` forces NODE through a res_high_po and sweeps it.
-     - Row ``pinch_margin`` (margin_v at least 0.15 V at ff_hot); ``split_slope`` printed.
-     - Open: margin_v is -0.034 V at ff_hot (0.084 V at tt, 0.098 V at ss_cold); split_slope
-       is -0.44 %/V at ff_hot. Listed in ``signoff/pending``.
+     - ``benches/pinch.sp`` reads the EKV pinch-off of one arm unit (finding 13) and forces NODE
+       through a res_high_po to read the split's knee.
+     - Rows ``pinch_margin`` (ff_hot) and ``pinch_margin_low_supply`` (ff, 1.62 V, 125 C), at least
+       0.15 V; stretch rows ``pinch_knee`` and ``node_shift``.
+     - Passes: margin_v 0.228 V at ff_hot and 0.179 V at ff, 1.62 V, 125 C (0.361 V at tt). The knee
+       margin is 0.195 V at tt and 0.121 V at ff_hot, a stretch row (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
    * - 6
      - Units of 60 to 200 um2 give an MSB split sigma near 0.2%, so the worst of 30 samples
        reaches 0.58 LSB.
      - serious
-     - Units of 461 um2 (48/9.6 um).
+     - Units of 200 um2 (10/20 um) in a segmented ladder, where the three top bits are split by the
+       copies' symmetry (finding 12).
      - Rows ``dnl`` and ``inl`` (30 samples a corner); stretch row ``msb_step_sigma``.
-     - Open at the corners: worst DNL over 30 samples 0.21 LSB at tt, 0.68 at ss_cold and
-       0.79 at ff_hot, mostly the kit model's systematic MSB error left by the tt switch trims. The
-       sigma of the 63 to 64 step is 0.07 to 0.16 LSB. Rows run on the schematic until the ladder
-       is drawn. Listed in ``signoff/pending``.
+     - Passes on the schematic: worst DNL of 30 samples 0.247, 0.235 and 0.292 LSB at tt, ss_cold and
+       ff_hot; worst INL 0.246, 0.280 and 0.259 LSB; sigma of the 63 to 64 step 0.051, 0.079 and 0.033
+       LSB (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). The rows run on the schematic until the ladder is drawn.
    * - 7
      - The output-match budget used strong-inversion mismatch, but the sinks run in weak to
        moderate inversion.
      - serious
      - Sinks of 1,280 um2 (160/8 um).
      - Row ``output_match`` and the five pair rows ``output_match_01`` to ``output_match_23``.
-     - Passes at tt: sigma 0.26% for OUT0 less OUT3, 0.21 to 0.29% for the other pairs
-       (30 samples).
+     - Passed at tt in the earlier runs: sigma 0.26% for OUT0 less OUT3, 0.21 to 0.29% for the other
+       pairs (30 samples). The sinks did not change in this step; the rows run again in each
+       ``signoff run signoff/codebias.toml``.
    * - 8
      - VREF is PTAT and leaves the 0.15 to 0.30 V window at a corner.
      - serious
-     - VREF centred at 0.21 V at 27 C; OTA offset sigma about 1.1 mV (from the kit's mismatch
-       constants, and 1.09 mV over 60 seeds in a plain ngspice deck of the OTA that is not kept).
-     - Row ``node_window`` at every corner.
-     - Passes: NODE from 0.166 V (ss_cold) to 0.290 V (ff_hot), 0.215 V at tt.
+     - VREF is now nearly flat (finding 14): a diode's falling V_GS over a PTAT drop, a quarter of it
+       taken from a tap string.
+     - Row ``node_window`` at every corner; the crossings (doc/crossings.md).
+     - Passes: NODE from 0.1785 to 0.1819 V over codes 1 to 127 at tt, ss_cold and ff_hot, and 0.174
+       to 0.185 V over the 90 mismatch samples (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``).
    * - 9
      - Ninety mismatch sweeps that each load the kit would outrun the 30-minute aim.
      - serious
-     - One ngspice process a sample, 128 operating points with alter, only the needed vectors saved.
+     - One ngspice process a sample, one DC sweep of the code (128 points), only the needed vectors
+       saved.
      - Bench times in the README; the whole ``signoff run`` within 25 minutes on 8 cores.
-     - Passes: the whole ``signoff run`` took 2 min 15 s on 8 cores; the bench times are in the
-       README.
+     - Open: with the 144-unit ladder most points need gmin stepping under signoff, and one sweep
+       takes 3 min at tt and about 8 min at ss_cold. The 93 sweeps of the function, dnl and inl rows took
+       75 min 46 s on 8 cores (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). Listed in ``signoff/pending`` (ci_time).
    * - 10
      - At code 0 the OTA rails NGATE to VSS, and the next code must slew back.
      - moderate
      - None needed beyond the loop's slew, which the datasheet gives.
      - Row ``code0_leakage`` (i0_lsb at most 0.5); ``benches/step.sp`` 127 to 0 and 0 to 1.
-     - Passes: i0_lsb at most 0.015 LSB (ff_hot). The 127 to 0 step at tt settles within
-       0.25 LSB in 164 us.
+     - Passes: i0_lsb at most 0.0076 LSB (ff_hot, ``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). The 127 to 0 step at tt settles within
+       0.25 LSB in 127 us (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
    * - 11
      - A failed operating point silently becomes a transient one.
      - moderate
@@ -110,14 +121,110 @@ Every figure here is from the schematic, at tt unless a corner is named.
        data file).
      - Passes (``make pytest``).
    * - 12
+     - The kit's pfet cards miss the pseudo-resistor superposition by 0.8% a unit, so equal units
+       give the MSB 1.1 to 1.7% too much of TOP; the first cut's switch widths fitted this at tt only and
+       left 0.68 and 0.79 LSB of worst DNL at ss_cold and ff_hot.
+     - serious
+     - The width fit and ``tools/ladder_trim.py`` are removed. Eight identical 4-bit R-2R copies of
+       equal 10/20 um units share TOP: four switch on C6, two on C5, one on C4, and the last is a true
+       4-bit ladder on C3 to C0. ``cells/codebias_ladder.py`` writes the cell.
+     - Rows ``function``, ``dnl`` and ``inl`` at tt, ss_cold and ff_hot over 30 samples;
+       ``benches/superposition.sp`` prints the cards' error (stretch row ``unit_superposition``).
+     - Passes on the schematic: no bad code at any corner, DNL without mismatch 0.185, 0.144 and 0.252
+       LSB, worst DNL of 30 samples 0.247, 0.235 and 0.292 LSB at tt, ss_cold and ff_hot (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). The
+       rest of the DNL is the 4-bit copy's own split. One unit misses superposition by 0.78%, 1.01% and
+       1.99% at tt, ss_cold and ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
+   * - 13
+     - The pinch bench took V_P where the code-64 current had fallen by 0.05 LSB, which counts the
+       arms' output conductance as pinch-off.
+     - serious
+     - V_P is the EKV pinch-off level of one arm unit at its own gate and well, drain at 0 V: the
+       source level where U_T g_ms/I falls to 0.74.
+     - Rows ``pinch_margin`` (ff_hot) and ``pinch_margin_low_supply`` (ff, 1.62 V, 125 C), at least
+       0.15 V; stretch row ``pinch_knee``.
+     - Passes: V_P 0.408 V at ff_hot and 0.356 V at ff, 1.62 V, 125 C, margins 0.228 and 0.179 V
+       (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
+   * - 14
+     - A PTAT VREF cannot keep NODE 150 mV below the arms' pinch-off at 125 C and above 0.15 V at
+       -40 C with 3 sigma of OTA offset.
+     - serious
+     - ``codebias_level``: the PTAT level current through an nfet_01v8 diode over a PTAT drop on
+       res_high_po, and VREF a quarter of the diode's gate level from a tap string, so the CTAT V_GS and
+       the PTAT drop cancel.
+     - Row ``node_window`` at every corner and at the crossings; rows ``pinch_margin`` and
+       ``pinch_margin_low_supply``.
+     - Passes: NODE 0.1785 to 0.1819 V at tt, ss_cold and ff_hot (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``); the crossings are in
+       doc/crossings.md.
+   * - 15
+     - A fixed cascode gate leaves the mirror drains up to 165 mV above NODE at low codes, so the
+       output to M0 ratio moves by 2.1 to 3.1% over the codes and the INL without mismatch reaches 0.38
+       LSB at ss_cold.
+     - serious
+     - ``codebias_casc``: a replica of one output branch at an eighth of its size, whose mirror drain
+       a 5T OTA holds at NODE by driving VCASC, the gate of every cascode.
+     - Rows ``output_ratio`` (0.3% at tt), ``inl_nominal`` (0.15 LSB at tt and ss_cold),
+       ``casc_loop`` and ``casc_loop_sign`` (the cascode loop at codes 1, 2, 8, 64, 127).
+     - Passes: ratio spread 0.0055% at tt, INL without mismatch 0.117 LSB at tt and 0.107 at ss_cold
+       (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``); the cascode loop's margin is 80.8 to 109.5 degrees at every corner and code, sign +1
+       (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). At ff_hot, which no row sets, the spread is 1.28% (the code-1 ratio is 1.011) and the INL
+       without mismatch 0.159 LSB.
+   * - 16
+     - Copies that end at NODE carry 0.2 to 0.3% less than those at DUMP, from the arms' output
+       conductance.
+     - moderate
+     - The flat, lower VREF shrinks it; DUMP stays at ground, as the specification says; the model
+       is to carry it as a term.
+     - ``benches/pinch.sp`` prints the code-64 change between NODE at 0 V and at its level (stretch
+       row ``node_shift``); row ``model_agreement``.
+     - Printed: -0.028 LSB at tt, -0.037 at ss_cold and -0.028 at ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The model is not
+       built yet (``signoff/pending``).
+   * - 17
+     - One gate net for the 20 C6 switches would carry 7 to 10 pF, beyond the 5 pF that any
+       sky130_fd_sc_hd buffer is rated for.
+     - serious
+     - One GO and one GD net for each copy, 22 nets of at most five gates, each from its own buf_8
+       (rated for 5 pF at tt, ss and ff).
+     - ``benches/gate_load.sp`` (stretch row ``gate_net_load``); the flow's load check of each gate
+       pin.
+     - The net load is 1.6 to 2.4 pF at tt, ss_cold and ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The flow check is not built
+       yet: it comes with the logic flow (``signoff/pending``, logic_flow).
+   * - 18
+     - The 63 to 64 step's 33% overshoot was the tail of a 3.5 LSB charge glitch, so the loop's own
+       overshoot was not measured.
+     - moderate
+     - ``benches/step.sp`` ends the glitch where NODE last comes back within 5 mV of VREF, reads the
+       overshoot after it and prints the glitch's peak, width and charge.
+     - ``benches/step.sp`` (stretch rows ``step_settle`` and ``step_overshoot``).
+     - Printed at tt: a glitch of 20.4 LSB peak for 0.87 us, -0.061 pC, then 9.7% overshoot and
+       settling within 0.25 LSB 0.48 us after the edge (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The peak grew from 4 LSB with the buf_8
+       drivers' faster edges, while the charge stayed near -0.05 pC.
+   * - 19
+     - The startup bench timed I_ref, but the outputs reach 90% only 150 to 215 us after the
+       ramp, because NGATE slews from VSS at the tail current.
+     - moderate
+     - None in this step; the datasheet gives the figure.
+     - ``benches/startup.sp`` prints ``out_t90_us`` (stretch row ``outputs_startup``).
+     - Printed: 170 us at tt, 202 us at ss_cold and 141 us at ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
+   * - 20
+     - With the kit's threshold, trial units had 0.11 to 0.19 V of overdrive at ss_cold, and 0.4 V
+       at 2.5 uA a copy needs W/L near 0.5, with L at most 20 um in the pfet_01v8_lvt bins.
+     - minor
+     - Units of 10/20 um, the bins' longest L at W/L 0.5; the cell states the overdrive reached, and
+       the plan gives the IP's area as near 0.07 mm2.
+     - ``benches/superposition.sp`` prints the source-end overdrive of one unit at 2.5 uA (stretch
+       row ``unit_overdrive``); row ``top_headroom`` holds V_TOP.
+     - Printed: 0.39 V at tt, 0.33 V at ss_cold and 0.48 V at ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``); V_TOP at most 1.092 V at
+       ss_cold (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``).
+   * - 21
      - At ss, 1.62 V and 125 C the ladder needs the most voltage while I_top is highest, and no row
        held the TOP mirror in saturation there.
      - serious
      - Ladder and TOP mirror checked at 125 C and 1.62 V for slow and fast process.
      - Row ``top_saturation_hot``: V_SD less V_DSAT of the TOP devices at code 127, at least 50 mV.
-     - Passes: 0.42 V at ss and 0.46 V at ff, at 125 C and 1.62 V. The case did not fail in this
-       design, whose V_TOP is 1.07 V at ss_cold rather than the plan's 1.18 V; the row holds it.
-   * - 13
+     - Passes: 0.383 V at ss and 0.417 V at ff, at 125 C and 1.62 V (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The case did not
+       fail in this design, whose V_TOP is 1.09 V at ss_cold rather than the plan's 1.18 V; the row
+       holds it.
+   * - 22
      - The match figure divided the OUT0 to OUT3 difference by sqrt(2) and read two outputs only.
      - serious
      - ``mismatch_pct`` is the undivided difference of OUT0 and OUT3 in percent of the mean; the

@@ -6,9 +6,11 @@ DAC. The code is a static pin input. It runs from 1.62 to 1.98 V over -40 to 125
 
 The generator is built around a MOSFET-only R-2R current divider of pfet_01v8_lvt pseudo-resistors
 (E. A. Vittoz, "Passive and Parasitic Devices in CMOS", sections "MOS transistor operated as a
-pseudo-resistor" and "Example of application: R-2R D/A converter"). Every ladder device and every on
-switch shares one gate voltage (VSS) and one well (VDD), so the ladder splits its input current as its
-R-2R prototype would, while both of its pseudo-grounds lie past the drain-end pinch-off.
+pseudo-resistor" and "Example of application: R-2R D/A converter"). The divider is segmented: eight
+identical 4-bit R-2R ladders of equal units share the top node, four switched whole by C6, two by C5
+and one by C4, and the last a true 4-bit ladder on C3 to C0, so the three top bits are split by
+symmetry. Every ladder device and every on switch shares one gate voltage (VSS) and one well (VDD),
+while both of the ladder's pseudo-grounds lie past the drain-end pinch-off.
 
 ## Block diagram
 
@@ -16,31 +18,36 @@ R-2R prototype would, while both of its pseudo-grounds lie past the drain-end pi
  VDD ──┬────────────────┬──────────────────────────────────────────┐
        │                │ PB                                       │ WELL = VDD
  ┌─────┴──────┐    ┌────┴───────────────┐                          │
- │ _ref       │ PB │ _mirror, long L    ├─ ITAIL (55 nA) ────────┐ │
+ │ _ref       │ PB │ _mirror, long L    ├─ ITAIL, CTAIL (55 nA) ─┐ │
  │ beta mult. ├───►│ TOP = 8 x I_ref    ├─ ILEVEL (1 x I_ref) ─┐ │ │
  │ + start-up │    └────┬───────────────┘                      │ │ │
  └────────────┘         │ TOP (20 uA)                          │ │ │
                    ┌────┴──────────────┐                       │ │ │
- C0..C6 ─► _drive ─┤ _ladder, R-2R     ├─ DUMP ─ VSS           │ │ │
-          GO, GD   │ all gates at VSS  │                       │ │ │
+ C0..C6 ─► _drive ─┤ _ladder, 8 x 4-bit├─ DUMP ─ VSS           │ │ │
+   22 nets GO, GD  │ R-2R, gates at VSS│                       │ │ │
                    └────┬──────────────┘                       │ │ │
-                        │ NODE (0.21 V)                        │ │ │
+                        │ NODE (0.18 V)                        │ │ │
       ┌─────────────────┴──┐  INN ┌──────────────────────────┐ │ │ │
-      │ _ota, 5T, PMOS in  │◄─────┤ _level: FS-density nfet  │◄┘ │ │
-      │ INP = NODE         │ VREF │ diode over a res_high_po │   │ │
-      │ ITAIL ◄────────────┼──────┤ string with a tap        │   │ │
-      └─────────┬──────────┘      └───────────┬──────────────┘   │ │
-                │ NGATE                       │ VCASC            │ │
-      ┌─────────┴─────────────────────────────┴──────────────┐   │ │
-      │ _sink: M0 (drain NODE), Cc + Rz from NODE to NGATE,  ├── OUT0..OUT3
-      │ four mirrors, each with a cascode at VCASC           │   (0.5 to 1.2 V)
-      └──────────────────────────────────────────────────────┘
+      │ _ota, 5T, PMOS in  │◄─────┤ _level: nfet diode over  │◄┘ │ │
+      │ INP = NODE         │ VREF │ a PTAT drop, tap string  │   │ │
+      │ ITAIL ◄────────────┼──────┤ (PTAT + CTAT, flat)      │   │ │
+      └─────────┬──────────┘      └──────────────────────────┘   │ │
+                │ NGATE                                          │ │
+      ┌─────────┴───────────────────────┐  VCASC ┌────────────┐  │ │
+      │ _sink: M0 (drain NODE), Cc + Rz ├◄───────┤ _casc:     │  │ │
+      │ from NODE to NGATE; four        │        │ replica    │  │ │
+      │ mirrors, each under a cascode   │ NGATE, │ branch, OTA│  │ │
+      │ at VCASC                        ├───────►│ holds its  │  │ │
+      └───────────────┬─────────────────┘ NODE   │ drain at   │  │ │
+                      └── OUT0..OUT3             │ NODE       │  │ │
+                          (0.5 to 1.2 V)         └────────────┘  │ │
 ```
 
 The reference sets I_ref = 2.5 uA, and the mirror feeds 8 I_ref into the ladder's top node. Bit k
 of the code steers 2^k/128 of that current to NODE, and the rest goes to DUMP, so full scale is
 127/128 of TOP. An OTA holds NODE at VREF by driving the gate of the sink M0, and the same gate
-drives four cascoded output mirrors. Each output sinks the code current into its pin.
+drives four cascoded output mirrors. A second, small loop sets the cascodes' gate so that every
+mirror drain sits at NODE's level at every code. Each output sinks the code current into its pin.
 
 ## Pins
 
@@ -55,63 +62,66 @@ drives four cascoded output mirrors. Each output sinks the code current into its
 | cell | file | contents |
 |---|---|---|
 | `codebias_ref` | `cells/codebias_ref.spice` | beta multiplier, 8:1 nfet pair, res_high_po, start-up |
-| `codebias_mirror` | `cells/codebias_mirror.spice` | pfet_01v8 mirror of 16/8 um units |
-| `codebias_ladder` | `cells/codebias_ladder.spice` | 29 pfet_01v8_lvt units of 48/9.6 um, trimmed switches |
-| `codebias_level` | `cells/codebias_level.spice` | full-scale-density diode over a res_high_po tap string |
-| `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet input, 55 nA tail |
-| `codebias_sink` | `cells/codebias_sink.spice` | M0 and four cascoded mirrors of 160/8 um, Cc 9.8 pF, Rz 220 kohm |
-| `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd inverters and buffers |
+| `codebias_mirror` | `cells/codebias_mirror.spice` | pfet_01v8 mirror of 16/8 um units; TOP, ILEVEL and two narrow tails |
+| `codebias_ladder` | `cells/codebias_ladder.spice` | eight 4-bit R-2R copies, 144 pfet_01v8_lvt units of 10/20 um; written by `cells/codebias_ladder.py` |
+| `codebias_level` | `cells/codebias_level.spice` | nfet_01v8 diode over a PTAT res_high_po drop, tap string; VREF 0.18 V, nearly flat |
+| `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet input, 55 nA tail, its well's junction to the substrate |
+| `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors of 160/8 um under 40/2 um cascodes, Cc 9.8 pF, Rz 220 kohm |
+| `codebias_casc` | `cells/codebias_casc.spice` | replica branch at an eighth of the size, 5T OTA driving VCASC, 1.8 pF MIM |
+| `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd: one buf_8 for each of the 22 gate nets, inv_2 for GO |
 | `codebias` | `cells/codebias.spice` | top level with estimated wire loads |
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from the run
-`signoff run signoff/codebias.toml`, which runs every bench at tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Mismatch figures use 30 fixed-seed samples.
-`make bench BENCH=NAME CORNER=CORNER` reruns one bench at one corner.
+All figures below come from the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Mismatch figures use 30 fixed-seed samples. The
+sweep figures come from `signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8`,
+the compliance figure from `signoff sim signoff/codebias.toml compliance --corner ss_cold`, and the
+rest from `signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply
+pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4`. `make bench BENCH=NAME
+CORNER=CORNER` reruns one bench at one corner.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| bad codes, no mismatch | 0 | 0 | 0 | 1 | sweep |
-| DNL, no mismatch (LSB) | | 0.017 | 0.39 | 0.67 | sweep |
-| INL, no mismatch (LSB) | | 0.13 | 0.38 | 0.40 | sweep |
-| worst DNL, 30 samples (LSB) | 0.5 | 0.21 | 0.68 | 0.79 | sweep |
-| worst INL, 30 samples (LSB) | 1.0 | 0.27 | 0.52 | 0.47 | sweep |
-| full scale at 27 C (uA) | 12 to 34 | 19.7 | 17.0 | 23.3 | fullscale |
-| full-scale drift, -40 to 125 C (%) | reported | 42 | 44 | 40 | fullscale |
-| output match, sigma of OUT0 less OUT3 (%) | 1.0 | 0.26 | | | match |
-| compliance shift, 0.5 to 1.2 V (%) | 1.0 | | 0.054 | | compliance |
-| start-up after a 10 us ramp (us) | 20 | 8.1 | 9.4 | 6.8 | startup |
+| bad codes, no mismatch | 0 | 0 | 0 | 0 | sweep |
+| DNL, no mismatch (LSB) | | 0.185 | 0.144 | 0.252 | sweep |
+| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.117 | 0.107 | 0.159 | sweep |
+| worst DNL, 30 samples (LSB) | 0.5 | 0.247 | 0.235 | 0.292 | sweep |
+| worst INL, 30 samples (LSB) | 1.0 | 0.246 | 0.280 | 0.259 | sweep |
+| output to M0 ratio spread (%) | 0.3 at tt | 0.0055 | 0.011 | 1.28 | sweep |
+| lowest mirror drain less NODE (mV) | 0 | -2.0 | -0.02 | -4.6 | sweep |
+| full scale at 27 C (uA) | 12 to 34 | 19.6 | 17.0 | 23.3 | fullscale |
+| full-scale drift, -40 to 125 C (%) | reported | 41.9 | 43.9 | 40.0 | fullscale |
+| compliance shift, 0.5 to 1.2 V (%) | 1.0 at ss_cold | 0.070 | 0.051 | 0.199 | compliance |
+| start-up after a 10 us ramp (us) | 20 | 8.1 | 9.4 | 6.9 | startup |
+| outputs at 90%, from the ramp's start (us) | reported | 170 | 202 | 141 | startup |
 | exit from the zero-current state (us) | 20 | 0.30 | 0.41 | 0.26 | startup |
-| supply current (uA) | 120 | 27.5 | | | supply |
-| worst phase margin, codes 1 to 127 (deg) | 60 | 71.5 | 73.2 | 66.3 | loop |
-| pinch-off margin (V) | 0.15 at ff_hot | | | -0.034 | pinch |
-| NODE level (V) | 0.15 to 0.30 | 0.215 | 0.166 | 0.290 | sweep |
-| V_TOP, highest over the codes (V) | 1.30 at ss_cold | 1.016 | 1.068 | 0.974 | sweep |
+| supply current, codes 0 to 127 (uA) | 120 | 27.6 to 30.0 | 19.5 to 21.2 | 40.5 to 44.1 | supply |
+| worst phase margin, codes 1 to 127 (deg) | 60 | 72.1 | 72.9 | 68.8 | loop |
+| cascode loop, worst phase margin (deg) | 60 | 82.3 | 82.3 | 80.8 | loop |
+| NODE against VREF after release (mV) | 5 | 0.66 | 0.60 | 0.76 | polarity |
+| pinch-off V_P of one arm unit (V) | | 0.540 | 0.659 | 0.408 | pinch |
+| pinch-off margin (V) | 0.15 at ff_hot | 0.361 | 0.477 | 0.228 | pinch |
+| pinch-off margin at 1.62 V (V) | 0.15 at ff_hot | | | 0.179 | pinch |
+| knee margin (V), stretch | 0.15 | 0.195 | 0.155 | 0.121 | pinch |
+| code-64 change, NODE at 0 V to its level (LSB) | reported | -0.028 | -0.037 | -0.028 | pinch |
+| NODE level (V) | 0.15 to 0.30 | 0.178 to 0.180 | 0.181 to 0.182 | 0.179 to 0.180 | sweep |
+| V_TOP, highest over the codes (V) | 1.30 at ss_cold | 1.049 | 1.092 | 1.020 | sweep |
+| 63 to 64 step: glitch peak (LSB), charge (pC) | reported | 20.4, -0.061 | 8.2, -0.043 | 16.5, -0.100 | step |
+| 63 to 64 step: settling to 0.25 LSB (us) | reported | 0.48 | 0.49 | 0.52 | step |
+| unit superposition error (%) | reported | 0.78 | 1.01 | 1.99 | superposition |
+| unit source-end overdrive at 2.5 uA (V) | reported | 0.39 | 0.33 | 0.48 | superposition |
+| gate net load, largest (pF) | reported | 2.12 | 2.38 | 1.88 | gate_load |
 
-An empty cell is a corner at which that row is not run. The pinch-off margin is 0.084 V at tt and
-0.098 V at ss_cold in `make bench BENCH=pinch CORNER=tt` (and `CORNER=ss_cold`).
+An empty cell is a corner at which that row is not run. The compliance figures at tt and ff_hot
+come from the earlier deck, which stepped the pin by 10 mV instead of 50 mV. The output match (30 samples at tt) was
+0.26% sigma for OUT0 less OUT3 in the earlier runs; the sinks did not change since. The knee margin
+is a stretch row and is missed at ff_hot. The runs at the crossing corners are in
+`doc/crossings.md`.
 
-Rows that are not met stand in `signoff/pending` with their reasons. The main open items are the MSB
-weight at ff_hot, where the kit model's split error differs from tt, and the pinch-off margin.
-
-## Testbenches
-
-| bench | what it runs | time at one corner, one sample |
-|---|---|---|
-| `benches/sweep.sp` | 128 codes, one operating point each; `tools/linearity.py` | 7 s |
-| `benches/fullscale.sp` | code 127, then a temperature sweep | 4 s |
-| `benches/match.sp` | code 64, four outputs | 1 s |
-| `benches/compliance.sp` | each output swept 0.5 to 1.2 V at code 127 | 5 s |
-| `benches/startup.sp` | 10 us supply ramp, then the zero-current state | 6 s |
-| `benches/supply.sp` | settled transient at codes 0 and 127 | 2 s |
-| `benches/loop.sp` | loop broken at INP, codes 1, 2, 8, 64, 127; `tools/phase_margin.py` | 2 s |
-| `benches/step.sp` | code steps 127 to 0, 0 to 1, 63 to 64 | 5 s |
-| `benches/pinch.sp` | ladder with NODE forced and swept; `tools/pinch.py` | 10 s |
-| `benches/polarity.sp` | NODE released from 0 V and 0.6 V at codes 1, 64, 127 | 6 s |
-
-The times were taken with `signoff sim signoff/codebias.toml BENCH --corner tt --samples 0` on an
-8-core machine. The whole `signoff run signoff/codebias.toml` took 2 min 15 s there.
+Rows that are not met stand in `signoff/pending` with their reasons: the mirror drains sit a few mV
+below NODE, the model, logic and layout are not built yet, and the whole CI run is longer than its
+30-minute aim.
 
 ## Use
 
@@ -126,7 +136,8 @@ On a fresh machine two commands do the set-up and the work:
 
 Both install the Python packages (numpy, scipy, pytest) if they are missing. `make sweep
 CORNER=ff_hot` sweeps another corner. Like `signoff sim`, `make sweep` exits non-zero when a row that
-the sweep prints is missed at that corner; at tt that is `output_ratio`, which is pending.
+the sweep prints is missed at that corner; at tt that is `mirror_drains` (-2.0 mV), which is pending.
+A sweep takes about 3 minutes at tt and 8 at ss_cold on one core.
 
 ## Scripts
 
@@ -135,7 +146,6 @@ the sweep prints is missed at that corner; at tt that is `output_ratio`, which i
 | `tools/linearity.py` | DNL, INL (endpoint), bad codes and the loop's levels from the sweep; fails on a failed operating point |
 | `tools/phase_margin.py` | phase margin and DC loop gain from the loop bench's AC data |
 | `tools/pinch.py` | pinch-off level and split slope from the pinch bench's sweeps |
-| `tools/ladder_trim.py` | switch trims of the ladder at tt, and the trimmed ladder's DNL at each corner |
 
 ## Documents
 

@@ -141,4 +141,34 @@ The mirror drains still sit 3.9 to 5.0 mV below NODE at tt, 2.0 to 3.2 mV at ss_
 6.9 mV at ff_hot, so the row mirror_drains (at least 0 mV) is missed. About 0.6 to 1.7 mV is the
 cascode OTA's own error, since VCASC sits 0.1 to 0.3 V above the load's diode level at a gain of
 43 dB. The rest, 2.2 to 3.8 mV at tt, is the 40/1 um cascodes' drain-induced shift, because the
-replica's cascode drain is at VDD and the outputs at 0.85 V. No fix yet.
+replica's cascode drain is at VDD and the outputs at 0.85 V. The cascodes at L 2 um (replica 5/2 um)
+cut the shift: the drains now sit 2.0 mV below NODE at tt, 0.02 mV at ss_cold and 4.6 mV at ff_hot
+(`signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8`), so the row is still
+missed and stays in signoff/pending.
+
+## Sweep bench slow with the segmented ladder
+With the 144-unit ladder and one buf_16 on each of the 22 gate nets, the sweep bench's 128 separate
+operating points took about 4.7 s each under signoff (`signoff sim signoff/codebias.toml sweep
+--corner tt`), so one sweep took some 10 minutes and the 93 sweeps of the dnl and inl rows would not
+fit in CI. Under signoff's HSPICE compatibility mode most operating points needed dynamic gmin
+stepping, about 500 Newton iterations each, and the 22 buf_16 cells held 968 of the deck's
+transistors. The bench now makes one DC sweep of a code source whose behavioural sources give the
+seven bits, so each code starts from the last one's solution, and the drive uses buf_8, the smallest
+kit buffer rated for the gate nets' load. One sweep now takes 3 min at tt
+(`signoff sim signoff/codebias.toml sweep --corner tt --samples 0`), with the same figures as before
+to the digits printed. A continuous ramp of the bits between codes, tried in a plain ngspice copy of
+the bench deck (not kept), was slower: 41 gmin steppings over six codes against five. Other plain
+ngspice copies of the deck (not kept) showed where the time goes and that the gmin stepping stays:
+with ideal sources in place of the drive cells each iteration took a third of the time, but the
+iteration count was the same; a fixed VCASC in place of the cascode-bias loop, codes in Gray order,
+and rshunt of 1e10 or 1e9 ohm each left 9 to 20 gmin steppings in 32 codes. With gmin stepping traced,
+the steps stall near 3e-9 S, the conductance of the nanoampere nodes (the OTAs' tails and outputs and
+the start-up's pull-up). The whole CI run therefore stays longer than its aim (signoff/pending,
+ci_time).
+
+## Switch gate load on the drive
+Each copy's GO and GD nets carry five switch gates of 200 um2. `benches/gate_load.sp` reads them at
+1.6 to 1.75 pF on and 1.9 to 2.4 pF off at tt, ss_cold and ff_hot (`signoff sim
+signoff/codebias.toml gate_load --corner tt,ss_cold,ff_hot`). The inv_4 and buf_4 cells of the
+first cut are rated for 0.27 and 0.26 pF at ss, -40 C, 1.60 V, so each net now has a buf_8 (5 pF in
+the tt, ss and ff libraries). The flow check of those loads comes with the logic flow.
