@@ -3,12 +3,24 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
 
-.PHONY: all deps sweep test pytest signoff bench clean
+.PHONY: all layout picture deps sweep test pytest signoff bench clean
 
-# nothing is built from source yet: the model, the logic's flow and the ladder's layout are pending
-all:
-	@echo "codebias: no built views yet (see signoff/pending)"
+# the model and the logic's flow are pending
+all: layout
+
+# ladder layout from the kit's device generators, drawn headless
+layout: build/layout/codebias_ladder.gds
+
+build/layout/codebias_ladder.gds: layout/codebias_ladder.tcl
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/codebias_ladder.tcl
+
+# layout picture for the README, committed with its generator
+picture: layout
+	$(PYTHON) tools/layout_png.py
 
 # python packages of the measurement scripts, installed once
 deps:
@@ -16,11 +28,11 @@ deps:
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 # whole generator swept at one corner
-sweep: deps
+sweep: deps layout
 	signoff sim signoff/codebias.toml sweep --corner $(CORNER) --samples 0
 
 # any bench at one corner, e.g. make bench BENCH=step CORNER=ff_hot
-bench: deps
+bench: deps layout
 	signoff sim signoff/codebias.toml $(BENCH) --corner $(CORNER) --samples 0
 
 pytest: deps

@@ -15,8 +15,9 @@ xsink NODE NGATE VCASC VSS OUT0 OUT1 OUT2 OUT3 codebias_sink
 xcasc VDD VSS NGATE NODE VCASC CTAIL RDRAIN RDRAIN codebias_casc
 
 * wire estimates
-cwire_top TOP VSS 100f
-cwire_node NODE VSS 150f
+* TOP and NODE carry only the wires between blocks: the ladder's own straps come with its extraction.
+cwire_top TOP VSS 50f
+cwire_node NODE VSS 100f
 cwire_ngate NGATE VSS 150f
 cwire_vref VREF VSS 50f
 cwire_vcasc VCASC VSS 100f

@@ -1,19 +1,24 @@
 * codebias_casc
-* Cascode bias: a replica of one output branch (mirror on NGATE under a cascode, an eighth of its
-* size at the same current density, cascode drain at VDD) and a 5T OTA with a pfet_01v8 input pair
+* Cascode bias: a replica of one output branch (one mirror unit on NGATE under one cascode unit,
+* the cascode at 1.25 times the outputs' density, cascode drain at VDD) and a 5T OTA with a pfet_01v8 input pair
 * and nfet_01v8 mirror load, which holds the replica's mirror drain at NODE by driving VCASC, the
 * gate of every cascode. The replica drain (RDRAIN) and the OTA input (SENSE) are separate ports,
 * tied together at the top level, so the loop bench can break the loop between them.
 
 .subckt codebias_casc VDD VSS NGATE NODE VCASC ITAIL RDRAIN SENSE
 * replica mirror
-* 20/8 um is the output mirror's 160/8 over eight, so it runs at the outputs' density and takes
-* 2.5 uA at full scale
+* one 20/8 um unit, where M0 and each output mirror have eight, so it takes an eighth of the
+* output current, 2.5 uA at full scale
 xrm RDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
 * replica cascode
-* 5/2 um is the output cascode's 40/2 over eight, so its V_GS is the outputs'
-xrc VDD VCASC RDRAIN VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+* one 4/2 um unit, where each output cascode has ten: at an eighth of the current it runs at 1.25
+* times the outputs' density, so at the same VCASC each output cascode's source, the mirror drain,
+* sits n UT ln 1.25 (6 to 10 mV from -40 to 125 C in weak inversion) above the replica's drain,
+* which the OTA holds at NODE. With equal units the drains sat 5.3 to 6.9 mV below NODE: the
+* cascodes' drain-induced shift (the replica's drain is at VDD, the outputs' near 0.85 V) and the
+* OTA's finite gain. The ratio is set by unit counts, so the kit's width effects do not enter.
+xrc VDD VCASC RDRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
 
 * input pair, well at VDD
 * INP (NODE) drives the load's diode side, so VCASC falls as RDRAIN rises. The well at VDD

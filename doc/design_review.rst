@@ -56,10 +56,11 @@ named.
        a replica's mirror drain at NODE.
      - ``benches/sweep.sp`` prints ``drain_margin_mv`` (row ``mirror_drains``, min 0) and
        ``ratio_spread_pct`` (row ``output_ratio``, max 0.3%).
-     - Ratio: passes, 0.0055% at tt (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). Drains: open, 2.0 mV below NODE at tt, 0.02 mV at
-       ss_cold and 4.6 mV at ff_hot: part is the cascode OTA's finite gain (43 dB) and the rest the
-       cascodes' drain-induced shift, since the replica's cascode drain is at VDD and the outputs at
-       0.85 V. Listed in ``signoff/pending``.
+     - Passes: ratio spread 0.069% at tt; the lowest mirror drain sits 1.34 mV above NODE at tt,
+       0.71 mV at ss_cold and 2.65 mV at ff_hot (``signoff sim signoff/codebias.toml sweep --corner
+       tt,ss_cold,ff_hot --samples 0 -j 3``). The replica's cascode runs at 1.25 times the outputs'
+       density by unit count, which covers the cascode OTA's finite gain (43 dB) and the cascodes'
+       drain-induced shift (doc/attempts/mirror-drains.md).
    * - 5
      - The loop pins NODE, so the sweep cannot show the pinch-off margin.
      - serious
@@ -160,14 +161,15 @@ named.
        output to M0 ratio moves by 2.1 to 3.1% over the codes and the INL without mismatch reaches 0.38
        LSB at ss_cold.
      - serious
-     - ``codebias_casc``: a replica of one output branch at an eighth of its size, whose mirror drain
-       a 5T OTA holds at NODE by driving VCASC, the gate of every cascode.
+     - ``codebias_casc``: a replica of one output branch (one of the eight mirror units under one
+       cascode unit, so at 1.25 times the outputs' cascode density), whose mirror drain a 5T OTA
+       holds at NODE by driving VCASC, the gate of every cascode.
      - Rows ``output_ratio`` (0.3% at tt), ``inl_nominal`` (0.15 LSB at tt and ss_cold),
        ``casc_loop`` and ``casc_loop_sign`` (the cascode loop at codes 1, 2, 8, 64, 127).
-     - Passes: ratio spread 0.0055% at tt, INL without mismatch 0.117 LSB at tt and 0.107 at ss_cold
-       (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``); the cascode loop's margin is 80.8 to 109.5 degrees at every corner and code, sign +1
-       (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). At ff_hot, which no row sets, the spread is 1.28% (the code-1 ratio is 1.011) and the INL
-       without mismatch 0.159 LSB.
+     - Passes: ratio spread 0.069% at tt, INL without mismatch 0.147 LSB at tt and 0.117 at ss_cold
+       (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3``); the cascode loop's margin is at least 80.7 degrees at every corner and code, sign +1
+       (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). At ff_hot, which no row sets, the spread is 1.11% and the INL
+       without mismatch 0.298 LSB.
    * - 16
      - Copies that end at NODE carry 0.2 to 0.3% less than those at DUMP, from the arms' output
        conductance.
@@ -195,7 +197,7 @@ named.
      - ``benches/step.sp`` ends the glitch where NODE last comes back within 5 mV of VREF, reads the
        overshoot after it and prints the glitch's peak, width and charge.
      - ``benches/step.sp`` (stretch rows ``step_settle`` and ``step_overshoot``).
-     - Printed at tt: a glitch of 20.4 LSB peak for 0.87 us, -0.061 pC, then 9.7% overshoot and
+     - Printed at tt: a glitch of 16.6 LSB peak for 0.87 us, -0.060 pC, then 9.7% overshoot and
        settling within 0.25 LSB 0.48 us after the edge (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The peak grew from 4 LSB with the buf_8
        drivers' faster edges, while the charge stayed near -0.05 pC.
    * - 19

@@ -21,9 +21,9 @@ class SweepError(Exception):
     pass
 
 
-def read_points(path):
+def read_points(path, columns=COLUMNS, what="sweep"):
     if not os.path.isfile(path):
-        raise SweepError(f"no sweep data at {path}")
+        raise SweepError(f"no {what} data at {path}")
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -33,23 +33,33 @@ def read_points(path):
                 values = [float(field) for field in line.split()]
             except ValueError:
                 raise SweepError(f"{path}:{number}: unparsed line: {line.strip()[:60]}")
-            if len(values) != len(COLUMNS):
-                raise SweepError(f"{path}:{number}: {len(values)} columns, expected {len(COLUMNS)}")
+            if len(values) != len(columns):
+                raise SweepError(f"{path}:{number}: {len(values)} columns, expected {len(columns)}")
             rows.append(values)
-    data = np.array(rows)
+    data = np.array(rows).reshape(-1, len(columns))
     if data.shape[0] != CODES:
         raise SweepError(f"{path}: {data.shape[0]} codes, expected {CODES}")
     if not np.all(np.isfinite(data)):
         raise SweepError(f"{path}: a value is not finite")
     if not np.array_equal(data[:, 1], np.arange(CODES)):
         raise SweepError(f"{path}: codes are not 0 to 127 in order")
-    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+    return {name: data[:, i] for i, name in enumerate(columns)}
 
 
 def check_log(text):
     match = FAILED_OP.search(text)
     if match:
         raise SweepError(f"an operating point failed: '{match.group(0).strip()}'")
+
+
+def read_run(folder, points_name, columns=COLUMNS, what="sweep"):
+    """A run's points, once its ngspice log shows that every point converged."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        raise SweepError(f"no ngspice log at {log}")
+    with open(log) as handle:
+        check_log(handle.read())
+    return read_points(os.path.join(folder, points_name), columns, what)
 
 
 def endpoint(current):
@@ -113,12 +123,7 @@ def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     print(f"linearity: reading {folder}", file=sys.stderr)
     try:
-        log = os.path.join(folder, "run.log")
-        if not os.path.isfile(log):
-            raise SweepError(f"no ngspice log at {log}")
-        with open(log) as handle:
-            check_log(handle.read())
-        figures = analyse(read_points(os.path.join(folder, "sweep_points.txt")))
+        figures = analyse(read_run(folder, "sweep_points.txt"))
     except SweepError as error:
         print(f"ERROR: {error}")
         return 1

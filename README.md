@@ -63,11 +63,11 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 |---|---|---|
 | `codebias_ref` | `cells/codebias_ref.spice` | beta multiplier, 8:1 nfet pair, res_high_po, start-up |
 | `codebias_mirror` | `cells/codebias_mirror.spice` | pfet_01v8 mirror of 16/8 um units; TOP, ILEVEL and two narrow tails |
-| `codebias_ladder` | `cells/codebias_ladder.spice` | eight 4-bit R-2R copies, 144 pfet_01v8_lvt units of 10/20 um; written by `cells/codebias_ladder.py` |
+| `codebias_ladder` | `cells/codebias_ladder.spice` | eight 4-bit R-2R copies, 144 pfet_01v8_lvt units of 10/20 um; written by `cells/codebias_ladder.py`; drawn by `layout/codebias_ladder.tcl` |
 | `codebias_level` | `cells/codebias_level.spice` | nfet_01v8 diode over a PTAT res_high_po drop, tap string; VREF 0.18 V, nearly flat |
 | `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet input, 55 nA tail, its well's junction to the substrate |
-| `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors of 160/8 um under 40/2 um cascodes, Cc 9.8 pF, Rz 220 kohm |
-| `codebias_casc` | `cells/codebias_casc.spice` | replica branch at an eighth of the size, 5T OTA driving VCASC, 1.8 pF MIM |
+| `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors, each of eight 20/8 um units, under cascodes of ten 4/2 um units; Cc 9.8 pF, Rz 220 kohm |
+| `codebias_casc` | `cells/codebias_casc.spice` | replica branch of one mirror unit under one cascode unit (1.25 times the outputs' density), 5T OTA driving VCASC, 1.8 pF MIM |
 | `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd: one buf_8 for each of the 22 gate nets, inv_2 for GO |
 | `codebias` | `cells/codebias.spice` | top level with estimated wire loads |
 
@@ -84,22 +84,22 @@ CORNER=CORNER` reruns one bench at one corner.
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | bad codes, no mismatch | 0 | 0 | 0 | 0 | sweep |
-| DNL, no mismatch (LSB) | | 0.185 | 0.144 | 0.252 | sweep |
-| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.117 | 0.107 | 0.159 | sweep |
+| DNL, no mismatch (LSB) | | 0.187 | 0.144 | 0.260 | sweep |
+| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.147 | 0.117 | 0.298 | sweep |
 | worst DNL, 30 samples (LSB) | 0.5 | 0.247 | 0.235 | 0.292 | sweep |
 | worst INL, 30 samples (LSB) | 1.0 | 0.246 | 0.280 | 0.259 | sweep |
-| output to M0 ratio spread (%) | 0.3 at tt | 0.0055 | 0.011 | 1.28 | sweep |
-| lowest mirror drain less NODE (mV) | 0 | -2.0 | -0.02 | -4.6 | sweep |
+| output to M0 ratio spread (%) | 0.3 at tt | 0.069 | 0.030 | 1.11 | sweep |
+| lowest mirror drain less NODE (mV) | 0 | 1.34 | 0.71 | 2.65 | sweep |
 | full scale at 27 C (uA) | 12 to 34 | 19.6 | 17.0 | 23.3 | fullscale |
-| full-scale drift, -40 to 125 C (%) | reported | 41.9 | 43.9 | 40.0 | fullscale |
-| compliance shift, 0.5 to 1.2 V (%) | 1.0 at ss_cold | 0.070 | 0.051 | 0.199 | compliance |
+| full-scale drift, -40 to 125 C (%) | reported | 42.3 | 44.2 | 40.6 | fullscale |
+| compliance shift, 0.5 to 1.2 V (%) | 1.0 at ss_cold | 0.062 | 0.049 | 0.148 | compliance |
 | start-up after a 10 us ramp (us) | 20 | 8.1 | 9.4 | 6.9 | startup |
 | outputs at 90%, from the ramp's start (us) | reported | 170 | 202 | 141 | startup |
 | exit from the zero-current state (us) | 20 | 0.30 | 0.41 | 0.26 | startup |
 | supply current, codes 0 to 127 (uA) | 120 | 27.6 to 30.0 | 19.5 to 21.2 | 40.5 to 44.1 | supply |
-| worst phase margin, codes 1 to 127 (deg) | 60 | 72.1 | 72.9 | 68.8 | loop |
-| cascode loop, worst phase margin (deg) | 60 | 82.3 | 82.3 | 80.8 | loop |
-| NODE against VREF after release (mV) | 5 | 0.66 | 0.60 | 0.76 | polarity |
+| worst phase margin, codes 1 to 127 (deg) | 60 | 72.1 | 72.9 | 68.6 | loop |
+| cascode loop, worst phase margin (deg) | 60 | 82.3 | 82.3 | 80.7 | loop |
+| NODE against VREF after release (mV) | 5 | 0.66 | 0.59 | 0.76 | polarity |
 | pinch-off V_P of one arm unit (V) | | 0.540 | 0.659 | 0.408 | pinch |
 | pinch-off margin (V) | 0.15 at ff_hot | 0.361 | 0.477 | 0.228 | pinch |
 | pinch-off margin at 1.62 V (V) | 0.15 at ff_hot | | | 0.179 | pinch |
@@ -107,25 +107,53 @@ CORNER=CORNER` reruns one bench at one corner.
 | code-64 change, NODE at 0 V to its level (LSB) | reported | -0.028 | -0.037 | -0.028 | pinch |
 | NODE level (V) | 0.15 to 0.30 | 0.178 to 0.180 | 0.181 to 0.182 | 0.179 to 0.180 | sweep |
 | V_TOP, highest over the codes (V) | 1.30 at ss_cold | 1.049 | 1.092 | 1.020 | sweep |
-| 63 to 64 step: glitch peak (LSB), charge (pC) | reported | 20.4, -0.061 | 8.2, -0.043 | 16.5, -0.100 | step |
-| 63 to 64 step: settling to 0.25 LSB (us) | reported | 0.48 | 0.49 | 0.52 | step |
+| 63 to 64 step: glitch peak (LSB), charge (pC) | reported | 16.6, -0.060 | 7.8, -0.043 | 14.3, -0.097 | step |
+| 63 to 64 step: settling to 0.25 LSB (us) | reported | 0.48 | 0.49 | 0.51 | step |
 | unit superposition error (%) | reported | 0.78 | 1.01 | 1.99 | superposition |
 | unit source-end overdrive at 2.5 uA (V) | reported | 0.39 | 0.33 | 0.48 | superposition |
 | gate net load, largest (pF) | reported | 2.12 | 2.38 | 1.88 | gate_load |
 
-An empty cell is a corner at which that row is not run. The compliance figures at tt and ff_hot
-come from the earlier deck, which stepped the pin by 10 mV instead of 50 mV. The output match (30 samples at tt) was
-0.26% sigma for OUT0 less OUT3 in the earlier runs; the sinks did not change since. The knee margin
+An empty cell is a corner at which that row is not run. The output match (30 samples at tt, `signoff sim
+signoff/codebias.toml match --corner tt`) is 0.28% sigma for OUT0 less OUT3, and 0.19 to 0.27% for
+the other five pairs. The knee margin
 is a stretch row and is missed at ff_hot. The runs at the crossing corners are in
 `doc/crossings.md`.
 
-Rows that are not met stand in `signoff/pending` with their reasons: the mirror drains sit a few mV
-below NODE, the model, logic and layout are not built yet, and the whole CI run is longer than its
-30-minute aim.
+Rows that are not met stand in `signoff/pending` with their reasons: the model and the logic are
+not built yet, two rows are missed at crossing corners outside CI (the output ratio at ff and 125 C,
+and the mirror drains at ss, 1.98 V, -40 C), and the whole CI run is longer than its 30-minute aim.
+
+## Layout
+
+The ladder is drawn by `layout/codebias_ladder.tcl` (`make layout` writes
+`build/layout/codebias_ladder.gds`) from the kit's pfet_01v8_lvt generator. Each 4-bit copy takes
+one column of 18 units, placed in the same order in every column. The columns run dummy, 4, 6a, 5a,
+6b, 6c, 5b, 6d, lo, dummy, so the four C6 copies and the two C5 copies have their centroids at the
+array's centre and the C4 copy and the 4-bit copy sit symmetric about it. A dummy row closes the
+top and bottom (56 dummies in all, every terminal at WELL). One n-well holds everything, tied by an
+n-tap ring and a tap strip between rows. Each copy's own nets run on metal2 tracks inside its
+column, TOP, NODE, DUMP and VG cross the array on metal3 straps, and the gate nets leave at the top
+edge on metal2.
+
+![ladder layout](doc/ladder_layout.png)
+
+`doc/ladder_layout.png` is made by `make picture` (`tools/layout_png.py`).
+
+| figure | value | run |
+|---|---|---|
+| size | 217.7 x 243.3 um (0.053 mm2) | `signoff run signoff/ladder.toml` |
+| Magic and KLayout DRC, netgen LVS | no DRC error; netgen: circuits match uniquely | `signoff run signoff/ladder.toml` |
+| ladder alone, worst DNL of 30 samples (LSB), extracted | 0.230 at tt, 0.208 at ss_cold, 0.284 at ff_hot (limit 0.35) | `signoff run signoff/ladder.toml` |
+
+The ladder bench (`benches/ladder.sp`) feeds the extracted ladder from the real reference, mirror
+and drive, holds NODE at VREF with an ideal buffer and reads NODE's current over the 128 codes.
+In `signoff/codebias.toml` the ladder has its layout key, so every bench of the generator simulates
+the ladder extracted (capacitance only), while the other blocks are still schematics.
 
 ## Use
 
-You need the `signoff` tool, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the
+You need the `signoff` tool, ngspice 45, Magic, netgen, KLayout and the SKY130 PDK under
+`$PDK_ROOT`. `signoff` is the
 project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
 
@@ -134,10 +162,12 @@ On a fresh machine two commands do the set-up and the work:
     make sweep      # whole generator, all 128 codes at tt, prints bad_codes, DNL and INL
     make test       # pytest, then signoff run on each configuration in signoff/
 
-Both install the Python packages (numpy, scipy, pytest) if they are missing. `make sweep
+Both install the Python packages (numpy, scipy, pytest) if they are missing, and both draw the
+ladder first (`make layout`), because every bench simulates it extracted. `make sweep
 CORNER=ff_hot` sweeps another corner. Like `signoff sim`, `make sweep` exits non-zero when a row that
-the sweep prints is missed at that corner; at tt that is `mirror_drains` (-2.0 mV), which is pending.
-A sweep takes about 3 minutes at tt and 8 at ss_cold on one core.
+the sweep prints is missed at that corner. Rows set at fewer corners (`inl_nominal`, `output_ratio`)
+are judged at every corner that you give, so at ff_hot they read as missed.
+A sweep takes about 3 minutes at tt on one core.
 
 ## Scripts
 
@@ -146,6 +176,8 @@ A sweep takes about 3 minutes at tt and 8 at ss_cold on one core.
 | `tools/linearity.py` | DNL, INL (endpoint), bad codes and the loop's levels from the sweep; fails on a failed operating point |
 | `tools/phase_margin.py` | phase margin and DC loop gain from the loop bench's AC data |
 | `tools/pinch.py` | pinch-off level and split slope from the pinch bench's sweeps |
+| `tools/ladder_split.py` | DNL, INL and the 63 to 64 step of the ladder bench's NODE current |
+| `tools/layout_png.py` | the layout picture, from the GDS that `make layout` writes |
 
 ## Documents
 

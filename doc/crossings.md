@@ -13,36 +13,37 @@ which includes `signoff/codebias.toml`, so every bench and row is the project's 
 
 Slow and cold at 1.62 V with high passives is ss_cold itself, so it runs in CI.
 
-Command, run once on the schematic, no mismatch (16 min 40 s on 8 cores):
+Command, run once on the schematic, no mismatch (9 min 3 s with six runs at a time on 8 cores):
 
     signoff sim doc/crossings/crossings.toml sweep fullscale startup loop pinch compliance \
-        --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 0 -j 7
+        --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 0 -j 6
 
 The benches cover every block: the sweep (ladder, drive, level, OTA, sink, cascode bias), fullscale
 (reference, mirror), startup (reference, start-up), loop (both loops), pinch (ladder units against
 NODE's level) and compliance (sink outputs). Rows given fewer corners in `signoff/codebias.toml` ran
-at all four here, because `--corner` replaces each row's corners.
+at all four here, because `--corner` replaces each row's corners. The figures below are from the
+run on the sinks and replica built of equal units (doc/attempts/mirror-drains.md, attempt 6).
 
 ## Figures
 
 | figure | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
 | bad codes | 0 | 0 | 0 | 0 | 0 |
-| DNL, no mismatch (LSB) | | 0.152 | 0.238 | 0.138 | 0.254 |
-| INL, no mismatch (LSB) | 0.15 | 0.114 | 0.135 | 0.101 | 0.143 |
+| DNL, no mismatch (LSB) | | 0.152 | 0.246 | 0.138 | 0.260 |
+| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.123 | 0.307 | 0.114 | 0.250 |
 | NODE level (V) | 0.15 to 0.30 | 0.184 to 0.185 | 0.176 to 0.178 | 0.184 to 0.185 | 0.174 to 0.176 |
 | V_TOP (V) | 1.30 | 1.148 | 0.971 | 1.130 | 0.956 |
-| code 0 output (LSB) | 0.5 | 0.0006 | 0.0079 | 0.0004 | 0.0100 |
-| mirror drain less NODE (mV) | 0 | -1.65 | -2.82 | 0.05 | -4.68 |
-| output to M0 ratio spread (%) | 0.3 at tt | 0.008 | 1.29 | 0.009 | 1.63 |
-| full scale at 27 C (uA) | 12 to 34 | 17.7 | 22.3 | 22.8 | 17.3 |
-| full scale at the corner's temperature (uA) | | 14.7 | 27.7 | 18.8 | 21.4 |
-| compliance shift, 0.5 to 1.2 V (%) | 1.0 | 0.050 | 0.198 | 0.051 | 0.159 |
+| code 0 output (LSB) | 0.5 | 0.0007 | 0.0081 | 0.0005 | 0.0104 |
+| mirror drain less NODE (mV) | 0 | -0.91 | 4.46 | 0.77 | 2.62 |
+| output to M0 ratio spread (%) | 0.3 at tt | 0.038 | 1.15 | 0.038 | 1.49 |
+| full scale at 27 C (uA) | 12 to 34 | 17.8 | 22.3 | 22.9 | 17.3 |
+| full scale at the corner's temperature (uA) | | 14.7 | 27.9 | 18.8 | 21.5 |
+| compliance shift, 0.5 to 1.2 V (%) | 1.0 | 0.048 | 0.148 | 0.048 | 0.121 |
 | start-up after the ramp (us) | 20 | 7.9 | 8.0 | 9.4 | 6.8 |
 | exit from the zero-current state (us) | 20 | 0.22 | 0.39 | 0.41 | 0.26 |
-| outputs at 90% (us) | | 178 | 150 | 189 | 154 |
-| worst phase margin, main loop (deg) | 60 | 73.4 | 68.5 | 70.1 | 71.3 |
-| worst phase margin, cascode loop (deg) | 60 | 82.1 | 80.7 | 80.6 | 82.3 |
+| outputs at 90% (us) | | 179 | 151 | 189 | 155 |
+| worst phase margin, main loop (deg) | 60 | 73.4 | 68.3 | 70.1 | 71.1 |
+| worst phase margin, cascode loop (deg) | 60 | 82.2 | 80.6 | 80.6 | 82.3 |
 | pinch-off V_P (V) | | 0.710 | 0.356 | 0.659 | 0.408 |
 | pinch-off margin (V) | 0.15 | 0.525 | 0.179 | 0.474 | 0.232 |
 | knee margin (V), stretch | 0.15 | 0.150 | 0.090 | 0.181 | 0.117 |
@@ -52,12 +53,18 @@ at all four here, because `--corner` replaces each row's corners.
 
 - Every block works at all four corners: no bad code, both loops stable with sign +1, the
   reference starts, NODE stays in its window, and the pinch-off margin holds.
-- `mirror_drains` is missed at three of them (down to -4.68 mV at ff_rc_high), as at tt and ff_hot.
-  It was already listed in `signoff/pending`; the crossing figures are added there.
-- `output_ratio` (0.3%, set at tt by the design review) reads 1.29% at ff_hot_lv and 1.63% at
-  ff_rc_high, as 1.28% at ff_hot. The spread comes from code 1, whose ratio is 1.012 to 1.015 there,
-  while codes 16 to 127 stay within 0.16% of 1. At 125 C each output already sinks 0.008 to
+- `mirror_drains` is missed at ss_cold_hv, where the drains sit 0.91 mV below NODE. At 1.98 V the
+  replica's cascode drain, at VDD, is 1.13 V above the outputs' and its drain-induced shift grows,
+  while at -40 C the 1.25 density ratio gives only about 6 mV. A higher ratio would cost INL at tt,
+  about 0.03 LSB a mV, where `inl_nominal` has 3 mLSB left. Listed in `signoff/pending`
+  (crossing_mirror_drains).
+- `output_ratio` (0.3%, set at tt by the design review) reads 1.15% at ff_hot_lv and 1.49% at
+  ff_rc_high, as 1.11% at ff_hot. The spread comes from code 1, whose ratio is 1.013 to 1.017 there,
+  while codes 16 to 127 stay within 0.15 to 0.44% of 1. At 125 C each output already sinks 0.008 to
   0.010 LSB at code 0 (the code0_leakage figure), about 1% of code 1's current.
   Not mended in this step; listed in `signoff/pending` (crossing_output_ratio).
+- The INL without mismatch is 0.307 LSB at ff_hot_lv and 0.250 at ff_rc_high. Row `inl_nominal`
+  is set at tt and ss_cold only, so these gate nothing. The drains sit 2.6 to 4.5 mV above NODE
+  there, and the 20/8 um mirrors' low Early voltage turns that into a gain that grows with the code.
 - `pinch_knee`, a stretch row, is missed at ff_hot_lv (0.090 V) and ff_rc_high (0.117 V), as at
   ff_hot (0.121 V). The EKV margin, which is the binding row, holds at 0.179 V and more.

@@ -143,8 +143,15 @@ cascode OTA's own error, since VCASC sits 0.1 to 0.3 V above the load's diode le
 43 dB. The rest, 2.2 to 3.8 mV at tt, is the 40/1 um cascodes' drain-induced shift, because the
 replica's cascode drain is at VDD and the outputs at 0.85 V. The cascodes at L 2 um (replica 5/2 um)
 cut the shift: the drains now sit 2.0 mV below NODE at tt, 0.02 mV at ss_cold and 4.6 mV at ff_hot
-(`signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8`), so the row is still
-missed and stays in signoff/pending.
+(`signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8`), so the row was still
+missed. A narrower replica cascode (4.4 to 4.5 um) lifted the drains above NODE, but rested on the
+kit's width terms between 4.4 and 40 um and left 0.4 mV at ff_hot. Every mirror and cascode is now
+built of the replica's own units: the mirrors of eight 20/8 um units against the replica's one, the
+cascodes of ten 4/2 um units against its one, so the replica's cascode runs at 1.25 times the
+outputs' density by count, and the drains sit n UT ln 1.25 higher, 1.34, 0.71 and 2.65 mV above
+NODE at tt, ss_cold and ff_hot. A drain above NODE costs INL, about 0.03 LSB a mV at tt, as the
+20/8 um mirrors at 0.18 V have an Early voltage of only 3 to 5 V, so the ratio is kept near the
+least that holds ff_hot at 0 (doc/attempts/mirror-drains.md).
 
 ## Sweep bench slow with the segmented ladder
 With the 144-unit ladder and one buf_16 on each of the 22 gate nets, the sweep bench's 128 separate
@@ -172,3 +179,19 @@ Each copy's GO and GD nets carry five switch gates of 200 um2. `benches/gate_loa
 signoff/codebias.toml gate_load --corner tt,ss_cold,ff_hot`). The inv_4 and buf_4 cells of the
 first cut are rated for 0.27 and 0.26 pF at ss, -40 C, 1.60 V, so each net now has a buf_8 (5 pF in
 the tt, ss and ff libraries). The flow check of those loads comes with the logic flow.
+
+## Ladder layout
+The ladder is drawn by `layout/codebias_ladder.tcl` from the kit's pfet_01v8_lvt generator, one
+copy a column in the order dummy, 4, 6a, 5a, 6b, 6c, 5b, 6d, lo, dummy, with a dummy row at the top
+and bottom (56 dummies), in 217.7 x 243.3 um. Three faults were met on the way to a clean
+`signoff run signoff/ladder.toml`:
+
+- Magic's DRC found mcon.2 and met1.1 errors at the corners of the n-tap ring. The kit's
+  `sky130::guard_ring` draws its contact strips at full length on all four sides when the via
+  coverage is 100%, so they overlap at the corners. A coverage of 99% leaves the li ring whole and
+  ends the strips short of the corners.
+- LU.3 (p-diffusion within 15 um of an n-tap) failed 342 times with taps only in the outer ring,
+  since the inner units lie up to 120 um from it. An n-tap strip in every 2 um gap between rows,
+  joined to the ring, puts every unit within 6 um of a tap and adds no area.
+- Magic's extraction warns "device missing 1 terminal" for the 56 dummies, whose drain and source
+  are one node. LVS drops them as shorted dummies, so the warning is expected.
