@@ -103,9 +103,10 @@ named.
      - One ngspice process a sample, one DC sweep of the code (128 points), only the needed vectors
        saved.
      - Bench times in the README; the whole ``signoff run`` within 25 minutes on 8 cores.
-     - Open: with the 144-unit ladder most points need gmin stepping under signoff, and one sweep
-       takes 3 min at tt and about 8 min at ss_cold. The 93 sweeps of the function, dnl and inl rows took
-       75 min 46 s on 8 cores (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). Listed in ``signoff/pending`` (ci_time).
+     - Open: with the 144-unit ladder most points need gmin stepping under signoff. One sweep took
+       1.2 to 3.7 min in the CI run (the bench times are in the README), and the whole ``.ci/run`` on a
+       clean clone took 30 min 23 s on 8 cores, 26 min 49 s of it in ``signoff run
+       signoff/codebias.toml``. Listed in ``signoff/pending`` (ci_time).
    * - 10
      - At code 0 the OTA rails NGATE to VSS, and the next code must slew back.
      - moderate

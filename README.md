@@ -73,51 +73,56 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Mismatch figures use 30 fixed-seed samples. The
-sweep figures come from `signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8`,
-the compliance figure from `signoff sim signoff/codebias.toml compliance --corner ss_cold`, and the
-rest from `signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply
-pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4`. `make bench BENCH=NAME
-CORNER=CORNER` reruns one bench at one corner.
+Figures are given at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
+The three corner columns come from the schematic of every block, in runs of `signoff sim`: the
+sweep figures from `signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot --samples 0
+-j 3`, and the rest from `signoff sim signoff/codebias.toml loop step startup polarity fullscale
+compliance supply pinch --corner tt,ss_cold,ff_hot -j 6` (superposition and gate_load from the same
+command with those benches). The last column comes from the CI run (`make test`, which runs
+`signoff run signoff/codebias.toml`), in which the ladder is simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics. It gives tt / ss_cold / ff_hot at
+the corners where each row runs, and a dash where it does not. Mismatch figures use 30 fixed-seed
+samples, and the DNL and INL over samples were run on the extracted ladder only. `make bench BENCH=NAME CORNER=CORNER` reruns one
+bench at one corner.
 
-| figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| bad codes, no mismatch | 0 | 0 | 0 | 0 | sweep |
-| DNL, no mismatch (LSB) | | 0.187 | 0.144 | 0.260 | sweep |
-| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.147 | 0.117 | 0.298 | sweep |
-| worst DNL, 30 samples (LSB) | 0.5 | 0.247 | 0.235 | 0.292 | sweep |
-| worst INL, 30 samples (LSB) | 1.0 | 0.246 | 0.280 | 0.259 | sweep |
-| output to M0 ratio spread (%) | 0.3 at tt | 0.069 | 0.030 | 1.11 | sweep |
-| lowest mirror drain less NODE (mV) | 0 | 1.34 | 0.71 | 2.65 | sweep |
-| full scale at 27 C (uA) | 12 to 34 | 19.6 | 17.0 | 23.3 | fullscale |
-| full-scale drift, -40 to 125 C (%) | reported | 42.3 | 44.2 | 40.6 | fullscale |
-| compliance shift, 0.5 to 1.2 V (%) | 1.0 at ss_cold | 0.062 | 0.049 | 0.148 | compliance |
-| start-up after a 10 us ramp (us) | 20 | 8.1 | 9.4 | 6.9 | startup |
-| outputs at 90%, from the ramp's start (us) | reported | 170 | 202 | 141 | startup |
-| exit from the zero-current state (us) | 20 | 0.30 | 0.41 | 0.26 | startup |
-| supply current, codes 0 to 127 (uA) | 120 | 27.6 to 30.0 | 19.5 to 21.2 | 40.5 to 44.1 | supply |
-| worst phase margin, codes 1 to 127 (deg) | 60 | 72.1 | 72.9 | 68.6 | loop |
-| cascode loop, worst phase margin (deg) | 60 | 82.3 | 82.3 | 80.7 | loop |
-| NODE against VREF after release (mV) | 5 | 0.66 | 0.59 | 0.76 | polarity |
-| pinch-off V_P of one arm unit (V) | | 0.540 | 0.659 | 0.408 | pinch |
-| pinch-off margin (V) | 0.15 at ff_hot | 0.361 | 0.477 | 0.228 | pinch |
-| pinch-off margin at 1.62 V (V) | 0.15 at ff_hot | | | 0.179 | pinch |
-| knee margin (V), stretch | 0.15 | 0.195 | 0.155 | 0.121 | pinch |
-| code-64 change, NODE at 0 V to its level (LSB) | reported | -0.028 | -0.037 | -0.028 | pinch |
-| NODE level (V) | 0.15 to 0.30 | 0.178 to 0.180 | 0.181 to 0.182 | 0.179 to 0.180 | sweep |
-| V_TOP, highest over the codes (V) | 1.30 at ss_cold | 1.049 | 1.092 | 1.020 | sweep |
-| 63 to 64 step: glitch peak (LSB), charge (pC) | reported | 16.6, -0.060 | 7.8, -0.043 | 14.3, -0.097 | step |
-| 63 to 64 step: settling to 0.25 LSB (us) | reported | 0.48 | 0.49 | 0.51 | step |
-| unit superposition error (%) | reported | 0.78 | 1.01 | 1.99 | superposition |
-| unit source-end overdrive at 2.5 uA (V) | reported | 0.39 | 0.33 | 0.48 | superposition |
-| gate net load, largest (pF) | reported | 2.12 | 2.38 | 1.88 | gate_load |
+| figure | limit | tt | ss_cold | ff_hot | extracted ladder, tt / ss_cold / ff_hot | bench |
+|---|---|---|---|---|---|---|
+| bad codes, no mismatch | 0 | 0 | 0 | 0 | 0 / 0 / 0 | sweep |
+| DNL, no mismatch (LSB) | | 0.187 | 0.144 | 0.260 | 0.186 / 0.144 / 0.260 | sweep |
+| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.147 | 0.117 | 0.298 | 0.147 / 0.117 / 0.298 | sweep |
+| worst DNL, 30 samples (LSB) | 0.5 | | | | 0.218 / 0.196 / 0.282 | sweep |
+| worst INL, 30 samples (LSB) | 1.0 | | | | 0.239 / 0.231 / 0.401 | sweep |
+| output to M0 ratio spread (%) | 0.3 at tt | 0.069 | 0.030 | 1.11 | 0.069 / - / - | sweep |
+| lowest mirror drain less NODE (mV) | 0 | 1.34 | 0.71 | 2.65 | 1.34 / 0.71 / 2.65 | sweep |
+| full scale at 27 C (uA) | 12 to 34 | 19.6 | 17.0 | 23.3 | 19.6 / 17.0 / 23.3 | fullscale |
+| full-scale drift, -40 to 125 C (%) | reported | 42.3 | 44.2 | 40.6 | 42.3 / 44.2 / 40.6 | fullscale |
+| compliance shift, 0.5 to 1.2 V (%) | 1.0 at ss_cold | 0.062 | 0.049 | 0.148 | - / 0.049 / - | compliance |
+| start-up after a 10 us ramp (us) | 20 | 8.1 | 9.4 | 6.9 | 8.1 / 9.4 / 6.9 | startup |
+| outputs at 90%, from the ramp's start (us) | reported | 170 | 202 | 141 | 170 / 202 / 141 | startup |
+| exit from the zero-current state (us) | 20 | 0.30 | 0.41 | 0.26 | 0.30 / 0.41 / 0.26 | startup |
+| supply current, codes 0 to 127 (uA) | 120 at tt | 27.6 to 30.0 | 19.5 to 21.2 | 40.5 to 44.1 | 27.6 to 30.0 / - / - | supply |
+| worst phase margin, codes 1 to 127 (deg) | 60 | 72.1 | 72.9 | 68.6 | 71.4 / 72.3 / 67.7 | loop |
+| cascode loop, worst phase margin (deg) | 60 | 82.3 | 82.3 | 80.7 | 82.2 / 82.2 / 80.6 | loop |
+| NODE against VREF after release (mV) | 5 | 0.66 | 0.59 | 0.76 | 0.66 / 0.59 / 0.76 | polarity |
+| pinch-off V_P of one arm unit (V) | | 0.540 | 0.659 | 0.408 | 0.540 / 0.659 / 0.408 | pinch |
+| pinch-off margin (V) | 0.15 at ff_hot | 0.361 | 0.477 | 0.228 | 0.361 / 0.477 / 0.228 | pinch |
+| pinch-off margin at 1.62 V (V) | 0.15 at ff_hot | | | 0.179 | - / - / 0.179 | pinch |
+| knee margin (V), stretch | 0.15 | 0.195 | 0.155 | 0.121 | 0.195 / 0.155 / 0.121 | pinch |
+| code-64 change, NODE at 0 V to its level (LSB) | reported | -0.028 | -0.037 | -0.028 | -0.028 / -0.037 / -0.028 | pinch |
+| NODE level (V) | 0.15 to 0.30 | 0.178 to 0.180 | 0.181 to 0.182 | 0.179 to 0.180 | 0.178 to 0.180 / 0.181 to 0.182 / 0.179 to 0.180 | sweep |
+| V_TOP, highest over the codes (V) | 1.30 at ss_cold | 1.049 | 1.092 | 1.020 | 1.049 / 1.092 / 1.020 | sweep |
+| 63 to 64 step: glitch peak (LSB), charge (pC) | reported | 16.6, -0.060 | 7.8, -0.043 | 14.3, -0.097 | 13.3, -0.082 / 6.3, -0.063 / 11.2, -0.122 | step |
+| 63 to 64 step: settling to 0.25 LSB (us) | reported | 0.48 | 0.49 | 0.51 | 0.61 / 0.65 / 0.63 | step |
+| unit superposition error (%) | reported | 0.78 | 1.01 | 1.99 | 0.78 / 1.01 / 1.99 | superposition |
+| unit source-end overdrive at 2.5 uA (V) | reported | 0.39 | 0.33 | 0.48 | 0.39 / 0.33 / 0.48 | superposition |
+| gate net load, largest (pF) | reported | 2.12 | 2.38 | 1.88 | 2.21 / 2.48 / 1.97 | gate_load |
 
-An empty cell is a corner at which that row is not run. The output match (30 samples at tt, `signoff sim
-signoff/codebias.toml match --corner tt`) is 0.28% sigma for OUT0 less OUT3, and 0.19 to 0.27% for
-the other five pairs. The knee margin
-is a stretch row and is missed at ff_hot. The runs at the crossing corners are in
-`doc/crossings.md`.
+An empty cell is a corner at which that row was not run on the schematic. The DC figures do not
+move with the extracted capacitance, while the step's glitch widens and its settling grows by
+0.13 to 0.16 us. The output match (30 samples at tt) is 0.28% sigma for OUT0 less OUT3 and 0.19 to
+0.27% for the other five pairs on the schematic (`signoff sim signoff/codebias.toml match --corner
+tt`), and 0.29% and 0.27 to 0.30% on the extracted ladder (CI run). The knee margin is a stretch row
+and is missed at ff_hot. The runs at the crossing corners are in `doc/crossings.md`.
 
 Rows that are not met stand in `signoff/pending` with their reasons: the model and the logic are
 not built yet, two rows are missed at crossing corners outside CI (the output ratio at ff and 125 C,
@@ -168,6 +173,30 @@ CORNER=ff_hot` sweeps another corner. Like `signoff sim`, `make sweep` exits non
 the sweep prints is missed at that corner. Rows set at fewer corners (`inl_nominal`, `output_ratio`)
 are judged at every corner that you give, so at ff_hot they read as missed.
 A sweep takes about 3 minutes at tt on one core.
+
+## Bench times
+
+The times below are each run's wall time in the CI run of `signoff run signoff/codebias.toml`
+(from the times at which its deck and its log were written), with eight runs at a time on 8 cores.
+The whole `.ci/run` on a clean clone took 30 min 23 s, of which 26 min 49 s went to the codebias
+rows and 2 min 14 s to the ladder's rows (`signoff run signoff/ladder.toml`). The 90 mismatch sweeps are 86%
+of the run time.
+
+| bench | tt (s) | ss_cold (s) | ff_hot (s) | runs in CI |
+|---|---|---|---|---|
+| sweep, no mismatch | 114 | 225 | 117 | 3 |
+| sweep, one mismatch sample (mean) | 119 | 168 | 74 | 90 |
+| pinch | 124 | 103 | 102 to 107 | 4 |
+| startup | 79 | 89 | 86 | 3 |
+| polarity | 49 | 48 | 47 | 3 |
+| step | 45 | 42 | 42 | 3 |
+| fullscale | 27 | 28 to 46 | 20 to 37 | 8 |
+| loop | 13 | 14 | 10 | 3 |
+| supply | 10 | | | 1 |
+| compliance | | 7 | | 1 |
+| match, one sample | 2.2 | | | 30 |
+| superposition, gate_load | under 1 | under 1 | under 1 | 6 |
+| ladder (signoff/ladder.toml), one sample | | | | 90 in 134 s |
 
 ## Scripts
 
