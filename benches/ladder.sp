@@ -15,22 +15,8 @@ xlev ILEVEL VREF 0 codebias_level
 vtail ITAIL 0 0.9
 vctail CTAIL 0 0.9
 
-* code pins, each from a 1 kohm source, one DC sweep of CODE as in the sweep bench
-vcode CODE 0 0
-bc0 cs0 0 v = v(VDD)*(floor((v(CODE)+0.5)/1)-2*floor((v(CODE)+0.5)/2))
-bc1 cs1 0 v = v(VDD)*(floor((v(CODE)+0.5)/2)-2*floor((v(CODE)+0.5)/4))
-bc2 cs2 0 v = v(VDD)*(floor((v(CODE)+0.5)/4)-2*floor((v(CODE)+0.5)/8))
-bc3 cs3 0 v = v(VDD)*(floor((v(CODE)+0.5)/8)-2*floor((v(CODE)+0.5)/16))
-bc4 cs4 0 v = v(VDD)*(floor((v(CODE)+0.5)/16)-2*floor((v(CODE)+0.5)/32))
-bc5 cs5 0 v = v(VDD)*(floor((v(CODE)+0.5)/32)-2*floor((v(CODE)+0.5)/64))
-bc6 cs6 0 v = v(VDD)*(floor((v(CODE)+0.5)/64)-2*floor((v(CODE)+0.5)/128))
-rc0 cs0 C0 1k
-rc1 cs1 C1 1k
-rc2 cs2 C2 1k
-rc3 cs3 C3 1k
-rc4 cs4 C4 1k
-rc5 cs5 C5 1k
-rc6 cs6 C6 1k
+* code pins swept through every code
+.include $ROOT/benches/code_sweep.inc
 xdrv VDD 0 C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_drive
 
 * ladder with DUMP and VG at VSS, well at VDD
