@@ -77,9 +77,11 @@ named.
      - Units of 200 um2 (10/20 um) in a segmented ladder, where the three top bits are split by the
        copies' symmetry (finding 12).
      - Rows ``dnl`` and ``inl`` (30 samples a corner); stretch row ``msb_step_sigma``.
-     - Passes on the schematic: worst DNL of 30 samples 0.247, 0.235 and 0.292 LSB at tt, ss_cold and
-       ff_hot; worst INL 0.246, 0.280 and 0.259 LSB; sigma of the 63 to 64 step 0.051, 0.079 and 0.033
-       LSB (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). The rows run on the schematic until the ladder is drawn.
+     - Passes on the extracted ladder: worst DNL of 30 samples 0.218, 0.196 and 0.282 LSB at tt,
+       ss_cold and ff_hot; worst INL 0.239, 0.231 and 0.401 LSB; sigma of the 63 to 64 step 0.050,
+       0.077 and 0.032 LSB (``signoff run signoff/codebias.toml``, the CI run). On the schematic,
+       before the sinks were built of units, the worst DNL was 0.247, 0.235 and 0.292 LSB
+       (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``).
    * - 7
      - The output-match budget used strong-inversion mismatch, but the sinks run in weak to
        moderate inversion.
@@ -132,8 +134,9 @@ named.
        4-bit ladder on C3 to C0. ``cells/codebias_ladder.py`` writes the cell.
      - Rows ``function``, ``dnl`` and ``inl`` at tt, ss_cold and ff_hot over 30 samples;
        ``benches/superposition.sp`` prints the cards' error (stretch row ``unit_superposition``).
-     - Passes on the schematic: no bad code at any corner, DNL without mismatch 0.185, 0.144 and 0.252
-       LSB, worst DNL of 30 samples 0.247, 0.235 and 0.292 LSB at tt, ss_cold and ff_hot (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). The
+     - Passes on the extracted ladder: no bad code at any corner, DNL without mismatch 0.186, 0.144
+       and 0.260 LSB, worst DNL of 30 samples 0.218, 0.196 and 0.282 LSB at tt, ss_cold and ff_hot
+       (``signoff run signoff/codebias.toml``, the CI run). The
        rest of the DNL is the 4-bit copy's own split. One unit misses superposition by 0.78%, 1.01% and
        1.99% at tt, ss_cold and ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
    * - 13
