@@ -6,10 +6,10 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all layout picture deps sweep test pytest signoff bench clean
+.PHONY: all layout model yield picture deps sweep test pytest signoff bench clean
 
-# the model and the logic's flow are pending
-all: layout
+# the logic's flow is pending
+all: layout model
 
 # ladder layout from the kit's device generators, drawn headless
 layout: build/layout/codebias_ladder.gds
@@ -17,6 +17,17 @@ layout: build/layout/codebias_ladder.gds
 build/layout/codebias_ladder.gds: layout/codebias_ladder.tcl
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/codebias_ladder.tcl
+
+# Verilog-A model, compiled for ngspice
+model: build/model/codebias.osdi
+
+build/model/codebias.osdi: model/codebias.va
+	@mkdir -p build/model
+	openvaf model/codebias.va -o build/model/codebias.osdi
+
+# full-code yield of the model over the ladder's mismatch samples, written to doc/yield.md
+yield: deps layout model
+	$(PYTHON) tools/yield_run.py --samples 10000
 
 # layout picture for the README, committed with its generator
 picture: layout

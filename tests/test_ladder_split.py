@@ -18,9 +18,16 @@ def ladder(errors):
     return LSB * bits @ (2.0 ** np.arange(7) * (1 + np.asarray(errors)))
 
 
-def write_run(folder, current, vtop=1.05, log="No. of Data Rows : 128\n"):
+def columns(current, vtop):
+    """Sweep columns with NODE at 0 V and at VREF; only the VREF current is judged."""
     codes = np.arange(128)
-    data = np.column_stack([codes, codes, current, np.full(128, vtop), np.full(128, 0.18)])
+    top = np.full(128, 128 * LSB)
+    return np.column_stack([codes, codes, 0.999 * current, top - 0.999 * current, current,
+                            top - current, vtop, np.full(128, 0.18)])
+
+
+def write_run(folder, current, vtop=1.05, log="No. of Data Rows : 128\n"):
+    data = columns(current, np.full(128, vtop))
     np.savetxt(os.path.join(folder, "ladder_points.txt"), data, fmt="%.12e")
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
@@ -92,12 +99,12 @@ def test_highest_top_level_is_taken(tmp_path):
     current = ladder([0] * 7)
     codes = np.arange(128)
     vtop = np.where(codes == 100, 1.2, 1.0)
-    data = np.column_stack([codes, codes, current, vtop, np.full(128, 0.18)])
+    data = columns(current, vtop)
     np.savetxt(tmp_path / "ladder_points.txt", data)
     (tmp_path / "run.log").write_text("ok\n")
     assert abs(figures_of(run_tool(tmp_path).stdout)["v_top"] - 1.2) < 1e-9
     vtop = np.where(codes == 100, 1.0, 1.2)
-    data[:, 3] = vtop
+    data[:, 6] = vtop
     np.savetxt(tmp_path / "ladder_points.txt", data)
     assert abs(figures_of(run_tool(tmp_path).stdout)["v_top"] - 1.2) < 1e-9
 

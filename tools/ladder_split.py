@@ -7,17 +7,16 @@ import sys
 import numpy as np
 
 from linearity import SweepError, endpoint, read_run
-
-COLUMNS = ["scale", "code", "inode", "vtop", "vref"]
+from weights import COLUMNS
 
 
 def analyse(points):
-    """NODE's current is the share that the code steers there: DNL and INL by the endpoint method."""
-    lsb, dnl, inl = endpoint(points["inode"])
+    """NODE's current at VREF is the share that the code steers there: endpoint DNL and INL."""
+    lsb, dnl, inl = endpoint(points["inode_vref"])
     return {"dnl_lsb": float(np.max(np.abs(dnl))),
             "inl_lsb": float(np.max(np.abs(inl))),
             "step_63_64_lsb": float(dnl[63] + 1),
-            "fs_ua": float(points["inode"][-1] * 1e6),
+            "fs_ua": float(points["inode_vref"][-1] * 1e6),
             "v_top": float(points["vtop"].max())}
 
 

@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""Full-code yield of the model over drawn bit errors"""
+
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import stats
+
+import ladder_split
+import linearity
+import weights
+from linearity import CODES, SweepError
+
+CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+OSDI = "build/model/codebias.osdi"
+SOURCE = "model/codebias.va"
+OUT = "build/yield"
+DNL_LIMIT = 0.5
+INL_LIMIT = 1.0
+CONFIDENCE = 0.95
+SEED = 1
+BATCH = 500
+LADDER_RUN = "signoff sim signoff/ladder.toml ladder --corner {corners} -j {jobs} --out {out}"
+SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
+SPICEINIT = "set ngbehavior=hsa\nset norefvalue\nset num_threads=1\n"
+
+
+def ladder_samples(folder):
+    """Each mismatch sample's bit errors, NODE term and own linearity, by corner."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "ladder", "*_sample_*"))):
+        match = SAMPLE.match(os.path.basename(path))
+        if not match:
+            raise SweepError(f"unexpected run folder {path}")
+        points = linearity.read_run(path, "ladder_points.txt", weights.COLUMNS, "ladder")
+        split = weights.analyse(points)
+        own = ladder_split.analyse(points)
+        found.setdefault(match["corner"], []).append(
+            np.concatenate([split["errors"], [split["g"], own["dnl_lsb"], own["inl_lsb"]]]))
+    return {corner: np.array(rows) for corner, rows in found.items()}
+
+
+def draw(samples, count, seed, independent=False):
+    """Bit errors and NODE term drawn from the samples' mean and covariance."""
+    parameters = samples[:, :8]
+    mean = parameters.mean(axis=0)
+    covariance = np.cov(parameters, rowvar=False)
+    if independent:
+        covariance = np.diag(np.diag(covariance))
+    return np.random.default_rng(seed).multivariate_normal(mean, covariance, size=count)
+
+
+def batch_deck(parameters, vdd, root):
+    """One ngspice deck of many model instances, each with its own card, swept through every code."""
+    lines = ["codebias yield batch: model instances swept through every code",
+             f".param vdd={vdd}", "vdd VDD 0 {vdd}",
+             f".include {root}/benches/code_sweep.inc",
+             "vshared OUTS 0 0.85"]
+    for n, row in enumerate(parameters):
+        card = " ".join(f"e{k}={row[k]:.9e}" for k in range(7))
+        lines.append(f".model card{n} codebias i_fs=20u {card} g={row[7]:.9e}")
+        lines.append(f"n{n} VDD 0 C0 C1 C2 C3 C4 C5 C6 out{n} OUTS OUTS OUTS card{n}")
+        lines.append(f"vo{n} out{n} 0 0.85")
+    meters = " ".join(f"i(vo{n})" for n in range(len(parameters)))
+    lines += [".control", f"pre_osdi {root}/{OSDI}", "set num_threads=1", "set wr_singlescale",
+              f"save {meters}", "dc vcode 0 127 1", f"wrdata batch_points.txt {meters}", ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_batch(folder, parameters, vdd, root):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(batch_deck(parameters, vdd, root))
+    log = open(os.path.join(folder, "run.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+def read_batch(folder, count):
+    with open(os.path.join(folder, "run.log")) as handle:
+        linearity.check_log(handle.read())
+    path = os.path.join(folder, "batch_points.txt")
+    if not os.path.isfile(path):
+        raise SweepError(f"no model data at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SweepError(f"{path}: unparsed data ({error})")
+    if data.shape != (CODES, count + 1) or not np.all(np.isfinite(data)):
+        raise SweepError(f"{path}: {data.shape} values, expected {(CODES, count + 1)}")
+    # sources see the sink current flowing in: turn it round
+    return -data[:, 1:].T
+
+
+def run_model(parameters, vdd, folder, root, jobs):
+    """Model currents, one row of 128 codes a draw, run in batches of BATCH instances."""
+    pending = [(start, parameters[start:start + BATCH])
+               for start in range(0, len(parameters), BATCH)]
+    running, currents = [], {}
+    while pending or running:
+        while pending and len(running) < jobs:
+            start, chunk = pending.pop(0)
+            batch_folder = os.path.join(folder, f"batch_{start // BATCH:03d}")
+            running.append((start, len(chunk), batch_folder,
+                            start_batch(batch_folder, chunk, vdd, root)))
+        start, count, batch_folder, (process, log) = running.pop(0)
+        code = process.wait()
+        log.close()
+        if code != 0:
+            raise SweepError(f"ngspice exited with {code} in {batch_folder}")
+        currents[start] = read_batch(batch_folder, count)
+    return np.vstack([currents[start] for start in sorted(currents)])
+
+
+def linearity_of(currents):
+    """Worst |DNL| and |INL| of each draw, endpoint method."""
+    lsb = (currents[:, -1] - currents[:, 0]) / (CODES - 1)
+    if not np.all(lsb > 0):
+        raise SweepError("a draw's full scale is not above code 0")
+    dnl = np.diff(currents, axis=1) / lsb[:, None] - 1
+    inl = (currents - currents[:, :1]) / lsb[:, None] - np.arange(CODES)
+    return np.max(np.abs(dnl), axis=1), np.max(np.abs(inl), axis=1)
+
+
+def interval(passed, total, confidence=CONFIDENCE):
+    """Clopper-Pearson interval of a yield."""
+    alpha = 1 - confidence
+    low = stats.beta.ppf(alpha / 2, passed, total - passed + 1) if passed > 0 else 0.0
+    high = stats.beta.ppf(1 - alpha / 2, passed + 1, total - passed) if passed < total else 1.0
+    return float(low), float(high)
+
+
+def summarise(dnl, inl):
+    passed = int(np.sum((dnl <= DNL_LIMIT) & (inl <= INL_LIMIT)))
+    low, high = interval(passed, len(dnl))
+    return {"draws": len(dnl), "passed": passed, "yield": passed / len(dnl), "low": low,
+            "high": high, "dnl_fail": int(np.sum(dnl > DNL_LIMIT)),
+            "inl_fail": int(np.sum(inl > INL_LIMIT)),
+            "dnl_median": float(np.median(dnl)), "dnl_999": float(np.quantile(dnl, 0.999)),
+            "dnl_max": float(dnl.max()), "inl_median": float(np.median(inl)),
+            "inl_999": float(np.quantile(inl, 0.999)), "inl_max": float(inl.max())}
+
+
+def percent(value):
+    return f"{100 * value:.2f}%"
+
+
+def write_report(path, results, command, ladder_command, revision):
+    lines = ["<!-- generated by tools/yield_run.py (make yield); do not edit by hand -->",
+             "# Linearity yield",
+             "",
+             "The yield is the share of dies whose worst |DNL| over all 128 codes is at most "
+             f"{DNL_LIMIT} LSB and whose worst |INL| is at most {INL_LIMIT} LSB, by the endpoint "
+             "method. It is taken from the Verilog-A model (`model/codebias.va`, compiled by "
+             "OpenVAF and run in ngspice), whose bit errors e_0 to e_6 and NODE-side term g are "
+             "drawn from the mean and covariance of the ladder's own 30 mismatch samples at the "
+             "same corner. Those samples come from the extracted ladder, fed by the reference, "
+             "mirror and drive schematics. Only the ladder's mismatch is drawn. The output "
+             "mirrors' mismatch scales every code of an output alike, so it leaves the endpoint "
+             "DNL and INL unchanged.",
+             "",
+             f"The run was `{command}` at revision {revision}. Its ladder samples came from "
+             f"`{ladder_command}`, and the draws use numpy's default generator with seed {SEED} "
+             "plus the corner's index. The interval is the two-sided "
+             f"{int(CONFIDENCE * 100)}% Clopper-Pearson interval.",
+             "",
+             "## Yield",
+             "",
+             "| corner | draws | passing | yield | interval | fail DNL | fail INL |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        joint = result["joint"]
+        lines.append(f"| {corner} | {joint['draws']} | {joint['passed']} | "
+                     f"{percent(joint['yield'])} | {percent(joint['low'])} to "
+                     f"{percent(joint['high'])} | {joint['dnl_fail']} | {joint['inl_fail']} |")
+    lines += ["",
+              "## Worst linearity of the draws",
+              "",
+              "| corner | DNL median | DNL 99.9% | DNL max | INL median | INL 99.9% | INL max |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        joint = result["joint"]
+        lines.append(f"| {corner} | {joint['dnl_median']:.3f} | {joint['dnl_999']:.3f} | "
+                     f"{joint['dnl_max']:.3f} | {joint['inl_median']:.3f} | "
+                     f"{joint['inl_999']:.3f} | {joint['inl_max']:.3f} |")
+    lines += ["",
+              "Values are in LSB. The same draws with each bit drawn on its own (the samples' "
+              "per-bit sigmas, no correlation between bits) give:",
+              "",
+              "| corner | yield | interval | DNL max | INL max |",
+              "|---|---|---|---|---|"]
+    for corner, result in results.items():
+        alone = result["independent"]
+        lines.append(f"| {corner} | {percent(alone['yield'])} | {percent(alone['low'])} to "
+                     f"{percent(alone['high'])} | {alone['dnl_max']:.3f} | {alone['inl_max']:.3f} |")
+    lines += ["",
+              "## Bit errors of the ladder samples",
+              "",
+              "Mean and sigma over the 30 samples, in percent of each bit's weight, and the "
+              "samples' own worst |DNL| and |INL| (NODE's current at VREF, in LSB).",
+              "",
+              "| corner | | e_0 | e_1 | e_2 | e_3 | e_4 | e_5 | e_6 | g | own DNL | own INL |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        samples = result["samples"]
+        mean = samples[:, :8].mean(axis=0) * 100
+        sigma = samples[:, :8].std(axis=0, ddof=1) * 100
+        lines.append(f"| {corner} | mean | " + " | ".join(f"{v:.3f}" for v in mean)
+                     + f" | {samples[:, 8].max():.3f} | {samples[:, 9].max():.3f} |")
+        lines.append(f"| | sigma | " + " | ".join(f"{v:.3f}" for v in sigma) + " | | |")
+    lines += ["",
+              "## Failing draws",
+              ""]
+    failing = [(corner, result) for corner, result in results.items()
+               if result["joint"]["passed"] < result["joint"]["draws"]]
+    if not failing:
+        lines.append("No draw failed at any corner.")
+    for corner, result in failing:
+        joint = result["joint"]
+        lines.append(f"At {corner}, {joint['draws'] - joint['passed']} of {joint['draws']} draws "
+                     f"failed: {joint['dnl_fail']} on DNL (worst {joint['dnl_max']:.3f} LSB) and "
+                     f"{joint['inl_fail']} on INL (worst {joint['inl_max']:.3f} LSB).")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def revision_of(root):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, check=True,
+                              capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=root, check=True, capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return f"{head} with uncommitted changes" if dirty.strip() else head
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--samples", type=int, default=10000, help="draws a corner")
+    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--report", default="doc/yield.md")
+    args = parser.parse_args(argv)
+    if args.samples < 2000:
+        print("ERROR: the yield needs at least 2000 draws a corner")
+        return 1
+    root = os.getcwd()
+    if not os.path.isfile(OSDI) or os.path.getmtime(OSDI) < os.path.getmtime(SOURCE):
+        print(f"ERROR: {OSDI} is missing or older than {SOURCE}: run make model")
+        return 1
+    command = f"make yield (python3 tools/yield_run.py --samples {args.samples})"
+
+    # ladder mismatch samples at every corner
+    ladder_folder = os.path.join(OUT, "ladder")
+    ladder_command = LADDER_RUN.format(corners=",".join(CORNERS), jobs=args.jobs, out=ladder_folder)
+    print(f"yield: {ladder_command}", flush=True)
+    if subprocess.run(ladder_command.split(), cwd=root).returncode != 0:
+        print("ERROR: the ladder's mismatch runs failed")
+        return 1
+
+    try:
+        samples = ladder_samples(ladder_folder)
+        missing = [corner for corner in CORNERS if len(samples.get(corner, [])) < 30]
+        if missing:
+            raise SweepError(f"fewer than 30 ladder samples at {', '.join(missing)}")
+        results = {}
+        for index, (corner, vdd) in enumerate(CORNERS.items()):
+            results[corner] = {"samples": samples[corner]}
+            for kind in ("joint", "independent"):
+                print(f"yield: {corner}, {args.samples} draws ({kind})", flush=True)
+                drawn = draw(samples[corner], args.samples, SEED + index, kind == "independent")
+                currents = run_model(drawn, vdd, os.path.join(OUT, f"{corner}_{kind}"), root,
+                                     args.jobs)
+                results[corner][kind] = summarise(*linearity_of(currents))
+                result = results[corner][kind]
+                print(f"yield: {corner} {kind}: {result['passed']} of {result['draws']} pass, "
+                      f"{percent(result['yield'])} ({percent(result['low'])} to "
+                      f"{percent(result['high'])}), worst DNL {result['dnl_max']:.3f}, "
+                      f"worst INL {result['inl_max']:.3f}", flush=True)
+    except (SweepError, OSError, np.linalg.LinAlgError) as error:
+        print(f"ERROR: {error}")
+        return 1
+
+    write_report(args.report, results, command, ladder_command, revision_of(root))
+    print(f"yield: wrote {args.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
