@@ -195,3 +195,12 @@ and bottom (56 dummies), in 217.7 x 243.3 um. Three faults were met on the way t
   joined to the ring, puts every unit within 6 um of a tap and adds no area.
 - Magic's extraction warns "device missing 1 terminal" for the 56 dummies, whose drain and source
   are one node. LVS drops them as shorted dummies, so the warning is expected.
+
+## Logic bench read defined pairs as unknown
+The first run of the logic bench (`bash tb/run.sh`) reported the GO and GD pairs as neither on nor
+off at codes 0, 32, 64 and 96, while the drive checks on the same nets passed. The steering function
+tested its two gate arguments with `$isunknown({go_gate, gd_gate})`, and in Icarus 13 that call on a
+concatenation of automatic arguments reads 1 for defined bits (a three-line module, not kept, gives
+the same). The bench now tests each bit against 0 and 1. A copy of the RTL with GD6D left floating
+and one with a 50 ps delay on GO0 (neither kept) gave 132 and 2 unknown outputs, so the reset test
+sees x and z.
