@@ -257,6 +257,7 @@ def main(argv):
         print(f"ERROR: {OSDI} is missing or older than {SOURCE}: run make model")
         return 1
     command = f"make yield (python3 tools/yield_run.py --samples {args.samples})"
+    revision = revision_of(root)
 
     # ladder mismatch samples at every corner
     ladder_folder = os.path.join(OUT, "ladder")
@@ -289,7 +290,7 @@ def main(argv):
         print(f"ERROR: {error}")
         return 1
 
-    write_report(args.report, results, command, ladder_command, revision_of(root))
+    write_report(args.report, results, command, ladder_command, revision)
     print(f"yield: wrote {args.report}")
     return 0
 
