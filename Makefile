@@ -6,9 +6,9 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all layout picture deps sweep test pytest signoff bench clean
+.PHONY: all layout picture flow drive deps sweep test pytest signoff bench clean
 
-# the model and the logic's flow are pending
+# the model is pending
 all: layout
 
 # ladder layout from the kit's device generators, drawn headless
@@ -21,6 +21,14 @@ build/layout/codebias_ladder.gds: layout/codebias_ladder.tcl
 # layout picture for the README, committed with its generator
 picture: layout
 	$(PYTHON) tools/layout_png.py
+
+# switch drive through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
+
+# drive cell from the flow's routed netlist, committed with its generator
+drive:
+	$(PYTHON) cells/codebias_drive.py build/flow/results/sky130hd/codebias_drive/base/6_final.v
 
 # python packages of the measurement scripts, installed once
 deps:

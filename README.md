@@ -68,7 +68,7 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 | `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet input, 55 nA tail, its well's junction to the substrate |
 | `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors, each of eight 20/8 um units, under cascodes of ten 4/2 um units; Cc 9.8 pF, Rz 220 kohm |
 | `codebias_casc` | `cells/codebias_casc.spice` | replica branch of one mirror unit under one cascode unit (1.25 times the outputs' density), 5T OTA driving VCASC, 1.8 pF MIM |
-| `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd: one buf_8 for each of the 22 gate nets, inv_2 for GO |
+| `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load |
 | `codebias` | `cells/codebias.spice` | top level with estimated wire loads |
 
 ## Results

@@ -180,6 +180,17 @@ signoff/codebias.toml gate_load --corner tt,ss_cold,ff_hot`). The inv_4 and buf_
 first cut are rated for 0.27 and 0.26 pF at ss, -40 C, 1.60 V, so each net now has a buf_8 (5 pF in
 the tt, ss and ff libraries). The flow check of those loads comes with the logic flow.
 
+## Switch drive from the stock flow
+The first run of `flow/run.sh` put a clock delay cell (clkdlybuf4s15_1) on each of the seven code
+pins, the cell that the flow's buffer_ports picks when none is named, and a buf_16 on every gate
+net. The port buffers are now named buf_2 (BUFFER_PORTS_ARGS in `flow/config.mk`), and the resizer
+then gives each arm's net a buf_8 and each whole copy's net a buf_12, because at ss, -40 C, 1.60 V a
+buf_8 takes 6.2 ns into 2.48 pF, more than the 6 ns between the port delays. The worst slack is
+0.34 ns (setup, slow corner) and 0.27 ns (hold, fast corner). With the faster edges, the 63 to 64
+step's glitch peak at tt grew from 13.3 to 14.7 LSB and its settling from 0.613 to 0.628 us
+(`signoff sim signoff/codebias.toml step --corner tt`), while the sweep and the ladder bench at tt
+read as before.
+
 ## Ladder layout
 The ladder is drawn by `layout/codebias_ladder.tcl` from the kit's pfet_01v8_lvt generator, one
 copy a column in the order dummy, 4, 6a, 5a, 6b, 6c, 5b, 6d, lo, dummy, with a dummy row at the top
