@@ -6,10 +6,9 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all layout model cards yield picture deps sweep test pytest signoff bench clean
+.PHONY: all layout model cards yield picture flow drive drive_check deps sweep test pytest signoff bench clean
 
-# the logic's flow is pending
-all: layout model
+all: layout model drive_check
 
 # ladder layout from the kit's device generators, drawn headless
 layout: build/layout/codebias_ladder.gds
@@ -43,6 +42,21 @@ yield: deps layout model
 # layout picture for the README, committed with its generator
 picture: layout
 	$(PYTHON) tools/layout_png.py
+
+# switch drive through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
+
+# drive cell from the flow's routed netlist, committed with its generator
+drive:
+	$(PYTHON) cells/codebias_drive.py build/flow/results/sky130hd/codebias_drive/base/6_final.v
+
+# the committed drive cell must be what the flow makes now
+drive_check: flow
+	$(PYTHON) cells/codebias_drive.py build/flow/results/sky130hd/codebias_drive/base/6_final.v \
+	  --out build/flow/codebias_drive.spice
+	@cmp -s build/flow/codebias_drive.spice cells/codebias_drive.spice || \
+	  { echo "drive: cells/codebias_drive.spice is not what the flow makes now: run make flow drive"; exit 1; }
 
 # python packages of the measurement scripts, installed once
 deps:
