@@ -6,7 +6,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all layout picture deps sweep test pytest signoff bench clean
+.PHONY: all layout picture deps plot-deps plots sweep test pytest signoff bench clean
 
 # the model and the logic's flow are pending
 all: layout
@@ -26,6 +26,15 @@ picture: layout
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+# matplotlib for the datasheet's curves only
+plot-deps: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+# datasheet curves and doc/plots.md, from the benches at the three corners
+plots: plot-deps layout
+	$(PYTHON) tools/plots.py
 
 # whole generator swept at one corner
 sweep: deps layout

@@ -32,6 +32,9 @@ foreach out 0 1 2 3
   echo "compliance: OUT$out from 0.5 to 1.2 V"
   dc vo$out 0.5 1.2 0.05
   let iout = -i(vo$out)
+  if $out = 0
+    wrdata compliance_out0.txt iout
+  end
   meas dc inom find iout at=0.85
   meas dc imax max iout
   meas dc imin min iout

@@ -43,6 +43,7 @@ echo "top_headroom_v = $&top_headroom_v"
 echo "fullscale: temperature -40 to 125 C"
 dc temp -40 125 5
 let fsweep = -i(vo0)
+wrdata fullscale_temp.txt fsweep
 meas dc fcold find fsweep at=-40
 meas dc froom find fsweep at=25
 meas dc fhot find fsweep at=125

@@ -62,6 +62,26 @@ meas tran ilate avg iout from=520u to=560u
 let othr = 0.9*ifinal
 meas tran out_t90 when iout=$&othr rise=1
 
+* write OUT0 on a 1 us grid for the datasheet's curve
+* The run has about 12,000 points, so take every 50th of its 20 ns linearized copy in a plot of its
+* own, then return to the ramp run's plot.
+set rampplot = $curplot
+linearize iout
+set fineplot = $curplot
+setplot new
+let tgrid = vector(601)
+let igrid = vector(601)
+let k = 0
+while k < 601
+  let tgrid[k] = {$fineplot}.time[50*k]
+  let igrid[k] = {$fineplot}.iout[50*k]
+  let k = k + 1
+end
+setscale tgrid
+wrdata startup_out0.txt igrid
+setplot $rampplot
+destroy $fineplot
+
 * check the ramp run
 if vfin > 0 and ifin < 0
   let rrep = -0.1/ifin

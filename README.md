@@ -174,6 +174,10 @@ the sweep prints is missed at that corner. Rows set at fewer corners (`inl_nomin
 are judged at every corner that you give, so at ff_hot they read as missed.
 A sweep takes about 3 minutes at tt on one core.
 
+`make plots` runs the sweep, fullscale, compliance and startup benches at tt, ss_cold and ff_hot,
+three at a time, and rewrites the datasheet's curves (`doc/plot_*.png`) and the figures read off
+them (`doc/plots.md`). It installs matplotlib if it is missing and takes about 5 minutes.
+
 ## Bench times
 
 The times below are each run's wall time in the CI run of `signoff run signoff/codebias.toml`
@@ -207,6 +211,7 @@ of the run time.
 | `tools/pinch.py` | pinch-off level and split slope from the pinch bench's sweeps |
 | `tools/ladder_split.py` | DNL, INL and the 63 to 64 step of the ladder bench's NODE current |
 | `tools/layout_png.py` | the layout picture, from the GDS that `make layout` writes |
+| `tools/plots.py` | the datasheet's curves and `doc/plots.md`, from the sweep, fullscale, compliance and startup benches at the three corners (`make plots`) |
 
 ## Documents
 
@@ -214,4 +219,5 @@ of the run time.
 |---|---|
 | `doc/design_review.rst` | faults found in the plan, their fixes and the tests that cover them |
 | `doc/design-notes.md` | failures met during design, with cause and fix |
+| `doc/plots.md`, `doc/plot_*.png` | the datasheet's curves and the figures read off them, made by `make plots` |
 | `doc/attempts/` | recorded attempts at rows that are not met |
