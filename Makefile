@@ -6,7 +6,8 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all layout model cards yield picture flow drive drive_check deps sweep test pytest signoff bench clean
+.PHONY: all layout model cards yield picture flow drive drive_check deps plot-deps plots sweep test \
+	pytest signoff bench clean
 
 all: layout model drive_check
 
@@ -62,6 +63,15 @@ drive_check: flow
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+# matplotlib for the datasheet's curves only
+plot-deps: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+# datasheet curves and doc/plots.md, from the benches at the three corners
+plots: plot-deps layout
+	$(PYTHON) tools/plots.py
 
 # whole generator swept at one corner
 sweep: deps layout
