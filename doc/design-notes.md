@@ -17,6 +17,9 @@ The same trims leave about -0.4 LSB at ss_cold and +0.7 LSB at ff_hot on the MSB
 model's error depends on temperature and process. Other unit shapes of the same area (34/13.6,
 68/6.8, 100/4.6, 30/19 um) leave 0.6 to 0.7 LSB at ff_hot after the same trim, so the corners stay
 open (doc/attempts/function-corners.md).
+The fix was to segment the ladder into eight equal 4-bit copies, which split the three top bits by
+symmetry, and the trim was dropped. The nominal DNL on the extracted ladder is now 0.19, 0.14 and
+0.26 LSB at tt, ss_cold and ff_hot (`make plots`, doc/plots.md).
 
 ## Output to M0 ratio moves with the code
 The sweep at tt (`make sweep`, schematic) shows the OUT0 to M0 ratio at 1.0228 at code 1 and 1.0017
@@ -24,7 +27,9 @@ at code 127, a spread of 2.1% against the 0.3% that the design review asks for. 
 n UT ln(127/k) above NODE, 165 mV at code 1, and nfet_01v8 in the 8 to 20 um length bin shows an
 output conductance that barely falls with L: a plain ngspice deck of one mirror pair (not kept) gave
 2.2% for a 180 mV drain step at 155 nA, for L from 8 to 16 um. The
-resulting INL is 0.13 LSB at tt. No fix yet: the row output_ratio is pending.
+resulting INL is 0.13 LSB at tt. The fix is the cascode-bias loop of `codebias_casc`, which holds
+every mirror drain at NODE's level (the entries on the cascode bias below). The spread is now
+0.069% at tt.
 
 ## OTA tail from a narrow device
 In a plain ngspice deck of the mirror (not kept), a single pfet_01v8 of 0.42/20 um for the 50 nA

@@ -3,7 +3,7 @@
 
 The yield is the share of dies whose worst |DNL| over all 128 codes is at most 0.5 LSB and whose worst |INL| is at most 1.0 LSB, by the endpoint method. It is taken from the Verilog-A model (`model/codebias.va`, compiled by OpenVAF and run in ngspice), whose bit errors e_0 to e_6 and NODE-side term g are drawn from the mean and covariance of the ladder's own 30 mismatch samples at the same corner. Those samples come from the extracted ladder, fed by the reference, mirror and drive schematics. Only the ladder's mismatch is drawn. The output mirrors' mismatch scales every code of an output alike, so it leaves the endpoint DNL and INL unchanged.
 
-The run was `make yield (python3 tools/yield_run.py --samples 10000)` at revision a6dcbe5. Its ladder samples came from `signoff sim signoff/ladder.toml ladder --corner tt,ss_cold,ff_hot -j 6 --out build/yield/ladder`, and the draws use numpy's default generator with seed 1 plus the corner's index. The interval is the two-sided 95% Clopper-Pearson interval.
+The run was `make yield (python3 tools/yield_run.py --samples 10000)` at revision d69396e with uncommitted changes. Its ladder samples came from `signoff sim signoff/ladder.toml ladder --corner tt,ss_cold,ff_hot -j 6 --out build/yield/ladder`, and the draws use numpy's default generator with seed 1 plus the corner's index. The interval is the two-sided 95% Clopper-Pearson interval.
 
 ## Yield
 
@@ -17,17 +17,17 @@ The run was `make yield (python3 tools/yield_run.py --samples 10000)` at revisio
 
 | corner | DNL median | DNL 99.9% | DNL max | INL median | INL 99.9% | INL max |
 |---|---|---|---|---|---|---|
-| tt | 0.190 | 0.262 | 0.289 | 0.148 | 0.214 | 0.245 |
-| ss_cold | 0.155 | 0.292 | 0.353 | 0.149 | 0.248 | 0.288 |
-| ff_hot | 0.257 | 0.302 | 0.308 | 0.175 | 0.221 | 0.235 |
+| tt | 0.185 | 0.253 | 0.281 | 0.145 | 0.213 | 0.233 |
+| ss_cold | 0.146 | 0.271 | 0.322 | 0.144 | 0.237 | 0.260 |
+| ff_hot | 0.253 | 0.301 | 0.308 | 0.173 | 0.218 | 0.234 |
 
 Values are in LSB. The same draws with each bit drawn on its own (the samples' per-bit sigmas, no correlation between bits) give:
 
 | corner | yield | interval | DNL max | INL max |
 |---|---|---|---|---|
-| tt | 100.00% | 99.96% to 100.00% | 0.274 | 0.236 |
-| ss_cold | 100.00% | 99.96% to 100.00% | 0.398 | 0.277 |
-| ff_hot | 100.00% | 99.96% to 100.00% | 0.310 | 0.229 |
+| tt | 100.00% | 99.96% to 100.00% | 0.286 | 0.221 |
+| ss_cold | 100.00% | 99.96% to 100.00% | 0.376 | 0.260 |
+| ff_hot | 100.00% | 99.96% to 100.00% | 0.314 | 0.229 |
 
 ## Bit errors of the ladder samples
 
@@ -35,12 +35,12 @@ Mean and sigma over the 30 samples, in percent of each bit's weight, and the sam
 
 | corner | | e_0 | e_1 | e_2 | e_3 | e_4 | e_5 | e_6 | g | own DNL | own INL |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | mean | -2.865 | -1.863 | -0.305 | 1.392 | 0.040 | 0.006 | -0.007 | 0.094 | 0.230 | 0.187 |
-| | sigma | 0.551 | 0.350 | 0.260 | 0.224 | 0.115 | 0.086 | 0.044 | 0.000 | | |
-| ss_cold | mean | -1.820 | -1.513 | -0.350 | 1.091 | 0.059 | 0.009 | -0.010 | 0.124 | 0.208 | 0.208 |
-| | sigma | 0.783 | 0.506 | 0.388 | 0.338 | 0.176 | 0.129 | 0.065 | 0.001 | | |
-| ff_hot | mean | -4.668 | -2.416 | -0.216 | 1.910 | 0.022 | -0.001 | -0.008 | 0.092 | 0.284 | 0.199 |
-| | sigma | 0.379 | 0.237 | 0.171 | 0.146 | 0.074 | 0.056 | 0.029 | 0.000 | | |
+| tt | mean | -2.939 | -1.801 | -0.145 | 1.411 | 0.030 | 0.025 | 0.014 | 0.094 | 0.229 | 0.167 |
+| | sigma | 0.473 | 0.351 | 0.231 | 0.235 | 0.135 | 0.071 | 0.045 | 0.000 | | |
+| ss_cold | mean | -1.928 | -1.421 | -0.104 | 1.118 | 0.043 | 0.036 | 0.021 | 0.124 | 0.211 | 0.173 |
+| | sigma | 0.674 | 0.512 | 0.344 | 0.356 | 0.203 | 0.107 | 0.068 | 0.001 | | |
+| ff_hot | mean | -4.718 | -2.376 | -0.114 | 1.923 | 0.016 | 0.013 | 0.005 | 0.092 | 0.280 | 0.190 |
+| | sigma | 0.326 | 0.236 | 0.152 | 0.153 | 0.089 | 0.046 | 0.030 | 0.000 | | |
 
 ## Failing draws
 
