@@ -179,21 +179,25 @@ named.
        conductance.
      - moderate
      - The flat, lower VREF shrinks it; DUMP stays at ground, as the specification says; the model
-       is to carry it as a term.
+       carries it as the term g, fitted from the ladder bench's sweeps with NODE at 0 V and at VREF.
      - ``benches/pinch.sp`` prints the code-64 change between NODE at 0 V and at its level (stretch
        row ``node_shift``); row ``model_agreement``.
-     - Printed: -0.028 LSB at tt, -0.037 at ss_cold and -0.028 at ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The model is not
-       built yet (``signoff/pending``).
+     - Printed: -0.028 LSB at tt, -0.037 at ss_cold and -0.028 at ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
+       g is 0.094% at tt, 0.124% at ss_cold and 0.092% at ff_hot, and the fitted bend matches the
+       ladder within 0.004 LSB. The model then agrees with the transistor sweep within 0.026 LSB at
+       tt and 0.010 LSB at ss_cold (``make cards``).
    * - 17
      - One gate net for the 20 C6 switches would carry 7 to 10 pF, beyond the 5 pF that any
        sky130_fd_sc_hd buffer is rated for.
      - serious
-     - One GO and one GD net for each copy, 22 nets of at most five gates, each from its own buf_8
-       (rated for 5 pF at tt, ss and ff).
-     - ``benches/gate_load.sp`` (stretch row ``gate_net_load``); the flow's load check of each gate
-       pin.
-     - The net load is 1.6 to 2.4 pF at tt, ss_cold and ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The flow check is not built
-       yet: it comes with the logic flow (``signoff/pending``, logic_flow).
+     - One GO and one GD net for each copy, 22 nets of at most five gates, each with its own
+       driver, sized by the stock flow for its load at ss, -40 C, 1.60 V: a buf_12 on a whole
+       copy's net and a buf_8 on an arm's.
+     - ``benches/gate_load.sp`` (stretch row ``gate_net_load``); ``flow/run.sh`` loads each gate pin
+       with the measured capacitance (rows ``logic_routed`` and ``logic_slack``).
+     - The net load is 1.67 to 2.48 pF at tt, ss_cold and ff_hot on the extracted ladder. The flow
+       reports no routing violation, no max-capacitance or max-slew violation, and a worst slack of
+       0.2685 ns (``signoff sim signoff/codebias.toml logic flow -j 2``).
    * - 18
      - The 63 to 64 step's 33% overshoot was the tail of a 3.5 LSB charge glitch, so the loop's own
        overshoot was not measured.
@@ -208,7 +212,7 @@ named.
      - The startup bench timed I_ref, but the outputs reach 90% only 150 to 215 us after the
        ramp, because NGATE slews from VSS at the tail current.
      - moderate
-     - None in this step; the datasheet gives the figure.
+     - None; the datasheet gives the figure.
      - ``benches/startup.sp`` prints ``out_t90_us`` (stretch row ``outputs_startup``).
      - Printed: 170 us at tt, 202 us at ss_cold and 141 us at ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
    * - 20

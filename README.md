@@ -124,9 +124,36 @@ move with the extracted capacitance, while the step's glitch widens and its sett
 tt`), and 0.29% and 0.27 to 0.30% on the extracted ladder (CI run). The knee margin is a stretch row
 and is missed at ff_hot. The runs at the crossing corners are in `doc/crossings.md`.
 
-Rows that are not met stand in `signoff/pending` with their reasons: the model and the logic are
-not built yet, two rows are missed at crossing corners outside CI (the output ratio at ff and 125 C,
-and the mirror drains at ss, 1.98 V, -40 C), and the whole CI run is longer than its 30-minute aim.
+Rows that are not met stand in `signoff/pending` with their reasons: two rows are missed at
+crossing corners outside CI (the output ratio at ff and 125 C, and the mirror drains at ss, 1.98 V,
+-40 C), the OTA's gain falls under 40 dB with its inputs at 0 V at ff_hot, and the whole CI run is
+longer than its 30-minute aim.
+
+## Model and logic
+
+`model/codebias.va` is the generator's Verilog-A model, compiled by OpenVAF (`make model`). The
+model bench (`tools/model_bench.py`, a command bench of `signoff/codebias.toml`) takes I_fs, the
+code-0 current, the supply current and the output conductance from the whole generator at codes 0
+and 127, the bit errors e_0 to e_6 from the ladder with its output node at 0 V, and the NODE-side
+term g from the same ladder at VREF. It then sweeps the transistors and the model through all 128
+codes and prints the worst difference. The row `copy_split` holds the copies' bits (C4 to C6) within
+0.05% of their weight without mismatch, and the planted fault `ladder_unit_narrow` (one unit of a C5
+copy drawn 9 um wide) must make it fail.
+
+`rtl/codebias_drive.sv` is the switch drive. `tb/codebias_drive_tb.sv` applies every code, checks
+each of the 22 gate nets against a table of the switch function and a model of the ladder's switches,
+and counts unknown outputs once the inputs are driven. The planted fault `drive_go_gd_exchanged`
+(GO2 and GD2 exchanged) must make it fail. `flow/run.sh` takes the drive through the stock OpenROAD
+flow on sky130hd (slow ss, -40 C, 1.60 V and fast ff, -40 C, 1.95 V, 5% derate), with each gate pin
+loaded by its switches' capacitance from the gate_load bench.
+
+| figure | limit | value | run |
+|---|---|---|---|
+| model against transistors, worst (LSB) | 0.5 at tt and ss_cold | 0.026 at tt, 0.010 at ss_cold, 0.142 at ff_hot | `make cards` |
+| copies' split error, no mismatch (%) | 0.05 | 0.0007 at tt, 0.0009 at ss_cold, 0.0045 at ff_hot | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
+| linearity yield, 10,000 draws a corner | reported | 100% at every corner, at least 99.96% at 95% confidence | `make yield` (`doc/yield.md`) |
+| logic bench failures, unknown outputs | 0, 0 | 0 of 4,440 checks, 0 | `signoff sim signoff/codebias.toml logic flow -j 2` |
+| flow: routing violations, worst slack (ns) | 0, at least 0 | 0, 0.2685 (hold, fast corner; setup 0.340) | `signoff sim signoff/codebias.toml logic flow -j 2` |
 
 ## Layout
 
@@ -157,10 +184,10 @@ the ladder extracted (capacitance only), while the other blocks are still schema
 
 ## Use
 
-You need the `signoff` tool, ngspice 45, Magic, netgen, KLayout and the SKY130 PDK under
-`$PDK_ROOT`. `signoff` is the
-project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`.
+You need the `signoff` tool, ngspice 45, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`.
+`signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off,
+and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do the set-up and the work:
 
@@ -174,9 +201,18 @@ the sweep prints is missed at that corner. Rows set at fewer corners (`inl_nomin
 are judged at every corner that you give, so at ff_hot they read as missed.
 A sweep takes about 3 minutes at tt on one core.
 
-`make plots` runs the sweep, fullscale, compliance and startup benches at tt, ss_cold and ff_hot,
-three at a time, and rewrites the datasheet's curves (`doc/plot_*.png`) and the figures read off
-them (`doc/plots.md`). It installs matplotlib if it is missing and takes about 5 minutes.
+`make` builds the layout, the model (`build/model/codebias.osdi`) and the switch drive through
+the flow, and stops if `cells/codebias_drive.spice` is not what the flow makes now (`make flow
+drive` rewrites it). The longer records are make targets whose results are committed:
+
+| target | what it does | result |
+|---|---|---|
+| `make cards` | the model bench at tt, ss_cold and ff_hot, about 6 minutes | `model/codebias_*.mod` |
+| `make yield` | the ladder's 30 mismatch samples at each corner, then the model over 10,000 draws a corner, about 6 minutes on 6 cores | `doc/yield.md` |
+| `make plots` | the sweep, fullscale, compliance and startup benches at the three corners, about 5 minutes; installs matplotlib | `doc/plot_*.png`, `doc/plots.md` |
+| `make picture` | the ladder's layout picture | `doc/ladder_layout.png` |
+
+The datasheet is `doc/datasheet.md`.
 
 ## Bench times
 
@@ -212,11 +248,20 @@ of the run time.
 | `tools/ladder_split.py` | DNL, INL and the 63 to 64 step of the ladder bench's NODE current |
 | `tools/layout_png.py` | the layout picture, from the GDS that `make layout` writes |
 | `tools/plots.py` | the datasheet's curves and `doc/plots.md`, from the sweep, fullscale, compliance and startup benches at the three corners (`make plots`) |
+| `tools/weights.py` | bit weight errors, the NODE-side term g and the copies' split from the ladder bench's two sweeps |
+| `tools/model_bench.py` | the model bench: block simulations, the transistor sweep and the model's sweep, err_lsb |
+| `tools/yield_run.py` | the model's linearity yield over draws from the ladder's mismatch samples (`make yield`) |
+| `tools/flow_report.py` | routing violations and worst slack from the flow's reports |
+| `tb/run.sh` | the logic bench in Icarus: every code against the switch function, and the reset test |
+| `flow/run.sh` | the switch drive through the stock OpenROAD flow on sky130hd |
+| `cells/codebias_drive.py` | the drive cell from the flow's routed netlist |
 
 ## Documents
 
 | file | contents |
 |---|---|
+| `doc/datasheet.md` | the user's datasheet: pins, operating conditions, electrical table, curves, model and drive |
+| `doc/yield.md` | the model's linearity yield, made by `make yield` |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the tests that cover them |
 | `doc/design-notes.md` | failures met during design, with cause and fix |
 | `doc/plots.md`, `doc/plot_*.png` | the datasheet's curves and the figures read off them, made by `make plots` |

@@ -1,0 +1,217 @@
+# codebias datasheet
+
+codebias is a 7-bit programmable bias-current generator for SKY130 with four sink outputs. You set
+the code on seven static pins, and each output sinks code/127 of the full-scale current, about
+19.6 uA at 1.8 V and 27 C. Use it for the tail and bias currents of an analog front end, or as the
+current DAC of a calibration loop.
+
+The current is divided by a MOSFET-only R-2R ladder of pfet_01v8_lvt pseudo-resistors (E. A.
+Vittoz, "Passive and Parasitic Devices in CMOS", sections "MOS transistor operated as a
+pseudo-resistor" and "Example of application: R-2R D/A converter"). A beta-multiplier reference
+feeds 20 uA into the ladder's top node. Eight identical 4-bit ladders share that node. Four switch
+on C6, two on C5 and one on C4, and the last one is a true 4-bit ladder on C3 to C0. The three top
+bits are therefore split by symmetry alone, while the low bits carry the small error of the 4-bit
+section. An OTA holds the ladder's output node at a nearly flat 0.18 V by driving the gate of an nfet
+sink, and that gate drives the four cascoded output mirrors. A second loop sets the cascodes' gate
+so that every mirror drain sits at the output node's level at every code.
+
+## Pins
+
+| pin | type | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| C0 to C6 | digital input | code, C6 is the MSB; static CMOS levels at VDD and VSS |
+| OUT0 to OUT3 | analog output | sink currents into the pin, 0.5 to 1.2 V |
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply VDD | 1.62 | 1.98 | V |
+| junction temperature | -40 | 125 | C |
+| output voltage, each OUT pin | 0.5 | 1.2 | V |
+| code input levels | VSS | VDD | |
+
+The code is a static input. Hold it steady while the outputs are in use, and allow the settling
+times given below after every change.
+
+## Transfer function
+
+Each output sinks
+
+    I_OUT = I_fs / 127 x (C0 + 2 C1 + 4 C2 + ... + 64 C6)
+
+up to the small errors in the table below. Full scale is 127/128 of the ladder's top current, since
+the last 1/128 flows through the termination of the 4-bit section to ground. The four outputs carry
+the same current, within the output match.
+
+Full scale follows the reference, I_ref = n U_T ln K / R, a voltage proportional to absolute
+temperature across a res_high_po resistor. It rises by about 42% from -40 to 125 C, and the
+process and supply corners move it by -13% to +19% at 27 C. No trim is provided. If your
+circuit needs an absolute current, calibrate it with the code.
+
+## Electrical characteristics
+
+Min and max are taken over the three corners below, and typ is the tt figure. Each figure gives its
+source and its run. All runs simulate the ladder from its extracted layout (capacitance only) and
+every other block from its schematic, except the model's figures.
+
+| corner | process | VDD | temperature |
+|---|---|---|---|
+| tt | typical | 1.8 V | 27 C |
+| ss_cold | slow, resistors and capacitors high | 1.62 V | -40 C |
+| ff_hot | fast, resistors and capacitors low | 1.98 V | 125 C |
+
+| parameter | conditions | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| resolution | | | 7 | | bit | | |
+| full scale, code 127 | 27 C, each corner's process and VDD | 16.98 | 19.63 | 23.32 | uA | extracted ladder | A |
+| full scale, code 127 | over -40 to 125 C | 13.87 | | 28.86 | uA | extracted ladder | A |
+| full-scale drift, -40 to 125 C | relative to 27 C | 40.4 | 42.1 | 44.0 | % | extracted ladder | A |
+| LSB, I_fs / 127 | 27 C | 0.134 | 0.155 | 0.184 | uA | extracted ladder | A |
+| DNL, no mismatch | all codes, endpoint | | 0.186 | 0.260 | LSB | extracted ladder | A |
+| INL, no mismatch | all codes, endpoint | | 0.147 | 0.298 | LSB | extracted ladder | A |
+| DNL, worst of 30 mismatch samples | all codes, four outputs | | 0.218 | 0.282 | LSB | extracted ladder | E |
+| INL, worst of 30 mismatch samples | all codes, four outputs | | 0.239 | 0.401 | LSB | extracted ladder | E |
+| linearity yield | DNL at most 0.5 LSB and INL at most 1 LSB, 10,000 draws | 99.96 | | | % | model | D |
+| output match, sigma | code 64, any pair of outputs, tt, 30 samples | 0.27 | | 0.30 | % | extracted ladder | E |
+| output at code 0 | | | 0.0005 | 0.0078 | LSB | extracted ladder | A |
+| output shift | code 127, OUT from 0.5 to 1.2 V | 0.049 | 0.062 | 0.148 | % | extracted ladder | A |
+| supply current | codes 0 to 127, output currents not counted | 19.5 | 27.6 to 30.0 | 44.2 | uA | extracted ladder | B |
+| output node level | codes 1 to 127 | 0.178 | 0.179 | 0.182 | V | extracted ladder | A |
+| reference start-up | 90% of I_ref from the start of a 10 us ramp | 6.9 | 8.1 | 9.4 | us | extracted ladder | A |
+| reference start-up | from the zero-current state, supply up | 0.26 | 0.30 | 0.41 | us | extracted ladder | A |
+| output start-up | 90% of the output at code 64 from the start of the ramp | 141 | 170 | 202 | us | extracted ladder | A |
+| code step 63 to 64 | settling within 0.25 LSB | 0.63 | 0.63 | 0.67 | us | extracted ladder | B |
+| code step 63 to 64 | glitch peak | 10.8 | 14.7 | 15.2 | LSB | extracted ladder | B |
+| code step 63 to 64 | glitch charge | -0.122 | -0.081 | -0.062 | pC | extracted ladder | B |
+| code step 0 to 1 | settling within 0.25 LSB | 94 | 155 | 160 | us | extracted ladder | B |
+| code step 127 to 0 | settling within 0.25 LSB | 121 | 129 | 136 | us | extracted ladder | B |
+| output-node loop phase margin | codes 1 to 127 | 67.7 | 71.4 | | deg | extracted ladder | B |
+| cascode-bias loop phase margin | codes 1 to 127 | 80.6 | 82.2 | | deg | extracted ladder | B |
+| model against transistors | worst over 128 codes and four outputs | 0.010 | 0.026 | 0.142 | LSB | model | C |
+
+The runs are:
+
+| run | command |
+|---|---|
+| A | `make plots` (`signoff sim signoff/codebias.toml sweep fullscale compliance startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/plots`) |
+| B | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
+| C | `make cards` (`signoff sim signoff/codebias.toml model --corner tt,ss_cold,ff_hot -j 2`) |
+| D | `make yield` (`doc/yield.md`) |
+| E | `signoff run signoff/codebias.toml` in the CI run (`make test`) of commit d0da1a9, with the hand-written drive of that commit |
+| F | `signoff sim signoff/codebias.toml logic flow -j 2` |
+
+The output shift at ss_cold, 0.049%, is the figure that the specification limits to 1%. Full scale
+at 27 C must lie within 12 to 34 uA, and the supply current at tt within 120 uA.
+
+## Curves
+
+The curves come from run A.
+
+![DNL and INL against code](plot_dnl_inl.png)
+
+The DNL peaks where the 4-bit section's C3 arm switches (codes 8, 24, 40 and so on), from the
+kit's pseudo-resistor error in that section. The top bits' steps at 16, 32 and 64 are clean, since
+identical copies split them.
+
+![Full scale against temperature](plot_fullscale_temp.png)
+
+![Output current against output voltage](plot_compliance.png)
+
+![Output start-up after the supply ramp](plot_startup.png)
+
+## Dynamic behaviour
+
+The regulating loop slews its sink gate at its 55 nA tail current into the 9.8 pF compensation
+capacitor and the sinks' gates. A step between two codes of similar current settles within a
+microsecond, after a glitch from the switches' gate charge (14.7 LSB peak and -0.081 pC for the
+63 to 64 step at tt). A step from code 0 takes much longer, because every output has fallen to its
+leakage and the sink gate must slew up from VSS, so code 0 to 1 settles in 94 to 160 us. The
+outputs reach 90% 141 to 202 us after the start of a 10 us supply ramp, long after the reference
+itself (under 10 us). Keep the code away from 0 while your circuit runs if you need fast changes.
+
+## Verilog-A model
+
+`model/codebias.va` is a behavioural model for system simulation. Each output sinks
+
+    I_OUT = I_leak + (I_fs - I_leak) x S / S_127 x B x (1 + lambda (V_OUT - v_out))
+
+where S is the sum of b_k 2^k (1 + e_k) over the set bits, S_127 the same sum for code 127, and
+b_k is 1 when pin k is above VDD/2. The bend B = (1 - g S_127/128) / (1 - g S/128) carries the
+arms that end at the output node, which conduct (1 - g) times as much as those at ground. An output
+below 0.5 V is outside the model's range: a 50 mV knee only keeps a grounded output from sinking
+current. VDD draws idd_0 at code 0, rising in step with S to idd_fs at code 127.
+
+Compile it with `make model` (OpenVAF, into `build/model/codebias.osdi`), and load it in ngspice:
+
+    .include model/codebias_tt.mod
+    n1 VDD VSS C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias_card
+    .control
+    pre_osdi build/model/codebias.osdi
+    .endc
+
+`model/codebias_tt.mod`, `codebias_ss_cold.mod` and `codebias_ff_hot.mod` are the cards of the
+three corners, made by `make cards`. Each comes from block simulations at its corner: the ladder
+alone, fed by the reference, mirror and drive, with its output node at 0 V for e_0 to e_6 and at
+VREF for g, and the whole generator at codes 0 and 127 for I_fs, I_leak, the supply current and
+lambda. At tt the 4-bit section's weights are off by -3.0%, -1.9%, -0.2% and +1.3% for C0 to C3,
+the copies' bits C4 to C6 by less than 0.001%, and g is 0.094%.
+
+| parameter | meaning | unit |
+|---|---|---|
+| i_fs | output current at code 127, outputs at v_out | A |
+| i_leak | output current at code 0 | A |
+| e0 to e6 | relative weight errors of bits 0 to 6 | |
+| g | relative conductance lost by an arm that ends at the output node | |
+| lambda | relative change of the output current per volt about v_out | 1/V |
+| v_out | output voltage at which i_fs was taken (0.85 V) | V |
+| v_knee | knee below which an output stops sinking (0.05 V) | V |
+| idd_0, idd_fs | supply current at codes 0 and 127 | A |
+
+The model agrees with the transistor sweep within 0.026 LSB at tt and 0.010 LSB at ss_cold, where
+the specification holds it to 0.5 LSB. At ff_hot it misses by 0.14 LSB, because there the output
+to sink ratio moves by 1.1% over the codes, which the model does not carry.
+
+`make yield` runs the model over 10,000 draws of e_0 to e_6 and g a corner, drawn from the mean
+and covariance of the ladder's own 30 mismatch samples. Every draw met a DNL of 0.5 LSB and an
+INL of 1 LSB at tt, ss_cold and ff_hot, so the yield is at least 99.96% at 95% confidence. The
+details are in `doc/yield.md`.
+
+## Switch drive
+
+The seven code bits drive 22 gate nets, one GO and one GD net for each copy of the ladder (GO =
+not C, GD = C). `rtl/codebias_drive.sv` holds the logic, and `flow/run.sh` takes it through the
+stock OpenROAD flow on sky130hd. The flow loads each gate pin with its switches' measured
+capacitance (2.48 pF on a whole copy's net, 0.50 pF on an arm's), times the code pins to the gate
+pins against a 10 ns virtual clock at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V with a 5% derate,
+and sizes the drivers to their loads: a buf_12 on each whole copy's net and a buf_8 on each arm's.
+`cells/codebias_drive.spice` is written from the routed netlist by `cells/codebias_drive.py`.
+
+| figure | value | run |
+|---|---|---|
+| cells, area | 36 cells, 539 um2 on a 60 x 60 um die | `make flow` |
+| routing violations | 0 | F |
+| worst slack, setup and hold | 0.2685 ns (hold, fast corner), setup 0.340 ns | F |
+| logic bench, all 128 codes | 0 failures of 4,440 checks, 0 unknown outputs | F |
+
+## Layout
+
+Only the ladder is drawn so far. `layout/codebias_ladder.tcl` places its 144 units of 10/20 um and
+56 dummies from the kit's pfet_01v8_lvt generator, one copy a column, in one n-well with an n-tap
+ring. It measures 217.7 x 243.3 um and passes Magic and KLayout DRC and netgen LVS
+(`signoff run signoff/ladder.toml`).
+
+![Ladder layout](ladder_layout.png)
+
+## What was not measured
+
+- Noise. No noise analysis of the outputs was run.
+- Supply rejection, and the outputs' response to a supply step.
+- The layout of every block except the ladder, and resistance in the ladder's extraction.
+- Mismatch at ss_cold and ff_hot for the output match, which was run at tt only.
+- The spread of full scale under mismatch. Only process corners were run for it.
+- Corners other than the three above are in `doc/crossings.md`. Two figures miss there and are
+  listed in `signoff/pending`: the output to sink ratio spread at fast process and 125 C (1.15% at
+  1.62 V), and the mirror drains 0.91 mV below the output node at slow process, 1.98 V, -40 C.
