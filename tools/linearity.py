@@ -21,7 +21,8 @@ class SweepError(Exception):
     pass
 
 
-def read_points(path, columns=COLUMNS, what="sweep"):
+def read_table(path, width, what):
+    """Rows of numbers, width to a row, as wrdata writes them."""
     if not os.path.isfile(path):
         raise SweepError(f"no {what} data at {path}")
     rows = []
@@ -33,14 +34,19 @@ def read_points(path, columns=COLUMNS, what="sweep"):
                 values = [float(field) for field in line.split()]
             except ValueError:
                 raise SweepError(f"{path}:{number}: unparsed line: {line.strip()[:60]}")
-            if len(values) != len(columns):
-                raise SweepError(f"{path}:{number}: {len(values)} columns, expected {len(columns)}")
+            if len(values) != width:
+                raise SweepError(f"{path}:{number}: {len(values)} columns, expected {width}")
             rows.append(values)
-    data = np.array(rows).reshape(-1, len(columns))
-    if data.shape[0] != CODES:
-        raise SweepError(f"{path}: {data.shape[0]} codes, expected {CODES}")
+    data = np.array(rows).reshape(-1, width)
     if not np.all(np.isfinite(data)):
         raise SweepError(f"{path}: a value is not finite")
+    return data
+
+
+def read_points(path, columns=COLUMNS, what="sweep"):
+    data = read_table(path, len(columns), what)
+    if data.shape[0] != CODES:
+        raise SweepError(f"{path}: {data.shape[0]} codes, expected {CODES}")
     if not np.array_equal(data[:, 1], np.arange(CODES)):
         raise SweepError(f"{path}: codes are not 0 to 127 in order")
     return {name: data[:, i] for i, name in enumerate(columns)}

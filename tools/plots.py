@@ -50,23 +50,10 @@ class PlotError(Exception):
 
 def read_columns(path, what):
     """Two columns of numbers, as wrdata writes one vector against its scale."""
-    if not os.path.isfile(path):
-        raise PlotError(f"no {what} data at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            try:
-                values = [float(field) for field in line.split()]
-            except ValueError:
-                raise PlotError(f"{path}:{number}: unparsed line: {line.strip()[:60]}")
-            if len(values) != 2:
-                raise PlotError(f"{path}:{number}: {len(values)} columns, expected 2")
-            rows.append(values)
-    data = np.array(rows).reshape(-1, 2)
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: a value is not finite")
+    try:
+        data = linearity.read_table(path, 2, what)
+    except linearity.SweepError as error:
+        raise PlotError(str(error))
     return data[:, 0], data[:, 1]
 
 
