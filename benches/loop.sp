@@ -71,7 +71,7 @@ ccrep RDRAIN 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(NODE) v(INP) v(NGATE) v(VREF) @m.xota.xp1.msky130_fd_pr__pfet_01v8[cgg]
+save v(NODE) v(INP) v(NGATE) v(VREF) @m.xota.xp1.msky130_fd_pr__pfet_01v8_hvt[cgg]
 + v(RDRAIN) v(SENSE) v(VCASC) @m.xcasc.xp2.msky130_fd_pr__pfet_01v8[cgg]
 + @m.xsink.xm0.msky130_fd_pr__nfet_01v8[id] @m.xsink.xm0.msky130_fd_pr__nfet_01v8[gm]
 let vhi = @vdd[dc]
@@ -89,7 +89,7 @@ foreach code 1 2 8 64 127
   alter vc6 dc = vhi*(floor(c/64)-2*floor(c/128))
   destroy all
   op
-  let cin = @m.xota.xp1.msky130_fd_pr__pfet_01v8[cgg]
+  let cin = @m.xota.xp1.msky130_fd_pr__pfet_01v8_hvt[cgg]
   let im0 = @m.xsink.xm0.msky130_fd_pr__nfet_01v8[id]
   let gm0 = @m.xsink.xm0.msky130_fd_pr__nfet_01v8[gm]
   let vnode = v(NODE)

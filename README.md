@@ -65,7 +65,7 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 | `codebias_mirror` | `cells/codebias_mirror.spice` | pfet_01v8 mirror of 16/8 um units; TOP, ILEVEL and two narrow tails |
 | `codebias_ladder` | `cells/codebias_ladder.spice` | eight 4-bit R-2R copies, 144 pfet_01v8_lvt units of 10/20 um; written by `cells/codebias_ladder.py`; drawn by `layout/codebias_ladder.tcl` |
 | `codebias_level` | `cells/codebias_level.spice` | nfet_01v8 diode over a PTAT res_high_po drop, tap string; VREF 0.18 V, nearly flat |
-| `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet input, 55 nA tail, its well's junction to the substrate |
+| `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet_01v8_hvt input pair of 10/4 um, 55 nA tail, its well's junction to the substrate |
 | `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors, each of eight 20/8 um units, under cascodes of ten 4/2 um units; Cc 9.8 pF, Rz 220 kohm |
 | `codebias_casc` | `cells/codebias_casc.spice` | replica branch of one mirror unit under one cascode unit (1.25 times the outputs' density), 5T OTA driving VCASC, 1.8 pF MIM |
 | `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load |

@@ -49,9 +49,15 @@ recovery from a rail takes up to 0.75 ms. The runs now last 1.5 ms, and NODE set
 ## OTA gain with its inputs at 0 V at ff_hot
 In a plain ngspice deck of the OTA with an ideal 55 nA tail (not kept), with both inputs at 0 V at
 ff_hot the input pair's source sits so low that the gain falls below 40 dB
-once OUT is above 0.47 V (25.7 dB at 0.565 V, the code-127 gate level). In the loop the inputs sit at
-VREF, 0.29 V at ff_hot, where the gain is 45.3 to 46.1 dB over the whole NGATE range, and it holds
-40 dB down to 0.1 V of input. No change was made.
+once OUT is above 0.47 V (25.7 dB at 0.565 V, the code-127 gate level). The pair's source, with its
+well tied to it, sits only 0.66 V above the gates at 27 nA there, so the device on OUT's side has
+under 0.1 V across it. The pair is now pfet_01v8_hvt of 10/4 um, whose source sits 0.78 V up at
+ff_hot, while at ss_cold with the inputs at 0.3 V the tail still keeps about 0.2 V. The OTA bench
+(`benches/ota.sp`, row `ota_gain`) reads the smallest gain with the inputs at 0, 0.15 and 0.3 V over
+the NGATE levels of codes 1 to 127: 43.0 dB at ff_hot, against 28.1 dB with the old pair, and
+43.0 to 43.9 dB at the four crossing corners (`signoff sim signoff/codebias.toml ota --corner
+tt,ss_cold,ff_hot -j 3 --out build/ota`). In weak inversion gm does not depend on the threshold, so
+the loop's phase margin moved by 1.5 degrees at most (69.8, 72.1 and 67.5 degrees at code 1).
 
 ## OTA pair and load lengths
 In the same OTA deck, an input pair at L 8 um gave 39.6 dB at tt against 45.3 dB at L 4 um, because gm per current drops at
