@@ -214,7 +214,8 @@ named.
      - moderate
      - None; the datasheet gives the figure.
      - ``benches/startup.sp`` prints ``out_t90_us`` (stretch row ``outputs_startup``).
-     - Printed: 170 us at tt, 202 us at ss_cold and 141 us at ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
+     - Printed: 169 us at tt, 200 us at ss_cold and 140 us at ff_hot with the ladder extracted
+       (``make plots``), and given in ``doc/datasheet.md``.
    * - 20
      - With the kit's threshold, trial units had 0.11 to 0.19 V of overdrive at ss_cold, and 0.4 V
        at 2.5 uA a copy needs W/L near 0.5, with L at most 20 um in the pfet_01v8_lvt bins.

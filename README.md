@@ -150,7 +150,7 @@ loaded by its switches' capacitance from the gate_load bench.
 | figure | limit | value | run |
 |---|---|---|---|
 | model against transistors, worst (LSB) | 0.5 at tt and ss_cold | 0.026 at tt, 0.010 at ss_cold, 0.142 at ff_hot | `make cards` |
-| copies' split error, no mismatch (%) | 0.05 | 0.0007 at tt, 0.0009 at ss_cold, 0.0045 at ff_hot | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
+| copies' split error, no mismatch (%) | 0.05 | 0.0007 at tt, 0.0009 at ss_cold, 0.0045 at ff_hot | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
 | linearity yield, 10,000 draws a corner | reported | 100% at every corner, at least 99.96% at 95% confidence | `make yield` (`doc/yield.md`) |
 | logic bench failures, unknown outputs | 0, 0 | 0 of 4,440 checks, 0 | `signoff sim signoff/codebias.toml logic flow -j 2` |
 | flow: routing violations, worst slack (ns) | 0, at least 0 | 0, 0.2685 (hold, fast corner; setup 0.340) | `signoff sim signoff/codebias.toml logic flow -j 2` |

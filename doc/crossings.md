@@ -13,16 +13,18 @@ which includes `signoff/codebias.toml`, so every bench and row is the project's 
 
 Slow and cold at 1.62 V with high passives is ss_cold itself, so it runs in CI.
 
-Command, run once on the schematic, no mismatch (9 min 3 s with six runs at a time on 8 cores):
+Command, run with the ladder extracted and the other blocks from their schematics, no mismatch
+(14 minutes with four runs at a time, beside other runs on the same 8 cores):
 
-    signoff sim doc/crossings/crossings.toml sweep fullscale startup loop pinch compliance \
-        --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 0 -j 6
+    signoff sim doc/crossings/crossings.toml sweep fullscale startup loop pinch compliance ota \
+        --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings
 
 The benches cover every block: the sweep (ladder, drive, level, OTA, sink, cascode bias), fullscale
 (reference, mirror), startup (reference, start-up), loop (both loops), pinch (ladder units against
-NODE's level) and compliance (sink outputs). Rows given fewer corners in `signoff/codebias.toml` ran
+NODE's level), compliance (sink outputs) and ota (the OTA's gain over its input range). Rows given fewer corners in `signoff/codebias.toml` ran
 at all four here, because `--corner` replaces each row's corners. The figures below are from the
-run on the sinks and replica built of equal units (doc/attempts/mirror-drains.md, attempt 6).
+run on the sinks and replica built of equal units (doc/attempts/mirror-drains.md, attempt 6), the
+flow's drive and the OTA's pfet_01v8_hvt input pair.
 
 ## Figures
 
@@ -39,25 +41,28 @@ run on the sinks and replica built of equal units (doc/attempts/mirror-drains.md
 | full scale at 27 C (uA) | 12 to 34 | 17.8 | 22.3 | 22.9 | 17.3 |
 | full scale at the corner's temperature (uA) | | 14.7 | 27.9 | 18.8 | 21.5 |
 | compliance shift, 0.5 to 1.2 V (%) | 1.0 | 0.048 | 0.148 | 0.048 | 0.121 |
-| start-up after the ramp (us) | 20 | 7.9 | 8.0 | 9.4 | 6.8 |
+| start-up after the ramp (us) | 20 | 7.9 | 8.1 | 9.4 | 6.8 |
 | exit from the zero-current state (us) | 20 | 0.22 | 0.39 | 0.41 | 0.26 |
-| outputs at 90% (us) | | 179 | 151 | 189 | 155 |
-| worst phase margin, main loop (deg) | 60 | 73.4 | 68.3 | 70.1 | 71.1 |
-| worst phase margin, cascode loop (deg) | 60 | 82.2 | 80.6 | 80.6 | 82.3 |
+| outputs at 90% (us) | | 176 | 150 | 188 | 153 |
+| worst phase margin, main loop (deg) | 60 | 72.7 | 67.2 | 69.4 | 70.4 |
+| worst phase margin, cascode loop (deg) | 60 | 82.1 | 80.6 | 80.6 | 82.2 |
 | pinch-off V_P (V) | | 0.710 | 0.356 | 0.659 | 0.408 |
 | pinch-off margin (V) | 0.15 | 0.525 | 0.179 | 0.474 | 0.232 |
 | knee margin (V), stretch | 0.15 | 0.150 | 0.090 | 0.181 | 0.117 |
 | TOP mirror V_SD less V_DSAT at 125 C, 1.62 V (V) | 0.05 | 0.383 | 0.417 | 0.290 | 0.510 |
+| OTA gain, inputs at 0 to 0.3 V (dB) | 40 | 43.8 | 43.0 | 43.9 | 43.2 |
 
 ## What the crossings showed
 
 - Every block works at all four corners: no bad code, both loops stable with sign +1, the
-  reference starts, NODE stays in its window, and the pinch-off margin holds.
+  reference starts, NODE stays in its window, the pinch-off margin holds, and the OTA keeps 43 dB
+  over its input range.
 - `mirror_drains` is missed at ss_cold_hv, where the drains sit 0.91 mV below NODE. At 1.98 V the
   replica's cascode drain, at VDD, is 1.13 V above the outputs' and its drain-induced shift grows,
   while at -40 C the 1.25 density ratio gives only about 6 mV. A higher ratio would cost INL at tt,
-  about 0.03 LSB a mV, where `inl_nominal` has 3 mLSB left. Listed in `signoff/pending`
-  (crossing_mirror_drains).
+  where `inl_nominal` has 3 mLSB left, and a replica drain taken down by a diode misses
+  `inl_nominal` at ss_cold (attempts 7 and 8 in doc/attempts/mirror-drains.md). Listed in
+  `signoff/pending` (crossing_mirror_drains).
 - `output_ratio` (0.3%, set at tt by the design review) reads 1.15% at ff_hot_lv and 1.49% at
   ff_rc_high, as 1.11% at ff_hot. The spread comes from code 1, whose ratio is 1.013 to 1.017 there,
   while codes 16 to 127 stay within 0.15 to 0.44% of 1. At 125 C each output already sinks 0.008 to

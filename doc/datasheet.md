@@ -82,14 +82,15 @@ every other block from its schematic, except the model's figures.
 | output node level | codes 1 to 127 | 0.178 | 0.179 | 0.182 | V | extracted ladder | A |
 | reference start-up | 90% of I_ref from the start of a 10 us ramp | 6.9 | 8.1 | 9.4 | us | extracted ladder | A |
 | reference start-up | from the zero-current state, supply up | 0.26 | 0.30 | 0.41 | us | extracted ladder | A |
-| output start-up | 90% of the output at code 64 from the start of the ramp | 141 | 170 | 202 | us | extracted ladder | A |
-| code step 63 to 64 | settling within 0.25 LSB | 0.63 | 0.63 | 0.67 | us | extracted ladder | B |
-| code step 63 to 64 | glitch peak | 10.8 | 14.7 | 15.2 | LSB | extracted ladder | B |
-| code step 63 to 64 | glitch charge | -0.122 | -0.081 | -0.062 | pC | extracted ladder | B |
-| code step 0 to 1 | settling within 0.25 LSB | 94 | 155 | 160 | us | extracted ladder | B |
-| code step 127 to 0 | settling within 0.25 LSB | 121 | 129 | 136 | us | extracted ladder | B |
-| output-node loop phase margin | codes 1 to 127 | 67.7 | 71.4 | | deg | extracted ladder | B |
-| cascode-bias loop phase margin | codes 1 to 127 | 80.6 | 82.2 | | deg | extracted ladder | B |
+| output start-up | 90% of the output at code 64 from the start of the ramp | 140 | 169 | 200 | us | extracted ladder | A |
+| code step 63 to 64 | settling within 0.25 LSB | 0.62 | 0.62 | 0.66 | us | extracted ladder | B |
+| code step 63 to 64 | glitch peak | 10.8 | 14.5 | 15.1 | LSB | extracted ladder | B |
+| code step 63 to 64 | glitch charge | -0.121 | -0.080 | -0.062 | pC | extracted ladder | B |
+| code step 0 to 1 | settling within 0.25 LSB | 94 | 157 | 160 | us | extracted ladder | B |
+| code step 127 to 0 | settling within 0.25 LSB | 120 | 128 | 136 | us | extracted ladder | B |
+| output-node loop phase margin | codes 1 to 127 | 67.5 | 69.8 | | deg | extracted ladder | B |
+| OTA DC gain | inputs at 0 to 0.3 V, output over codes 1 to 127 | 43.0 | 44.8 | | dB | extracted ladder | B |
+| cascode-bias loop phase margin | codes 1 to 127 | 80.7 | 82.2 | | deg | extracted ladder | B |
 | model against transistors | worst over 128 codes and four outputs | 0.010 | 0.026 | 0.142 | LSB | model | C |
 
 The runs are:
@@ -97,7 +98,7 @@ The runs are:
 | run | command |
 |---|---|
 | A | `make plots` (`signoff sim signoff/codebias.toml sweep fullscale compliance startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/plots`) |
-| B | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
+| B | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
 | C | `make cards` (`signoff sim signoff/codebias.toml model --corner tt,ss_cold,ff_hot -j 2`) |
 | D | `make yield` (`doc/yield.md`) |
 | E | `signoff run signoff/codebias.toml` in the CI run (`make test`) of commit d0da1a9, with the hand-written drive of that commit |
@@ -126,10 +127,10 @@ identical copies split them.
 
 The regulating loop slews its sink gate at its 55 nA tail current into the 9.8 pF compensation
 capacitor and the sinks' gates. A step between two codes of similar current settles within a
-microsecond, after a glitch from the switches' gate charge (14.7 LSB peak and -0.081 pC for the
+microsecond, after a glitch from the switches' gate charge (14.5 LSB peak and -0.080 pC for the
 63 to 64 step at tt). A step from code 0 takes much longer, because every output has fallen to its
 leakage and the sink gate must slew up from VSS, so code 0 to 1 settles in 94 to 160 us. The
-outputs reach 90% 141 to 202 us after the start of a 10 us supply ramp, long after the reference
+outputs reach 90% 140 to 200 us after the start of a 10 us supply ramp, long after the reference
 itself (under 10 us). Keep the code away from 0 while your circuit runs if you need fast changes.
 
 ## Verilog-A model
