@@ -105,10 +105,13 @@ named.
      - One ngspice process a sample, one DC sweep of the code (128 points), only the needed vectors
        saved.
      - Bench times in the README; the whole ``signoff run`` within 25 minutes on 8 cores.
-     - Open: with the 144-unit ladder most points need gmin stepping under signoff. One sweep took
-       1.2 to 3.7 min in the CI run (the bench times are in the README), and the whole ``.ci/run`` on a
-       clean clone took 30 min 23 s on 8 cores, 26 min 49 s of it in ``signoff run
-       signoff/codebias.toml``. Listed in ``signoff/pending`` (ci_time).
+     - Open: with the 144-unit ladder many points need gmin stepping under signoff. The sweep and
+       fullscale benches now allow 500 Newton iterations a point first, which took a sweep at
+       ss_cold from 227 to 159 s. The OTA's pfet_01v8_hvt pair (doc/design-notes.md) then slowed the
+       ss_cold sweeps again, to 265 s a sample in the CI run of commit b659d86, and the whole
+       ``.ci/run`` on a clean clone took 40 min 14 s on 8 cores, 32 min 58 s of it in the rows of
+       ``signoff run signoff/codebias.toml`` (bench times in the README). Listed in
+       ``signoff/pending`` (ci_time).
    * - 10
      - At code 0 the OTA rails NGATE to VSS, and the next code must slew back.
      - moderate

@@ -74,60 +74,61 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 ## Results
 
 Figures are given at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
-The three corner columns come from the schematic of every block, in runs of `signoff sim`: the
-sweep figures from `signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot --samples 0
--j 3`, and the rest from `signoff sim signoff/codebias.toml loop step startup polarity fullscale
-compliance supply pinch --corner tt,ss_cold,ff_hot -j 6` (superposition and gate_load from the same
-command with those benches). The last column comes from the CI run (`make test`, which runs
-`signoff run signoff/codebias.toml`), in which the ladder is simulated from its extracted layout
-(capacitance only) and the other blocks from their schematics. It gives tt / ss_cold / ff_hot at
-the corners where each row runs, and a dash where it does not. Mismatch figures use 30 fixed-seed
-samples, and the DNL and INL over samples were run on the extracted ladder only. `make bench BENCH=NAME CORNER=CORNER` reruns one
-bench at one corner.
+Every run simulates the ladder from its extracted layout (capacitance only) and the other blocks
+from their schematics. The three corner columns run every bench at every corner without mismatch:
+the sweep, fullscale, compliance and startup figures come from `make plots`, and the rest from
+`signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner
+tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` (the superposition figures from the CI
+run). The last column comes from the CI run of commit b659d86 (`make test`, which runs `signoff run
+signoff/codebias.toml`). It gives tt / ss_cold / ff_hot at the corners where each row runs, and a
+dash where it does not. Mismatch figures use 30 fixed-seed samples. `make bench BENCH=NAME
+CORNER=CORNER` reruns one bench at one corner.
 
-| figure | limit | tt | ss_cold | ff_hot | extracted ladder, tt / ss_cold / ff_hot | bench |
+| figure | limit | tt | ss_cold | ff_hot | CI run, tt / ss_cold / ff_hot | bench |
 |---|---|---|---|---|---|---|
 | bad codes, no mismatch | 0 | 0 | 0 | 0 | 0 / 0 / 0 | sweep |
-| DNL, no mismatch (LSB) | | 0.187 | 0.144 | 0.260 | 0.186 / 0.144 / 0.260 | sweep |
-| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.147 | 0.117 | 0.298 | 0.147 / 0.117 / 0.298 | sweep |
-| worst DNL, 30 samples (LSB) | 0.5 | | | | 0.218 / 0.196 / 0.282 | sweep |
-| worst INL, 30 samples (LSB) | 1.0 | | | | 0.239 / 0.231 / 0.401 | sweep |
+| DNL, no mismatch (LSB) |  | 0.186 | 0.144 | 0.260 | - / - / - | sweep |
+| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.147 | 0.117 | 0.298 | 0.147 / 0.117 / - | sweep |
+| worst DNL, 30 samples (LSB) | 0.5 |  |  |  | 0.226 / 0.206 / 0.276 | sweep |
+| worst INL, 30 samples (LSB) | 1.0 |  |  |  | 0.220 / 0.233 / 0.375 | sweep |
+| output match, sigma of a pair at code 64, 30 samples (%) | 1.0 |  |  |  | 0.22 to 0.29 / - / - | match |
 | output to M0 ratio spread (%) | 0.3 at tt | 0.069 | 0.030 | 1.11 | 0.069 / - / - | sweep |
 | lowest mirror drain less NODE (mV) | 0 | 1.34 | 0.71 | 2.65 | 1.34 / 0.71 / 2.65 | sweep |
 | full scale at 27 C (uA) | 12 to 34 | 19.6 | 17.0 | 23.3 | 19.6 / 17.0 / 23.3 | fullscale |
-| full-scale drift, -40 to 125 C (%) | reported | 42.3 | 44.2 | 40.6 | 42.3 / 44.2 / 40.6 | fullscale |
+| full-scale drift, -40 to 125 C (%) | reported | 42.1 | 44.0 | 40.4 | 42.1 / 44.0 / 40.4 | fullscale |
 | compliance shift, 0.5 to 1.2 V (%) | 1.0 at ss_cold | 0.062 | 0.049 | 0.148 | - / 0.049 / - | compliance |
 | start-up after a 10 us ramp (us) | 20 | 8.1 | 9.4 | 6.9 | 8.1 / 9.4 / 6.9 | startup |
-| outputs at 90%, from the ramp's start (us) | reported | 170 | 202 | 141 | 170 / 202 / 141 | startup |
+| outputs at 90%, from the ramp's start (us) | reported | 169 | 200 | 140 | 169 / 200 / 140 | startup |
 | exit from the zero-current state (us) | 20 | 0.30 | 0.41 | 0.26 | 0.30 / 0.41 / 0.26 | startup |
-| supply current, codes 0 to 127 (uA) | 120 at tt | 27.6 to 30.0 | 19.5 to 21.2 | 40.5 to 44.1 | 27.6 to 30.0 / - / - | supply |
-| worst phase margin, codes 1 to 127 (deg) | 60 | 72.1 | 72.9 | 68.6 | 71.4 / 72.3 / 67.7 | loop |
-| cascode loop, worst phase margin (deg) | 60 | 82.3 | 82.3 | 80.7 | 82.2 / 82.2 / 80.6 | loop |
-| NODE against VREF after release (mV) | 5 | 0.66 | 0.59 | 0.76 | 0.66 / 0.59 / 0.76 | polarity |
-| pinch-off V_P of one arm unit (V) | | 0.540 | 0.659 | 0.408 | 0.540 / 0.659 / 0.408 | pinch |
-| pinch-off margin (V) | 0.15 at ff_hot | 0.361 | 0.477 | 0.228 | 0.361 / 0.477 / 0.228 | pinch |
-| pinch-off margin at 1.62 V (V) | 0.15 at ff_hot | | | 0.179 | - / - / 0.179 | pinch |
+| supply current, codes 0 to 127 (uA) | 120 at tt | 27.6 to 30.0 | 19.5 to 21.2 | 40.6 to 44.2 | 27.6 to 30.0 / - / - | supply |
+| worst phase margin, codes 1 to 127 (deg) | 60 | 69.8 | 72.1 | 67.5 | 69.8 / 72.1 / 67.5 | loop |
+| cascode loop, worst phase margin (deg) | 60 | 82.2 | 82.2 | 80.7 | 82.2 / 82.2 / 80.7 | loop |
+| OTA gain, inputs at 0 to 0.3 V (dB) | 40 | 44.8 | 43.8 | 43.0 | 44.8 / 43.7 / 43.0 | ota |
+| NODE against VREF after release (mV) | 5 | 0.66 | 0.64 | 0.81 | 0.66 / 0.64 / 0.81 | polarity |
+| pinch-off V_P of one arm unit (V) |  | 0.540 | 0.659 | 0.408 |  | pinch |
+| pinch-off margin (V) | 0.15 at ff_hot | 0.361 | 0.477 | 0.228 | - / - / 0.228 | pinch |
+| pinch-off margin at 1.62 V (V) | 0.15 at ff_hot | 0.336 | 0.477 | 0.179 | - / - / 0.179 | pinch |
 | knee margin (V), stretch | 0.15 | 0.195 | 0.155 | 0.121 | 0.195 / 0.155 / 0.121 | pinch |
 | code-64 change, NODE at 0 V to its level (LSB) | reported | -0.028 | -0.037 | -0.028 | -0.028 / -0.037 / -0.028 | pinch |
 | NODE level (V) | 0.15 to 0.30 | 0.178 to 0.180 | 0.181 to 0.182 | 0.179 to 0.180 | 0.178 to 0.180 / 0.181 to 0.182 / 0.179 to 0.180 | sweep |
-| V_TOP, highest over the codes (V) | 1.30 at ss_cold | 1.049 | 1.092 | 1.020 | 1.049 / 1.092 / 1.020 | sweep |
-| 63 to 64 step: glitch peak (LSB), charge (pC) | reported | 16.6, -0.060 | 7.8, -0.043 | 14.3, -0.097 | 13.3, -0.082 / 6.3, -0.063 / 11.2, -0.122 | step |
-| 63 to 64 step: settling to 0.25 LSB (us) | reported | 0.48 | 0.49 | 0.51 | 0.61 / 0.65 / 0.63 | step |
+| V_TOP, highest over the codes (V) | 1.30 at ss_cold | 1.049 | 1.092 | 1.020 | - / 1.092 / - | sweep |
+| copies' split error, no mismatch (%) | 0.05 | 0.0007 | 0.0009 | 0.0045 | 0.0007 / 0.0009 / 0.0045 | weights |
+| model against transistors (LSB) | 0.5 at tt and ss_cold | 0.026 | 0.010 | 0.142 | 0.026 / 0.010 / - | model |
+| 63 to 64 step: glitch peak (LSB), charge (pC) | reported | 14.5, -0.080 | 10.8, -0.062 | 15.1, -0.121 |  | step |
+| 63 to 64 step: settling to 0.25 LSB (us) | reported | 0.62 | 0.66 | 0.64 | 0.62 / 0.66 / 0.64 | step |
 | unit superposition error (%) | reported | 0.78 | 1.01 | 1.99 | 0.78 / 1.01 / 1.99 | superposition |
 | unit source-end overdrive at 2.5 uA (V) | reported | 0.39 | 0.33 | 0.48 | 0.39 / 0.33 / 0.48 | superposition |
-| gate net load, largest (pF) | reported | 2.12 | 2.38 | 1.88 | 2.21 / 2.48 / 1.97 | gate_load |
+| gate net load, largest (pF) | reported | 2.21 | 2.48 | 1.97 | 2.21 / 2.48 / 1.97 | gate_load |
 
-An empty cell is a corner at which that row was not run on the schematic. The DC figures do not
-move with the extracted capacitance, while the step's glitch widens and its settling grows by
-0.13 to 0.16 us. The output match (30 samples at tt) is 0.28% sigma for OUT0 less OUT3 and 0.19 to
-0.27% for the other five pairs on the schematic (`signoff sim signoff/codebias.toml match --corner
-tt`), and 0.29% and 0.27 to 0.30% on the extracted ladder (CI run). The knee margin is a stretch row
-and is missed at ff_hot. The runs at the crossing corners are in `doc/crossings.md`.
+An empty cell is a corner at which that row was not run. The output match is the sigma of each of
+the six output pairs at code 64 over 30 samples at tt, 0.22 to 0.29% (0.23% for OUT0 less OUT3).
+The knee margin is a stretch row and is missed at ff_hot. The runs at the crossing corners are in
+`doc/crossings.md`, and the datasheet is `doc/datasheet.md`.
 
-Rows that are not met stand in `signoff/pending` with their reasons: two rows are missed at
+Every row of `signoff/codebias.toml` and `signoff/ladder.toml` is met in the CI run, and both end
+SIGNOFF PASS. What is not met stands in `signoff/pending` with its reasons: two rows are missed at
 crossing corners outside CI (the output ratio at ff and 125 C, and the mirror drains at ss, 1.98 V,
--40 C), the OTA's gain falls under 40 dB with its inputs at 0 V at ff_hot, and the whole CI run is
-longer than its 30-minute aim.
+-40 C), and the whole CI run is longer than its 30-minute aim.
 
 ## Model and logic
 
@@ -216,27 +217,32 @@ The datasheet is `doc/datasheet.md`.
 
 ## Bench times
 
-The times below are each run's wall time in the CI run of `signoff run signoff/codebias.toml`
-(from the times at which its deck and its log were written), with eight runs at a time on 8 cores.
-The whole `.ci/run` on a clean clone took 30 min 23 s, of which 26 min 49 s went to the codebias
-rows and 2 min 14 s to the ladder's rows (`signoff run signoff/ladder.toml`). The 90 mismatch sweeps are 86%
-of the run time.
+The times below are each run's wall time in the CI run of `signoff run signoff/codebias.toml` on
+commit b659d86 (from the times at which its deck and its log were written), with eight runs at a
+time on 8 cores. The whole `.ci/run` on a clean clone took 40 min 14 s, of which 32 min 58 s went to
+the codebias rows, 1 min 54 s to its planted faults and about 4 min 30 s to the ladder's checks
+(`signoff run signoff/ladder.toml`). The 90 mismatch sweeps take about 12,400 s of run time, 70%
+of the CPU time of the whole CI run, and the 30 at ss_cold alone 7,950 s: with the OTA's
+pfet_01v8_hvt pair most of their points need gmin stepping.
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) | runs in CI |
 |---|---|---|---|---|
-| sweep, no mismatch | 114 | 225 | 117 | 3 |
-| sweep, one mismatch sample (mean) | 119 | 168 | 74 | 90 |
-| pinch | 124 | 103 | 102 to 107 | 4 |
-| startup | 79 | 89 | 86 | 3 |
-| polarity | 49 | 48 | 47 | 3 |
-| step | 45 | 42 | 42 | 3 |
-| fullscale | 27 | 28 to 46 | 20 to 37 | 8 |
-| loop | 13 | 14 | 10 | 3 |
-| supply | 10 | | | 1 |
-| compliance | | 7 | | 1 |
-| match, one sample | 2.2 | | | 30 |
-| superposition, gate_load | under 1 | under 1 | under 1 | 6 |
-| ladder (signoff/ladder.toml), one sample | | | | 90 in 134 s |
+| sweep, no mismatch | 69 | 313 | 61 | 3 |
+| sweep, one mismatch sample (mean) | 76 | 265 | 73 | 90 |
+| model (its own weights, generator and transistor sweep, then the model) | 106 | 296 | | 2 |
+| pinch | 173 | 149 | 122 to 140 | 4 |
+| startup | 146 | 163 | 153 | 3 |
+| compliance | | 137 | | 1 |
+| flow | 66 | | | 1 |
+| step | 61 | 65 | 64 | 3 |
+| polarity | 52 | 57 | 51 | 3 |
+| fullscale | 31 to 36 | 36 to 55 | 21 to 60 | 8 |
+| loop | 18 | 50 | 21 | 3 |
+| weights | 19 | 18 | 17 | 3 |
+| supply | 15 | | | 1 |
+| ota | 14 | 15 | 14 | 3 |
+| match, one sample | 3 | | | 30 |
+| superposition, gate_load, logic | under 1 | under 1 | under 1 | 7 |
 
 ## Scripts
 

@@ -72,10 +72,10 @@ every other block from its schematic, except the model's figures.
 | LSB, I_fs / 127 | 27 C | 0.134 | 0.155 | 0.184 | uA | extracted ladder | A |
 | DNL, no mismatch | all codes, endpoint | | 0.186 | 0.260 | LSB | extracted ladder | A |
 | INL, no mismatch | all codes, endpoint | | 0.147 | 0.298 | LSB | extracted ladder | A |
-| DNL, worst of 30 mismatch samples | all codes, four outputs | | 0.218 | 0.282 | LSB | extracted ladder | E |
-| INL, worst of 30 mismatch samples | all codes, four outputs | | 0.239 | 0.401 | LSB | extracted ladder | E |
+| DNL, worst of 30 mismatch samples | all codes, four outputs | | 0.226 | 0.276 | LSB | extracted ladder | E |
+| INL, worst of 30 mismatch samples | all codes, four outputs | | 0.220 | 0.375 | LSB | extracted ladder | E |
 | linearity yield | DNL at most 0.5 LSB and INL at most 1 LSB, 10,000 draws | 99.96 | | | % | model | D |
-| output match, sigma | code 64, any pair of outputs, tt, 30 samples | 0.27 | | 0.30 | % | extracted ladder | E |
+| output match, sigma | code 64, any pair of outputs, tt, 30 samples | 0.22 | | 0.29 | % | extracted ladder | E |
 | output at code 0 | | | 0.0005 | 0.0078 | LSB | extracted ladder | A |
 | output shift | code 127, OUT from 0.5 to 1.2 V | 0.049 | 0.062 | 0.148 | % | extracted ladder | A |
 | supply current | codes 0 to 127, output currents not counted | 19.5 | 27.6 to 30.0 | 44.2 | uA | extracted ladder | B |
@@ -101,7 +101,7 @@ The runs are:
 | B | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
 | C | `make cards` (`signoff sim signoff/codebias.toml model --corner tt,ss_cold,ff_hot -j 2`) |
 | D | `make yield` (`doc/yield.md`) |
-| E | `signoff run signoff/codebias.toml` in the CI run (`make test`) of commit d0da1a9, with the hand-written drive of that commit |
+| E | `signoff run signoff/codebias.toml` in the CI run (`make test`) of commit b659d86 |
 | F | `signoff sim signoff/codebias.toml logic flow -j 2` |
 
 The output shift at ss_cold, 0.049%, is the figure that the specification limits to 1%. Full scale
