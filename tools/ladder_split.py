@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Split linearity of the ladder alone"""
 
-import os
 import sys
 
 import numpy as np
 
-from linearity import SweepError, endpoint, read_run
+from linearity import endpoint, post_main, read_run
 from weights import COLUMNS
 
 
@@ -21,16 +20,8 @@ def analyse(points):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    print(f"ladder_split: reading {folder}", file=sys.stderr)
-    try:
-        figures = analyse(read_run(folder, "ladder_points.txt", COLUMNS, "ladder"))
-    except SweepError as error:
-        print(f"ERROR: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, "ladder_split",
+                     lambda folder: analyse(read_run(folder, "ladder_points.txt", COLUMNS, "ladder")))
 
 
 if __name__ == "__main__":

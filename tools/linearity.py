@@ -125,6 +125,20 @@ def report(figures):
     return "\n".join(lines)
 
 
+def post_main(argv, name, figures_of):
+    """Run a post script: figures_of(folder) gives the figures, printed as name = value."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    print(f"{name}: reading {folder}", file=sys.stderr)
+    try:
+        figures = figures_of(folder)
+    except (SweepError, OSError) as error:
+        print(f"ERROR: {error}")
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     print(f"linearity: reading {folder}", file=sys.stderr)

@@ -36,7 +36,7 @@ def deck_text(path, root, header=None, netlist=None, params=None):
     return "\n".join(head + body) + "\n"
 
 
-def start(folder, name, text):
+def launch(folder, text):
     """Write a deck into its own folder and start ngspice on it."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -44,9 +44,20 @@ def start(folder, name, text):
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(text)
     log = open(os.path.join(folder, "run.log"), "w")
-    print(f"model: {name} started in {folder}", flush=True)
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT), log
+
+
+def start(folder, name, text):
+    print(f"model: {name} started in {folder}", flush=True)
+    return launch(folder, text)
+
+
+def stale_model():
+    """Why the compiled model can't be used, or None."""
+    if not os.path.isfile(OSDI) or os.path.getmtime(OSDI) < os.path.getmtime(SOURCE):
+        return f"{OSDI} is missing or older than {SOURCE}: run make model"
+    return None
 
 
 def finish(name, run):
@@ -59,17 +70,9 @@ def finish(name, run):
 
 
 def read_table(path, columns, rows=None):
-    if not os.path.isfile(path):
-        raise SweepError(f"no data at {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SweepError(f"{path}: unparsed data ({error})")
-    if data.shape[1] != columns or (rows is not None and data.shape[0] != rows):
-        raise SweepError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                         f"expected {rows or 'any'} of {columns}")
-    if not np.all(np.isfinite(data)):
-        raise SweepError(f"{path}: a value is not finite")
+    data = linearity.read_table(path, columns, "model")
+    if rows is not None and data.shape[0] != rows:
+        raise SweepError(f"{path}: {data.shape[0]} rows, expected {rows}")
     return data
 
 
@@ -126,8 +129,9 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"ERROR: the model bench runs under signoff ({error} is missing or unreadable)")
         return 1
-    if not os.path.isfile(OSDI) or os.path.getmtime(OSDI) < os.path.getmtime(SOURCE):
-        print(f"ERROR: {OSDI} is missing or older than {SOURCE}: run make model")
+    stale = stale_model()
+    if stale:
+        print(f"ERROR: {stale}")
         return 1
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"model: corner {corner}, {vdd} V, {temp} C", flush=True)

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from linearity import SweepError, check_log, read_table
+from linearity import SweepError, check_log, post_main, read_table
 
 LEVELS = ("0", "0p15", "0p3")
 CODES = 128
@@ -58,16 +58,7 @@ def analyse(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    print(f"ota_gain: reading {folder}", file=sys.stderr)
-    try:
-        figures = analyse(folder)
-    except (SweepError, OSError) as error:
-        print(f"ERROR: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, "ota_gain", analyse)
 
 
 if __name__ == "__main__":

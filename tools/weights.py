@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Bit weights of the ladder"""
 
-import os
 import sys
 
 import numpy as np
 
-from linearity import CODES, SweepError, read_run
+from linearity import CODES, SweepError, post_main, read_run
 
 COLUMNS = ["scale", "code", "inode_zero", "idump_zero", "inode_vref", "idump_vref", "vtop", "vref"]
 BITS = 7
@@ -63,16 +62,7 @@ def read(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    print(f"weights: reading {folder}", file=sys.stderr)
-    try:
-        result = read(folder)
-    except SweepError as error:
-        print(f"ERROR: {error}")
-        return 1
-    for name, value in result["figures"].items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, "weights", lambda folder: read(folder)["figures"])
 
 
 if __name__ == "__main__":

@@ -13,12 +13,11 @@ from scipy import stats
 
 import ladder_split
 import linearity
+import model_bench
 import weights
 from linearity import CODES, SweepError
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
-OSDI = "build/model/codebias.osdi"
-SOURCE = "model/codebias.va"
 OUT = "build/yield"
 DNL_LIMIT = 0.5
 INL_LIMIT = 1.0
@@ -27,7 +26,6 @@ SEED = 1
 BATCH = 500
 LADDER_RUN = "signoff sim signoff/ladder.toml ladder --corner {corners} -j {jobs} --out {out}"
 SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
-SPICEINIT = "set ngbehavior=hsa\nset norefvalue\nset num_threads=1\n"
 
 
 def ladder_samples(folder):
@@ -67,35 +65,17 @@ def batch_deck(parameters, vdd, root):
         lines.append(f"n{n} VDD 0 C0 C1 C2 C3 C4 C5 C6 out{n} OUTS OUTS OUTS card{n}")
         lines.append(f"vo{n} out{n} 0 0.85")
     meters = " ".join(f"i(vo{n})" for n in range(len(parameters)))
-    lines += [".control", f"pre_osdi {root}/{OSDI}", "set num_threads=1", "set wr_singlescale",
+    lines += [".control", f"pre_osdi {root}/{model_bench.OSDI}", "set num_threads=1",
+              "set wr_singlescale",
               f"save {meters}", "dc vcode 0 127 1", f"wrdata batch_points.txt {meters}", ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_batch(folder, parameters, vdd, root):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(batch_deck(parameters, vdd, root))
-    log = open(os.path.join(folder, "run.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT), log
-
-
 def read_batch(folder, count):
     with open(os.path.join(folder, "run.log")) as handle:
         linearity.check_log(handle.read())
-    path = os.path.join(folder, "batch_points.txt")
-    if not os.path.isfile(path):
-        raise SweepError(f"no model data at {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SweepError(f"{path}: unparsed data ({error})")
-    if data.shape != (CODES, count + 1) or not np.all(np.isfinite(data)):
-        raise SweepError(f"{path}: {data.shape} values, expected {(CODES, count + 1)}")
+    data = model_bench.read_table(os.path.join(folder, "batch_points.txt"), count + 1, CODES)
     # sources see the sink current flowing in: turn it round
     return -data[:, 1:].T
 
@@ -110,7 +90,7 @@ def run_model(parameters, vdd, folder, root, jobs):
             start, chunk = pending.pop(0)
             batch_folder = os.path.join(folder, f"batch_{start // BATCH:03d}")
             running.append((start, len(chunk), batch_folder,
-                            start_batch(batch_folder, chunk, vdd, root)))
+                            model_bench.launch(batch_folder, batch_deck(chunk, vdd, root))))
         start, count, batch_folder, (process, log) = running.pop(0)
         code = process.wait()
         log.close()
@@ -253,8 +233,9 @@ def main(argv):
         print("ERROR: the yield needs at least 2000 draws a corner")
         return 1
     root = os.getcwd()
-    if not os.path.isfile(OSDI) or os.path.getmtime(OSDI) < os.path.getmtime(SOURCE):
-        print(f"ERROR: {OSDI} is missing or older than {SOURCE}: run make model")
+    stale = model_bench.stale_model()
+    if stale:
+        print(f"ERROR: {stale}")
         return 1
     command = f"make yield (python3 tools/yield_run.py --samples {args.samples})"
     revision = revision_of(root)
