@@ -226,3 +226,18 @@ concatenation of automatic arguments reads 1 for defined bits (a three-line modu
 the same). The bench now tests each bit against 0 and 1. A copy of the RTL with GD6D left floating
 and one with a 50 ps delay on GO0 (neither kept) gave 132 and 2 unknown outputs, so the reset test
 sees x and z.
+
+## Sweeps at ss_cold slower with the hvt pair
+With the OTA's pfet_01v8_hvt pair, a sweep of the whole generator at ss_cold needed gmin stepping
+at 60 of its 128 points and took 295 s, against 28 points and 159 s with the plain pair (`signoff
+sim signoff/codebias.toml sweep --corner ss_cold --samples 0`, same drive and options). A 32-code
+part of the sweep showed the same with the pair's well at VDD in place of the hvt devices (9 points
+against 1). Neither more Newton iterations (itl1 up to 3000), gmin, rshunt, abstol nor vntol brought
+it back. The currents are not affected, only the run time. The pair stays, because it holds the
+OTA's gain at its input range, and the CI time is listed in `signoff/pending` (ci_time).
+
+## Planted OTA fault left stale
+The CI run of commit 766019a passed every row but failed the faults check. The patch of
+`ota_inputs_exchanged` still named the old pair's lines, so it no longer applied to the new
+`cells/codebias_ota.spice`. The patch was written again from the new cell, and with it the polarity
+row misses by 1558 mV at tt.
