@@ -15,10 +15,11 @@ vo3 OUT3 0 0.85
 .include $ROOT/cells/codebias.spice
 xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 
-* Give each point up to 500 Newton iterations from the last one before gmin stepping. With the
-* default 100, most points of a sweep fell back to gmin stepping at ss_cold, and the sweep took
-* about 60% longer for the same currents.
-.option itl1=500
+* Give each point up to 500 Newton iterations from the last one (itl2) and, where those fail, 500
+* from the start (itl1) before gmin stepping. With the default itl1 of 100, most points of a sweep
+* fell back to gmin stepping at ss_cold and the sweep took about 60% longer; itl2 at 500 in place
+* of 50 takes another 10% off, with currents within 0.003 LSB.
+.option itl1=500 itl2=500
 
 .control
 set num_threads=1

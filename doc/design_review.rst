@@ -54,13 +54,17 @@ named.
      - serious
      - First a level diode at full-scale density; now ``codebias_casc`` (finding 15), whose loop holds
        a replica's mirror drain at NODE.
-     - ``benches/sweep.sp`` prints ``drain_margin_mv`` (row ``mirror_drains``, min 0) and
-       ``ratio_spread_pct`` (row ``output_ratio``, max 0.3%).
-     - Passes: ratio spread 0.069% at tt; the lowest mirror drain sits 1.34 mV above NODE at tt,
-       0.71 mV at ss_cold and 2.65 mV at ff_hot (``signoff sim signoff/codebias.toml sweep --corner
-       tt,ss_cold,ff_hot --samples 0 -j 3``). The replica's cascode runs at 1.25 times the outputs'
-       density by unit count, which covers the cascode OTA's finite gain (43 dB) and the cascodes'
-       drain-induced shift (doc/attempts/mirror-drains.md).
+     - ``benches/sweep.sp`` prints ``drain_margin_mv`` (row ``mirror_drains``, min 0, and row
+       ``mirror_drains_hv``, the same at ss_cold with 1.98 V) and ``ratio_spread_pct`` (row
+       ``output_ratio``, max 0.3%).
+     - Passes at the three corners: ratio spread 0.069% at tt; the lowest mirror drain sits 1.34 mV
+       above NODE at tt, 0.71 mV at ss_cold and 2.65 mV at ff_hot (``signoff sim
+       signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3``). The replica's
+       cascode runs at 1.25 times the outputs' density by unit count, which covers the cascode OTA's
+       finite gain (43 dB) and the cascodes' drain-induced shift (doc/attempts/mirror-drains.md).
+       Open at ss, 1.98 V, -40 C: the drains sit 0.91 mV below NODE (row ``mirror_drains_hv``,
+       ``signoff sim signoff/codebias.toml sweep --corner ss_cold --samples 0``), out of reach after
+       three attempts at that crossing and listed in ``signoff/pending``.
    * - 5
      - The loop pins NODE, so the sweep cannot show the pinch-off margin.
      - serious
@@ -171,9 +175,9 @@ named.
      - ``codebias_casc``: a replica of one output branch (one of the eight mirror units under one
        cascode unit, so at 1.25 times the outputs' cascode density), whose mirror drain a 5T OTA
        holds at NODE by driving VCASC, the gate of every cascode.
-     - Rows ``output_ratio`` (0.3% at tt), ``inl_nominal`` (0.15 LSB at tt and ss_cold),
+     - Rows ``output_ratio`` (0.3% at tt and ss_cold), ``inl_nominal`` (0.15 LSB at tt and ss_cold),
        ``casc_loop`` and ``casc_loop_sign`` (the cascode loop at codes 1, 2, 8, 64, 127).
-     - Passes: ratio spread 0.069% at tt, INL without mismatch 0.147 LSB at tt and 0.117 at ss_cold
+     - Passes: ratio spread 0.069% at tt and 0.030% at ss_cold, INL without mismatch 0.147 LSB at tt and 0.117 at ss_cold
        (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3``); the cascode loop's margin is at least 80.7 degrees at every corner and code, sign +1
        (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). At ff_hot, which no row sets, the spread is 1.11% and the INL
        without mismatch 0.298 LSB.

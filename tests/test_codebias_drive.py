@@ -33,6 +33,14 @@ def instances(text):
             if line.startswith("x")}
 
 
+def subckt(text, name):
+    """Device lines of one subcircuit of the written netlist."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = lines.index(f".ends {name}", start)
+    return [line.split() for line in lines[start + 1:end]]
+
+
 def test_header_and_port_order(tmp_path):
     result, text = write(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -48,10 +56,10 @@ def test_kit_pin_order(tmp_path):
     # the kit's inverter is A VGND VNB VPB VPWR Y, its buffers A VGND VNB VPB VPWR X
     _, text = write(tmp_path)
     cells = instances(text)
-    assert cells["xgo0"] == ["C0", "VSS", "VSS", "VDD", "VDD", "GO0", "sky130_fd_sc_hd__inv_2"]
-    assert cells["xgd5b"] == ["C5", "VSS", "VSS", "VDD", "VDD", "GD5B", "sky130_fd_sc_hd__buf_8"]
+    assert cells["xgo0"] == ["C0", "VSS", "VSS", "VDD", "VDD", "GO0", "codebias_drive_inv_2"]
+    assert cells["xgd5b"] == ["C5", "VSS", "VSS", "VDD", "VDD", "GD5B", "codebias_drive_buf_8"]
     assert cells["xinput7"] == ["C6", "VSS", "VSS", "VDD", "VDD", "code6",
-                                "sky130_fd_sc_hd__buf_2"]
+                                "codebias_drive_buf_2"]
 
 
 def test_pins_follow_the_library_order(tmp_path):
@@ -59,9 +67,10 @@ def test_pins_follow_the_library_order(tmp_path):
     result, text = write(tmp_path, cells=REORDERED)
     assert result.returncode == 0, result.stderr
     cells = instances(text)
-    assert cells["xgo0"] == ["VDD", "GO0", "VSS", "C0", "VSS", "VDD", "sky130_fd_sc_hd__inv_2"]
+    assert cells["xgo0"] == ["VDD", "GO0", "VSS", "C0", "VSS", "VDD", "codebias_drive_inv_2"]
     assert cells["xgd6d"] == ["GD6D", "VSS", "code6", "VDD", "VSS", "VDD",
-                              "sky130_fd_sc_hd__buf_8"]
+                              "codebias_drive_buf_8"]
+    assert ".subckt codebias_drive_inv_2 VPWR Y VGND A VNB VPB" in text
 
 
 def test_fill_and_tap_left_out(tmp_path):
@@ -106,3 +115,42 @@ def test_missing_port_fails(tmp_path):
     result, _ = write(tmp_path, netlist=missing)
     assert result.returncode != 0
     assert "ports" in result.stderr
+
+
+def test_kit_fingers_merged(tmp_path):
+    # the kit's inv_2 is two nfets and two pfets, one of each with drain and source swapped
+    _, text = write(tmp_path)
+    devices = subckt(text, "codebias_drive_inv_2")
+    assert len(devices) == 2
+    for device in devices:
+        assert device[-2:] == ["mult=2", "m=2"]
+        assert sorted((device[1], device[3])) in (["VGND", "Y"], ["VPWR", "Y"])
+    # the kit's buf_8: eight output fingers and three input fingers a side
+    counts = sorted(int(device[-1][2:]) for device in subckt(text, "codebias_drive_buf_8"))
+    assert counts == [3, 3, 8, 8]
+
+
+def test_only_equal_fingers_merged(tmp_path):
+    _, text = write(tmp_path, cells=REORDERED)
+    buf = subckt(text, "codebias_drive_buf_8")
+    outputs = [d for d in buf if "X" in (d[1], d[3])]
+    wide = [d for d in outputs if d[6] == "w=650000u"]
+    narrow = [d for d in outputs if d[6] == "w=420000u"]
+    pfets = [d for d in outputs if d[5] == "sky130_fd_pr__pfet_01v8_hvt"]
+    assert len(buf) == 4
+    assert wide[0][-2:] == ["mult=3", "m=3"]
+    assert len(narrow) == 1 and "m=" not in " ".join(narrow[0])
+    assert len(pfets) == 1 and "m=" not in " ".join(pfets[0])
+    inv = subckt(text, "codebias_drive_inv_2")
+    assert [d[-1] for d in inv] == ["m=2", "l=150000u"]
+
+
+def test_garbled_device_line_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(open(REORDERED).read().replace(
+        "X4 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u",
+        "X4 X a_27_47# VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u"))
+    result, text = write(tmp_path, cells=garbled)
+    assert result.returncode != 0
+    assert "cannot read device line" in result.stderr
+    assert text == ""

@@ -1,14 +1,22 @@
 * codebias_drive test library: kit cell names, pins in another order than the kit's
+* buf_8 has three equal output nfets (one with drain and source the other way round), one output
+* nfet of another width and one output pfet; inv_2 two equal nfets on other nets than its pfet
 .subckt sky130_fd_sc_hd__inv_2 VPWR Y VGND A
 + VNB VPB
-X0 Y A VGND VNB nfet
-X1 Y A VPWR VPB pfet
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
 .subckt sky130_fd_sc_hd__buf_8 X VNB A VPB VGND VPWR
-X0 X A VGND VNB nfet
+X0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X4 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X5 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
 .subckt sky130_fd_sc_hd__buf_2 VGND A X VPWR VNB VPB
-X0 X A VGND VNB nfet
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
 .subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
 .ends

@@ -213,6 +213,8 @@ ring. It measures 217.7 x 243.3 um and passes Magic and KLayout DRC and netgen L
 - The layout of every block except the ladder, and resistance in the ladder's extraction.
 - Mismatch at ss_cold and ff_hot for the output match, which was run at tt only.
 - The spread of full scale under mismatch. Only process corners were run for it.
-- Corners other than the three above are in `doc/crossings.md`. Two figures miss there and are
-  listed in `signoff/pending`: the output to sink ratio spread at fast process and 125 C (1.15% at
-  1.62 V), and the mirror drains 0.91 mV below the output node at slow process, 1.98 V, -40 C.
+- Corners other than the three above are in `doc/crossings.md`, run once on the schematic. At slow
+  process, 1.98 V and -40 C the mirror drains sit 0.91 mV below the output node; CI keeps that
+  case as row `mirror_drains_hv`, listed in `signoff/pending`. At fast process and 125 C each
+  output's junctions leak about 2.6 nA, so the output to sink ratio at code 1 reads 1.3 to 1.7%
+  high (0.45% against the ladder's own current) and the code-0 output is 0.008 to 0.010 LSB.

@@ -236,6 +236,22 @@ against 1). Neither more Newton iterations (itl1 up to 3000), gmin, rshunt, abst
 it back. The currents are not affected, only the run time. The pair stays, because it holds the
 OTA's gain at its input range, and the CI time is listed in `signoff/pending` (ci_time).
 
+## CI time held by the drive's fingers
+The CI run of commit b659d86 took 40 min 14 s against the 30-minute aim, and its 90 mismatch
+sweeps took 70% of the CPU time. A sweep at ss_cold spends about 380 Newton iterations a code (48,505
+in all, read with `rusage` in a plain ngspice copy of the deck of `signoff sim
+signoff/codebias.toml sweep --corner ss_cold`, not kept), and every iteration evaluated the
+drive's 754 transistors, 72% of the generator's: the kit's buf_12 alone is 32 fingers on four nets.
+`cells/codebias_drive.py` now writes each kit cell that the flow placed as a subcircuit of its own
+devices, with the fingers that share nets, model, W and L merged into one device with mult and m,
+130 transistors in all. In plain ngspice runs of the ss_cold sweep deck without mismatch (not
+kept), the sweep took 34 s in place of 89 s, with every output current within 5e-4 LSB; under
+`signoff sim` a sweep at ff_hot now takes 17 to 19 s, against 61 to 73 s in the CI run. The 63 to
+64 step reads the same glitch (14.5 LSB, -0.080 pC) and settling (0.62 us) at tt. itl2 at 500 in
+the sweep takes another 10% off. The drive's devices draw their mismatch from the same seeded
+sequence as the rest, so with fewer of them each mismatch sample of the analog blocks is another
+draw than before, and the 30-sample figures moved.
+
 ## Planted OTA fault left stale
 The CI run of commit 766019a passed every row but failed the faults check. The patch of
 `ota_inputs_exchanged` still named the old pair's lines, so it no longer applied to the new

@@ -85,5 +85,6 @@ so the replica's shift now moves with the code while the outputs' does not, and 
 every corner. With the ratio cut to 1.125 (attempt 8) the margin holds above 1.4 mV at all five
 corners, but `inl_nominal` is missed at ss_cold (0.154 LSB against 0.15), and the INL at ff_hot_lv
 rises from 0.31 to 0.48 LSB. A replica drain held at a level that no code moves would need a
-reference of its own near the outputs' level, which the generator does not have; the row stays
-listed for the crossing (`signoff/pending`, crossing_mirror_drains).
+reference of its own near the outputs' level, which the generator does not have. The crossing is
+kept as row `mirror_drains_hv` (ss_cold at 1.98 V, with these three attempts as its out_of_reach
+records), which CI runs and prints as missed at -0.91 mV, and which stands in `signoff/pending`.
