@@ -68,7 +68,7 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 | `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet_01v8_hvt input pair of 10/4 um, 55 nA tail, its well's junction to the substrate |
 | `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors, each of eight 20/8 um units, under cascodes of ten 4/2 um units; Cc 9.8 pF, Rz 220 kohm |
 | `codebias_casc` | `cells/codebias_casc.spice` | replica branch of one mirror unit under one cascode unit (1.25 times the outputs' density), 5T OTA driving VCASC, 1.8 pF MIM |
-| `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load |
+| `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load; each cell's equal parallel fingers written as one device with mult and m (130 transistors in place of 754) |
 | `codebias` | `cells/codebias.spice` | top level with estimated wire loads |
 
 ## Results
@@ -92,8 +92,9 @@ CORNER=CORNER` reruns one bench at one corner.
 | worst DNL, 30 samples (LSB) | 0.5 |  |  |  | 0.226 / 0.206 / 0.276 | sweep |
 | worst INL, 30 samples (LSB) | 1.0 |  |  |  | 0.220 / 0.233 / 0.375 | sweep |
 | output match, sigma of a pair at code 64, 30 samples (%) | 1.0 |  |  |  | 0.22 to 0.29 / - / - | match |
-| output to M0 ratio spread (%) | 0.3 at tt | 0.069 | 0.030 | 1.11 | 0.069 / - / - | sweep |
+| output to M0 ratio spread (%) | 0.3 at tt and ss_cold | 0.069 | 0.030 | 1.11 | 0.069 / 0.030 / - | sweep |
 | lowest mirror drain less NODE (mV) | 0 | 1.34 | 0.71 | 2.65 | 1.34 / 0.71 / 2.65 | sweep |
+| the same at 1.98 V (mV) | 0 at ss_cold |  | -0.91 |  | - / -0.91 / - | sweep |
 | full scale at 27 C (uA) | 12 to 34 | 19.6 | 17.0 | 23.3 | 19.6 / 17.0 / 23.3 | fullscale |
 | full-scale drift, -40 to 125 C (%) | reported | 42.1 | 44.0 | 40.4 | 42.1 / 44.0 / 40.4 | fullscale |
 | compliance shift, 0.5 to 1.2 V (%) | 1.0 at ss_cold | 0.062 | 0.049 | 0.148 | - / 0.049 / - | compliance |

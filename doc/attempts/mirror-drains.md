@@ -62,29 +62,16 @@ tt, which bounds the ratio from above; the ratio must be at least about 1.23 for
 ff_hot to stay at or above 0.
 
 ## At the crossing ss, 1.98 V, -40 C (ss_cold_hv)
-With attempt 6 the drains sit 0.91 mV below NODE at ss_cold_hv (doc/crossings.md). The replica's
-cascode drain is at VDD, so at 1.98 V its drain-induced shift exceeds the outputs' (drains near
-0.85 V) by more than the 1.25 density ratio makes up at -40 C. Two more attempts moved the
-replica's drain down. Each was a single edit of `cells/codebias_casc.spice` (and
-`cells/codebias_sink.spice` in attempt 8) in a clone of its own, with the pfet_01v8_hvt OTA pair,
-read with `signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3`
-and `signoff sim doc/crossings/crossings.toml sweep --corner ss_cold_hv,ff_hot_lv --samples 0 -j 2`.
-Neither was kept. Attempt 6's crossing figures are those of doc/crossings.md, run before the OTA
-pair changed; at the three main corners the new pair moved its figures by under 0.1 mV and 1 mLSB.
+With attempt 6 the drains sit 0.91 mV below NODE at ss_cold_hv (doc/crossings.md). The case is
+kept as row `mirror_drains_hv` (ss_cold at 1.98 V), which CI runs and prints as missed, and which
+stands in `signoff/pending`. Its three attempt records are `doc/attempts/mirror-drains-hv-6.md`
+(the kept design), `mirror-drains-hv-7.md` and `mirror-drains-hv-8.md` (the replica's drain taken
+down through a diode). Attempts 7 and 8 were run with the pfet_01v8_hvt OTA pair; attempt
+6's crossing figures are those of doc/crossings.md, run before the OTA pair changed, and the CI run
+of commit a82e544 reads the same -0.91 mV.
 
 | attempt | replica cascode drain | output cascodes | drain margin (mV), tt / ss_cold / ff_hot / ss_cold_hv / ff_hot_lv | INL nominal (LSB), same corners |
 |---|---|---|---|---|
 | 6 (kept) | VDD | 10 units (ratio 1.25) | 1.34 / 0.71 / 2.65 / -0.91 / 4.46 | 0.147 / 0.117 / 0.298 / 0.123 / 0.307 |
 | 7 | VDD through a pfet_01v8 diode of 1/2 um | 10 units (ratio 1.25) | 5.92 / 6.04 / 6.36 / 4.02 / 8.39 | 0.163 / 0.156 / 0.364 / 0.124 / 0.531 |
 | 8 | as 7 | 9 units (ratio 1.125) | 2.63 / 3.45 / 2.03 / 1.42 / 4.06 | 0.148 / 0.154 / 0.275 / 0.120 / 0.477 |
-
-The diode takes the replica's drain to about 1 V, which removes most of the difference in the
-shift: the margins of attempt 7 are within 4 to 8.4 mV at every corner, against -0.9 to 4.5 mV
-before. But the diode's drop follows the replica's current, 20 nA at code 1 to 3.6 uA at code 127,
-so the replica's shift now moves with the code while the outputs' does not, and the INL grows at
-every corner. With the ratio cut to 1.125 (attempt 8) the margin holds above 1.4 mV at all five
-corners, but `inl_nominal` is missed at ss_cold (0.154 LSB against 0.15), and the INL at ff_hot_lv
-rises from 0.31 to 0.48 LSB. A replica drain held at a level that no code moves would need a
-reference of its own near the outputs' level, which the generator does not have. The crossing is
-kept as row `mirror_drains_hv` (ss_cold at 1.98 V, with these three attempts as its out_of_reach
-records), which CI runs and prints as missed at -0.91 mV, and which stands in `signoff/pending`.
