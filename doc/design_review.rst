@@ -107,15 +107,15 @@ named.
      - Ninety mismatch sweeps that each load the kit would outrun the 30-minute aim.
      - serious
      - One ngspice process a sample, one DC sweep of the code (128 points), only the needed vectors
-       saved.
+       saved; the drive cell's equal fingers written as one device each.
      - Bench times in the README; the whole ``signoff run`` within 25 minutes on 8 cores.
-     - Open: with the 144-unit ladder many points need gmin stepping under signoff. The sweep and
-       fullscale benches now allow 500 Newton iterations a point first, which took a sweep at
-       ss_cold from 227 to 159 s. The OTA's pfet_01v8_hvt pair (doc/design-notes.md) then slowed the
-       ss_cold sweeps again, to 265 s a sample in the CI run of commit b659d86, and the whole
-       ``.ci/run`` on a clean clone took 40 min 14 s on 8 cores, 32 min 58 s of it in the rows of
-       ``signoff run signoff/codebias.toml`` (bench times in the README). Listed in
-       ``signoff/pending`` (ci_time).
+     - Passes: the whole ``.ci/run`` on a clean clone of commit a82e544 took 14 min 40 s on 8 cores,
+       9 min 10 s of it in the rows of ``signoff run signoff/codebias.toml`` and 39 s in its faults
+       (bench times in the README). Many points of a sweep still need gmin stepping at ss_cold, but
+       the drive cell now writes each kit cell's equal parallel fingers as one device (754
+       transistors to 130, 72% of the generator's before), which cut each Newton iteration's time
+       about threefold; the sweep allows 500 iterations a point from the last one and from the
+       start. The CI run of commit b659d86, before that, took 40 min 14 s (doc/design-notes.md).
    * - 10
      - At code 0 the OTA rails NGATE to VSS, and the next code must slew back.
      - moderate

@@ -79,7 +79,7 @@ from their schematics. The three corner columns run every bench at every corner 
 the sweep, fullscale, compliance and startup figures come from `make plots`, and the rest from
 `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner
 tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` (the superposition figures from the CI
-run). The last column comes from the CI run of commit b659d86 (`make test`, which runs `signoff run
+run). The last column comes from the CI run of commit a82e544 (`make test`, which runs `signoff run
 signoff/codebias.toml`). It gives tt / ss_cold / ff_hot at the corners where each row runs, and a
 dash where it does not. Mismatch figures use 30 fixed-seed samples. `make bench BENCH=NAME
 CORNER=CORNER` reruns one bench at one corner.
@@ -89,9 +89,9 @@ CORNER=CORNER` reruns one bench at one corner.
 | bad codes, no mismatch | 0 | 0 | 0 | 0 | 0 / 0 / 0 | sweep |
 | DNL, no mismatch (LSB) |  | 0.186 | 0.144 | 0.260 | - / - / - | sweep |
 | INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.147 | 0.117 | 0.298 | 0.147 / 0.117 / - | sweep |
-| worst DNL, 30 samples (LSB) | 0.5 |  |  |  | 0.226 / 0.206 / 0.276 | sweep |
-| worst INL, 30 samples (LSB) | 1.0 |  |  |  | 0.220 / 0.233 / 0.375 | sweep |
-| output match, sigma of a pair at code 64, 30 samples (%) | 1.0 |  |  |  | 0.22 to 0.29 / - / - | match |
+| worst DNL, 30 samples (LSB) | 0.5 |  |  |  | 0.238 / 0.220 / 0.291 | sweep |
+| worst INL, 30 samples (LSB) | 1.0 |  |  |  | 0.249 / 0.252 / 0.375 | sweep |
+| output match, sigma of a pair at code 64, 30 samples (%) | 1.0 |  |  |  | 0.23 to 0.30 / - / - | match |
 | output to M0 ratio spread (%) | 0.3 at tt and ss_cold | 0.069 | 0.030 | 1.11 | 0.069 / 0.030 / - | sweep |
 | lowest mirror drain less NODE (mV) | 0 | 1.34 | 0.71 | 2.65 | 1.34 / 0.71 / 2.65 | sweep |
 | the same at 1.98 V (mV) | 0 at ss_cold |  | -0.91 |  | - / -0.91 / - | sweep |
@@ -122,14 +122,15 @@ CORNER=CORNER` reruns one bench at one corner.
 | gate net load, largest (pF) | reported | 2.21 | 2.48 | 1.97 | 2.21 / 2.48 / 1.97 | gate_load |
 
 An empty cell is a corner at which that row was not run. The output match is the sigma of each of
-the six output pairs at code 64 over 30 samples at tt, 0.22 to 0.29% (0.23% for OUT0 less OUT3).
-The knee margin is a stretch row and is missed at ff_hot. The runs at the crossing corners are in
-`doc/crossings.md`, and the datasheet is `doc/datasheet.md`.
+the six output pairs at code 64 over 30 samples at tt, 0.23 to 0.30% (0.30% for OUT0 less OUT3,
+the figure of row output_match). The knee margin is a stretch row and is missed at ff_hot. The runs
+at the crossing corners are in `doc/crossings.md`, and the datasheet is `doc/datasheet.md`.
 
-Every row of `signoff/codebias.toml` and `signoff/ladder.toml` is met in the CI run, and both end
-SIGNOFF PASS. What is not met stands in `signoff/pending` with its reasons: two rows are missed at
-crossing corners outside CI (the output ratio at ff and 125 C, and the mirror drains at ss, 1.98 V,
--40 C), and the whole CI run is longer than its 30-minute aim.
+In the CI run every row of `signoff/ladder.toml` is met and its run ends SIGNOFF PASS. Every row of
+`signoff/codebias.toml` but one is met, and its run ends SIGNOFF OPEN: row `mirror_drains_hv`, the
+crossing at ss, 1.98 V, -40 C where the mirror drains sit 0.91 mV below NODE, is out of reach after
+three recorded attempts (`doc/attempts/mirror-drains-hv-*.md`) and stands in `signoff/pending`
+with its best figure.
 
 ## Model and logic
 
@@ -201,17 +202,18 @@ ladder first (`make layout`), because every bench simulates it extracted. `make 
 CORNER=ff_hot` sweeps another corner. Like `signoff sim`, `make sweep` exits non-zero when a row that
 the sweep prints is missed at that corner. Rows set at fewer corners (`inl_nominal`, `output_ratio`)
 are judged at every corner that you give, so at ff_hot they read as missed.
-A sweep takes about 3 minutes at tt on one core.
+A sweep takes about 25 s at tt on one core.
 
 `make` builds the layout, the model (`build/model/codebias.osdi`) and the switch drive through
 the flow, and stops if `cells/codebias_drive.spice` is not what the flow makes now (`make flow
-drive` rewrites it). The longer records are make targets whose results are committed:
+drive` rewrites it). The longer records are make targets whose results are committed; `make yield`
+and `make plots` made the committed results on a fresh clone of commit 7df7b59:
 
 | target | what it does | result |
 |---|---|---|
 | `make cards` | the model bench at tt, ss_cold and ff_hot, about 6 minutes | `model/codebias_*.mod` |
-| `make yield` | the ladder's 30 mismatch samples at each corner, then the model over 10,000 draws a corner, about 6 minutes on 6 cores | `doc/yield.md` |
-| `make plots` | the sweep, fullscale, compliance and startup benches at the three corners, about 5 minutes; installs matplotlib | `doc/plot_*.png`, `doc/plots.md` |
+| `make yield` | the ladder's 30 mismatch samples at each corner, then the model over 10,000 draws a corner, about 7 minutes on 6 cores | `doc/yield.md` |
+| `make plots` | the sweep, fullscale, compliance and startup benches at the three corners, about 8 minutes beside `make yield`; installs matplotlib | `doc/plot_*.png`, `doc/plots.md` |
 | `make picture` | the ladder's layout picture | `doc/ladder_layout.png` |
 
 The datasheet is `doc/datasheet.md`.
@@ -219,30 +221,32 @@ The datasheet is `doc/datasheet.md`.
 ## Bench times
 
 The times below are each run's wall time in the CI run of `signoff run signoff/codebias.toml` on
-commit b659d86 (from the times at which its deck and its log were written), with eight runs at a
-time on 8 cores. The whole `.ci/run` on a clean clone took 40 min 14 s, of which 32 min 58 s went to
-the codebias rows, 1 min 54 s to its planted faults and about 4 min 30 s to the ladder's checks
-(`signoff run signoff/ladder.toml`). The 90 mismatch sweeps take about 12,400 s of run time, 70%
-of the CPU time of the whole CI run, and the 30 at ss_cold alone 7,950 s: with the OTA's
-pfet_01v8_hvt pair most of their points need gmin stepping.
+commit a82e544 (from the times at which its deck and its log were written), with eight runs at a
+time on 8 cores. The whole `.ci/run` on a clean clone took 14 min 40 s, of which 9 min 10 s went to
+the codebias rows, 39 s to its planted faults and about 1 min 40 s to the ladder's checks
+(`signoff run signoff/ladder.toml`). The 90 mismatch sweeps take about 3,400 s of run time, 80% of
+the codebias rows' 4,300 s, and the 30 at ss_cold 2,230 s of it. Before the drive's equal fingers
+were merged (commit b659d86) the same sweeps took 12,400 s and the whole run 40 min 14 s
+(doc/design-notes.md, "CI time held by the drive's fingers").
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) | runs in CI |
 |---|---|---|---|---|
-| sweep, no mismatch | 69 | 313 | 61 | 3 |
-| sweep, one mismatch sample (mean) | 76 | 265 | 73 | 90 |
-| model (its own weights, generator and transistor sweep, then the model) | 106 | 296 | | 2 |
-| pinch | 173 | 149 | 122 to 140 | 4 |
-| startup | 146 | 163 | 153 | 3 |
-| compliance | | 137 | | 1 |
-| flow | 66 | | | 1 |
-| step | 61 | 65 | 64 | 3 |
-| polarity | 52 | 57 | 51 | 3 |
-| fullscale | 31 to 36 | 36 to 55 | 21 to 60 | 8 |
-| loop | 18 | 50 | 21 | 3 |
-| weights | 19 | 18 | 17 | 3 |
-| supply | 15 | | | 1 |
-| ota | 14 | 15 | 14 | 3 |
-| match, one sample | 3 | | | 30 |
+| sweep, no mismatch | 24 | 79 | 20 | 3 |
+| sweep at 1.98 V (row mirror_drains_hv) | | 32 | | 1 |
+| sweep, one mismatch sample (mean) | 22 | 74 | 18 | 90 |
+| model (its own weights, generator and transistor sweep, then the model) | 25 | 78 | | 2 |
+| pinch | 33 | 37 | 26 to 28 | 4 |
+| startup | 32 | 32 | 31 | 3 |
+| compliance | | 54 | | 1 |
+| flow | 48 | | | 1 |
+| step | 17 | 18 | 17 | 3 |
+| polarity | 17 | 17 | 17 | 3 |
+| fullscale | 9 | 10 to 12 | 6 to 12 | 8 |
+| loop | 6 | 9 | 7 | 3 |
+| weights | 5 | 5 | 5 | 3 |
+| supply | 5 | | | 1 |
+| ota | 14 | 15 | 13 | 3 |
+| match, one sample | 1 | | | 30 |
 | superposition, gate_load, logic | under 1 | under 1 | under 1 | 7 |
 
 ## Scripts

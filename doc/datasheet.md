@@ -72,10 +72,10 @@ every other block from its schematic, except the model's figures.
 | LSB, I_fs / 127 | 27 C | 0.134 | 0.155 | 0.184 | uA | extracted ladder | A |
 | DNL, no mismatch | all codes, endpoint | | 0.186 | 0.260 | LSB | extracted ladder | A |
 | INL, no mismatch | all codes, endpoint | | 0.147 | 0.298 | LSB | extracted ladder | A |
-| DNL, worst of 30 mismatch samples | all codes, four outputs | | 0.226 | 0.276 | LSB | extracted ladder | E |
-| INL, worst of 30 mismatch samples | all codes, four outputs | | 0.220 | 0.375 | LSB | extracted ladder | E |
+| DNL, worst of 30 mismatch samples | all codes, four outputs | | 0.238 | 0.291 | LSB | extracted ladder | E |
+| INL, worst of 30 mismatch samples | all codes, four outputs | | 0.249 | 0.375 | LSB | extracted ladder | E |
 | linearity yield | DNL at most 0.5 LSB and INL at most 1 LSB, 10,000 draws | 99.96 | | | % | model | D |
-| output match, sigma | code 64, any pair of outputs, tt, 30 samples | 0.22 | | 0.29 | % | extracted ladder | E |
+| output match, sigma | code 64, any pair of outputs, tt, 30 samples | 0.23 | | 0.30 | % | extracted ladder | E |
 | output at code 0 | | | 0.0005 | 0.0078 | LSB | extracted ladder | A |
 | output shift | code 127, OUT from 0.5 to 1.2 V | 0.049 | 0.062 | 0.148 | % | extracted ladder | A |
 | supply current | codes 0 to 127, output currents not counted | 19.5 | 27.6 to 30.0 | 44.2 | uA | extracted ladder | B |
@@ -97,12 +97,17 @@ The runs are:
 
 | run | command |
 |---|---|
-| A | `make plots` (`signoff sim signoff/codebias.toml sweep fullscale compliance startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/plots`) |
+| A | `make plots` on a fresh clone of commit 7df7b59 (`signoff sim signoff/codebias.toml sweep fullscale compliance startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/plots`) |
 | B | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
 | C | `make cards` (`signoff sim signoff/codebias.toml model --corner tt,ss_cold,ff_hot -j 2`) |
-| D | `make yield` (`doc/yield.md`) |
-| E | `signoff run signoff/codebias.toml` in the CI run (`make test`) of commit b659d86 |
+| D | `make yield` on a fresh clone of commit 7df7b59 (`doc/yield.md`) |
+| E | `signoff run signoff/codebias.toml` in the CI run (`make test`) of commit a82e544 |
 | F | `signoff sim signoff/codebias.toml logic flow -j 2` |
+
+Runs B and C were made before the drive cell's equal fingers were merged into one device each
+(doc/design-notes.md, "CI time held by the drive's fingers"). Without mismatch the merged drive
+gives the same currents within 5e-4 LSB and the same 63 to 64 step at tt, and the CI run reads the
+same figures as B and C to the digits given; only the mismatch samples of run E are new draws.
 
 The output shift at ss_cold, 0.049%, is the figure that the specification limits to 1%. Full scale
 at 27 C must lie within 12 to 34 uA, and the supply current at tt within 120 uA.

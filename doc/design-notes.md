@@ -181,8 +181,8 @@ with ideal sources in place of the drive cells each iteration took a third of th
 iteration count was the same; a fixed VCASC in place of the cascode-bias loop, codes in Gray order,
 and rshunt of 1e10 or 1e9 ohm each left 9 to 20 gmin steppings in 32 codes. With gmin stepping traced,
 the steps stall near 3e-9 S, the conductance of the nanoampere nodes (the OTAs' tails and outputs and
-the start-up's pull-up). The whole CI run therefore stays longer than its aim (signoff/pending,
-ci_time).
+the start-up's pull-up). The whole CI run therefore stayed longer than its aim until the drive's
+fingers were merged ("CI time held by the drive's fingers" below).
 
 ## Switch gate load on the drive
 Each copy's GO and GD nets carry five switch gates of 200 um2. `benches/gate_load.sp` reads them at
@@ -234,7 +234,8 @@ sim signoff/codebias.toml sweep --corner ss_cold --samples 0`, same drive and op
 part of the sweep showed the same with the pair's well at VDD in place of the hvt devices (9 points
 against 1). Neither more Newton iterations (itl1 up to 3000), gmin, rshunt, abstol nor vntol brought
 it back. The currents are not affected, only the run time. The pair stays, because it holds the
-OTA's gain at its input range, and the CI time is listed in `signoff/pending` (ci_time).
+OTA's gain at its input range; the CI time came back under its aim when the drive's fingers were
+merged (below).
 
 ## CI time held by the drive's fingers
 The CI run of commit b659d86 took 40 min 14 s against the 30-minute aim, and its 90 mismatch
@@ -250,7 +251,9 @@ kept), the sweep took 34 s in place of 89 s, with every output current within 5e
 64 step reads the same glitch (14.5 LSB, -0.080 pC) and settling (0.62 us) at tt. itl2 at 500 in
 the sweep takes another 10% off. The drive's devices draw their mismatch from the same seeded
 sequence as the rest, so with fewer of them each mismatch sample of the analog blocks is another
-draw than before, and the 30-sample figures moved.
+draw than before, and the 30-sample figures moved (worst DNL 0.238 / 0.220 / 0.291 LSB against
+0.226 / 0.206 / 0.276 at tt / ss_cold / ff_hot). The whole `.ci/run` on a clean clone of commit
+a82e544 took 14 min 40 s, 9 min 10 s of it in the rows of `signoff run signoff/codebias.toml`.
 
 ## Planted OTA fault left stale
 The CI run of commit 766019a passed every row but failed the faults check. The patch of

@@ -12,7 +12,7 @@ and read the runs' data files.
 |---|---|---|---|---|---|---|---|---|
 | tt (tt, 1.8 V, 27 C) | 0.186 | 0.147 | 16.21 | 19.63 | 24.47 | 42.1 | 0.062 | 168.6 |
 | ss_cold (ss, 1.62 V, -40 C) | 0.144 | 0.117 | 13.87 | 16.98 | 21.34 | 44.0 | 0.049 | 199.5 |
-| ff_hot (ff, 1.98 V, 125 C) | 0.260 | 0.298 | 19.45 | 23.32 | 28.86 | 40.4 | 0.148 | 140.0 |
+| ff_hot (ff, 1.98 V, 125 C) | 0.260 | 0.298 | 19.45 | 23.32 | 28.86 | 40.4 | 0.148 | 140.1 |
 
 DNL and INL are the largest magnitudes of the endpoint figures over the four outputs. Full scale
 is OUT0 at code 127 with the outputs at 0.85 V, swept over temperature at the corner's process and

@@ -3,7 +3,7 @@
 
 The yield is the share of dies whose worst |DNL| over all 128 codes is at most 0.5 LSB and whose worst |INL| is at most 1.0 LSB, by the endpoint method. It is taken from the Verilog-A model (`model/codebias.va`, compiled by OpenVAF and run in ngspice), whose bit errors e_0 to e_6 and NODE-side term g are drawn from the mean and covariance of the ladder's own 30 mismatch samples at the same corner. Those samples come from the extracted ladder, fed by the reference, mirror and drive schematics. Only the ladder's mismatch is drawn. The output mirrors' mismatch scales every code of an output alike, so it leaves the endpoint DNL and INL unchanged.
 
-The run was `make yield (python3 tools/yield_run.py --samples 10000)` at revision d69396e with uncommitted changes. Its ladder samples came from `signoff sim signoff/ladder.toml ladder --corner tt,ss_cold,ff_hot -j 6 --out build/yield/ladder`, and the draws use numpy's default generator with seed 1 plus the corner's index. The interval is the two-sided 95% Clopper-Pearson interval.
+The run was `make yield (python3 tools/yield_run.py --samples 10000)` at revision 7df7b59. Its ladder samples came from `signoff sim signoff/ladder.toml ladder --corner tt,ss_cold,ff_hot -j 6 --out build/yield/ladder`, and the draws use numpy's default generator with seed 1 plus the corner's index. The interval is the two-sided 95% Clopper-Pearson interval.
 
 ## Yield
 
@@ -17,17 +17,17 @@ The run was `make yield (python3 tools/yield_run.py --samples 10000)` at revisio
 
 | corner | DNL median | DNL 99.9% | DNL max | INL median | INL 99.9% | INL max |
 |---|---|---|---|---|---|---|
-| tt | 0.185 | 0.253 | 0.281 | 0.145 | 0.213 | 0.233 |
-| ss_cold | 0.146 | 0.271 | 0.322 | 0.144 | 0.237 | 0.260 |
-| ff_hot | 0.253 | 0.301 | 0.308 | 0.173 | 0.218 | 0.234 |
+| tt | 0.187 | 0.260 | 0.283 | 0.155 | 0.226 | 0.236 |
+| ss_cold | 0.156 | 0.311 | 0.361 | 0.160 | 0.269 | 0.283 |
+| ff_hot | 0.255 | 0.304 | 0.316 | 0.180 | 0.223 | 0.231 |
 
 Values are in LSB. The same draws with each bit drawn on its own (the samples' per-bit sigmas, no correlation between bits) give:
 
 | corner | yield | interval | DNL max | INL max |
 |---|---|---|---|---|
-| tt | 100.00% | 99.96% to 100.00% | 0.286 | 0.221 |
-| ss_cold | 100.00% | 99.96% to 100.00% | 0.376 | 0.260 |
-| ff_hot | 100.00% | 99.96% to 100.00% | 0.314 | 0.229 |
+| tt | 100.00% | 99.96% to 100.00% | 0.329 | 0.261 |
+| ss_cold | 100.00% | 99.96% to 100.00% | 0.481 | 0.314 |
+| ff_hot | 100.00% | 99.96% to 100.00% | 0.307 | 0.246 |
 
 ## Bit errors of the ladder samples
 
@@ -35,12 +35,12 @@ Mean and sigma over the 30 samples, in percent of each bit's weight, and the sam
 
 | corner | | e_0 | e_1 | e_2 | e_3 | e_4 | e_5 | e_6 | g | own DNL | own INL |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | mean | -2.939 | -1.801 | -0.145 | 1.411 | 0.030 | 0.025 | 0.014 | 0.094 | 0.229 | 0.167 |
-| | sigma | 0.473 | 0.351 | 0.231 | 0.235 | 0.135 | 0.071 | 0.045 | 0.000 | | |
-| ss_cold | mean | -1.928 | -1.421 | -0.104 | 1.118 | 0.043 | 0.036 | 0.021 | 0.124 | 0.211 | 0.173 |
-| | sigma | 0.674 | 0.512 | 0.344 | 0.356 | 0.203 | 0.107 | 0.068 | 0.001 | | |
-| ff_hot | mean | -4.718 | -2.376 | -0.114 | 1.923 | 0.016 | 0.013 | 0.005 | 0.092 | 0.280 | 0.190 |
-| | sigma | 0.326 | 0.236 | 0.152 | 0.153 | 0.089 | 0.046 | 0.030 | 0.000 | | |
+| tt | mean | -2.889 | -2.001 | -0.186 | 1.374 | 0.073 | 0.024 | -0.023 | 0.094 | 0.227 | 0.189 |
+| | sigma | 0.518 | 0.349 | 0.331 | 0.193 | 0.112 | 0.105 | 0.056 | 0.000 | | |
+| ss_cold | mean | -1.849 | -1.715 | -0.174 | 1.061 | 0.111 | 0.036 | -0.034 | 0.124 | 0.279 | 0.212 |
+| | sigma | 0.745 | 0.503 | 0.485 | 0.293 | 0.171 | 0.159 | 0.085 | 0.000 | | |
+| ff_hot | mean | -4.687 | -2.509 | -0.137 | 1.900 | 0.043 | 0.012 | -0.019 | 0.092 | 0.281 | 0.200 |
+| | sigma | 0.353 | 0.237 | 0.219 | 0.125 | 0.073 | 0.068 | 0.036 | 0.000 | | |
 
 ## Failing draws
 
