@@ -125,8 +125,9 @@ def report(figures):
     return "\n".join(lines)
 
 
-def post_main(argv, name, figures_of):
-    """Run a post script: figures_of(folder) gives the figures, printed as name = value."""
+def post_main(argv, name, figures_of, text=None):
+    """Run a post script: figures_of(folder) gives the figures, printed by text(figures) or else
+    each as name = value."""
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     print(f"{name}: reading {folder}", file=sys.stderr)
     try:
@@ -134,21 +135,17 @@ def post_main(argv, name, figures_of):
     except (SweepError, OSError) as error:
         print(f"ERROR: {error}")
         return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
+    if text:
+        print(text(figures))
+    else:
+        for figure, value in figures.items():
+            print(f"{figure} = {value:.6g}")
     return 0
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    print(f"linearity: reading {folder}", file=sys.stderr)
-    try:
-        figures = analyse(read_run(folder, "sweep_points.txt"))
-    except SweepError as error:
-        print(f"ERROR: {error}")
-        return 1
-    print(report(figures))
-    return 0
+    return post_main(argv, "linearity", lambda folder: analyse(read_run(folder, "sweep_points.txt")),
+                     report)
 
 
 if __name__ == "__main__":
