@@ -68,8 +68,9 @@ flow's drive and the OTA's pfet_01v8_hvt input pair.
   as 1.11% at ff_hot, where the row is not set either; it holds at the two slow crossings (0.038%).
   The spread comes from code 1, whose ratio is 1.013 to 1.017 there, while codes 16 to 127 stay
   within 0.15 to 0.44% of 1, and its cause is junction leakage, not the cascode bias that the row
-  checks. An operating point at ff_hot, code 1 (in a deck of its own, not kept) reads 214.2 nA in
-  M0 and 216.9 nA at OUT0: the mirror's drain junction leaks 1.68 nA and the cascode's source
+  checks. An operating point at ff_hot, code 1, reads 214.2 nA in M0 and 216.9 nA at OUT0 (a deck
+  made from that of `signoff sim signoff/codebias.toml sweep --corner ff_hot --samples 0`, ladder
+  extracted and the other blocks from their schematics, not kept): the mirror's drain junction leaks 1.68 nA and the cascode's source
   junction 0.44 nA at the mirror drain, and the cascode's drain junction 0.46 nA at OUT0. M0's own
   drain junction leaks 1.68 nA too, but that comes from NODE and so out of the ladder's current, not
   out of M0's drain current that the ratio divides by. Against the ladder's current the output sits

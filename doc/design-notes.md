@@ -255,6 +255,13 @@ draw than before, and the 30-sample figures moved (worst DNL 0.238 / 0.220 / 0.2
 0.226 / 0.206 / 0.276 at tt / ss_cold / ff_hot). The whole `.ci/run` on a clean clone of commit
 a82e544 took 14 min 40 s, 9 min 10 s of it in the rows of `signoff run signoff/codebias.toml`.
 
+## Attempt records that signoff could not find
+The CI run of commit a82e544 kept row `mirror_drains_hv` open with an error: its `out_of_reach`
+named the attempts as text ("doc/attempts/mirror-drains.md, attempt 6 ..."), and signoff reads each
+entry as the path of a record. Each attempt at that crossing now has a record of its own,
+`doc/attempts/mirror-drains-hv-6.md` to `-8.md`, and the row lists those files; the CI run of
+commit 492df14 reads the row as missed and pending, with no error.
+
 ## Planted OTA fault left stale
 The CI run of commit 766019a passed every row but failed the faults check. The patch of
 `ota_inputs_exchanged` still named the old pair's lines, so it no longer applied to the new
