@@ -5,14 +5,15 @@ vdd VDD 0 {vdd}
 
 * tail from the reference and mirror, TOP held near its level in the generator
 xref VDD 0 PB codebias_ref
-xmir VDD PB TOP ITAIL ILEVEL CTAIL codebias_mirror
+xmir VDD PB TOP ITAIL ILEVEL CTAIL ICMP IPARK codebias_mirror
 xlev ILEVEL VREF 0 codebias_level
 vtop TOP 0 1.05
 vctail CTAIL 0 0.9
+vpark IPARK 0 0.5
 
 * the OTA driving the sinks, M0's drain held at NODE's level
-xota VDD 0 INP INN NGATE ITAIL codebias_ota
-xsink NODE NGATE VCASC 0 S0 S1 S2 S3 codebias_sink
+xota VDD 0 INP INN NGATE ITAIL ICMP NODE CTAIL RDRAIN codebias_ota
+xsink NODE NGATE VCASC 0 VDD RDRAIN VDD 0 S0 S1 S2 S3 codebias_sink
 vnode NODE 0 0.18
 vcasc VCASC 0 0.9
 vs0 S0 0 0.85

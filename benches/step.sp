@@ -38,22 +38,22 @@ xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 .control
 set num_threads=1
 save i(vo0) v(xdut.node) v(xdut.vref)
-compose froms values 127 0 63
-compose tos values 0 1 64
+compose froms values 127 0 0 1 63
+compose tos values 0 1 127 0 64
 let lsb = 0
 let run = 0
-while run < 3
+while run < 5
   let cf = froms[run]
   let ct = tos[run]
   echo "step: code $&cf to $&ct"
   alterparam cfrom = $&cf
   alterparam cto = $&ct
   reset
-  tran 100n 320u
+  tran 20n 120u
   let iout = -i(vo0)
   meas tran before avg iout from=10u to=19u
-  meas tran after avg iout from=300u to=320u
-  meas tran vref_final avg v(xdut.vref) from=300u to=320u
+  meas tran after avg iout from=100u to=120u
+  meas tran vref_final avg v(xdut.vref) from=100u to=120u
 
   * LSB from the full-scale run, which goes first
   if run = 0
@@ -63,15 +63,15 @@ while run < 3
   * end of the switches' charge glitch
   * The switch gates' charge kicks NODE at the edge, and the loop's fast path brings it back within
   * a microsecond. The glitch ends where NODE last comes back within 5 mV of VREF in the first
-  * 5 us, and the overshoot is read after it. After a step to code 0, NODE leaves VREF for good, so
-  * that step has no glitch figures and its overshoot is read from 0.5 us.
+  * 5 us, and the overshoot is read after it. A step from or to code 0 parks the loop or releases
+  * it, so it has no glitch figures, and its overshoot is read from 0.5 us.
   let node_err = abs(v(xdut.node) - vref_final)
   meas tran node_err_late find node_err at=25u
   let tback = 20.5u
   meas tran tback when node_err=5m cross=LAST from=20.002u to=25u
   let regulated = 0
   let tglitch = 20.5u
-  if node_err_late < 0.005
+  if node_err_late < 0.005 and cf > 0 and ct > 0
     let regulated = 1
     let tglitch = tback
   end
@@ -79,8 +79,8 @@ while run < 3
   meas tran glitch_dip min iout from=20u to=$&tglitch
   let deviation = iout - after
   meas tran charge integ deviation from=20u to=$&tglitch
-  meas tran peak max iout from=$&tglitch to=320u
-  meas tran dip min iout from=$&tglitch to=320u
+  meas tran peak max iout from=$&tglitch to=120u
+  meas tran dip min iout from=$&tglitch to=120u
 
   * settling within 0.25 LSB of the final current
   let err = abs(iout - after)
@@ -96,6 +96,21 @@ while run < 3
       let overshoot_pct = 100*(after - dip)/(-swing)
       let glitch_lsb = (glitch_dip - after)/lsb
     end
+    if run = 0
+      echo "settle_127_0_us = $&settle_us"
+    end
+    if run = 1
+      echo "settle_0_1_us = $&settle_us"
+    end
+    if run = 2
+      echo "settle_0_127_us = $&settle_us"
+    end
+    if run = 3
+      echo "settle_1_0_us = $&settle_us"
+    end
+    if run = 4
+      echo "settle_63_64_us = $&settle_us"
+    end
     echo "settle_us = $&settle_us"
     echo "overshoot_pct = $&overshoot_pct"
     if regulated
@@ -107,7 +122,7 @@ while run < 3
       echo "glitch_pc = $&glitch_pc"
       echo "glitch_lsb_us = $&glitch_lsb_us"
     else
-      echo "step: NODE is not back at VREF 5 us after the edge, so no glitch is read apart"
+      echo "step: a step from or to code 0, or NODE not back at VREF 5 us after the edge, so no glitch is read apart"
     end
   else
     echo "ERROR: step $&cf to $&ct not measured"

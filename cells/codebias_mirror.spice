@@ -3,7 +3,7 @@
 * reference's own two units. TOP = 8 units, ILEVEL = 1 unit, ITAIL and CTAIL each from a narrow
 * long stack.
 
-.subckt codebias_mirror VDD PB TOP ITAIL ILEVEL CTAIL
+.subckt codebias_mirror VDD PB TOP ITAIL ILEVEL CTAIL ICMP IPARK
 * top feed, 8 units
 * L 8 um for V_A near 38 V, W/L 2 keeps V_SD(sat) near 0.17 V at 2.5 uA
 xtop0 TOP PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
@@ -27,4 +27,14 @@ xtail1 ITAIL PB tailmid VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174
 * cascode-bias OTA tail, the same stack
 xctail0 ctailmid PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48 nrs=0.48
 xctail1 CTAIL PB ctailmid VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48 nrs=0.48
+
+* boost comparator tail, about 1.2 uA
+* half a unit's W/L: 8/8 um
+xcmp ICMP PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+
+* park current, about one LSB
+* three 2/8 um devices in series, about I_ref/16
+xpark0 parkmid0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpark1 parkmid1 PB parkmid0 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpark2 IPARK PB parkmid1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .ends codebias_mirror
