@@ -28,7 +28,7 @@ vo3 OUT3 0 0.85
 * generator from its blocks, wired as cells/codebias.spice except at the two OTA inputs
 xref VDD 0 PB codebias_ref
 xmir VDD PB TOP ITAIL ILEVEL CTAIL codebias_mirror
-xdrv VDD 0 C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_drive
+xdrv VDD 0 C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D ZERO ZEROB codebias_drive
 xlad TOP NODE 0 0 VDD GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_ladder
 xlev ILEVEL VREF 0 codebias_level
 xota VDD 0 INP VREF NGATE ITAIL codebias_ota

@@ -7,7 +7,8 @@
 .subckt codebias VDD VSS C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3
 xref VDD VSS PB codebias_ref
 xmir VDD PB TOP ITAIL ILEVEL CTAIL codebias_mirror
-xdrv VDD VSS C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_drive
+* ZERO and ZEROB have no load at this level yet.
+xdrv VDD VSS C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D ZERO ZEROB codebias_drive
 xlad TOP NODE VSS VSS VDD GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_ladder
 xlev ILEVEL VREF VSS codebias_level
 xota VDD VSS NODE VREF NGATE ITAIL codebias_ota

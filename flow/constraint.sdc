@@ -5,6 +5,7 @@ current_design codebias_drive
 set inputs [get_ports {C0 C1 C2 C3 C4 C5 C6}]
 set whole_copies [get_ports {GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD4 GD5A GD5B GD6A GD6B GD6C GD6D}]
 set arms [get_ports {GO0 GO1 GO2 GO3 GD0 GD1 GD2 GD3}]
+set zero_flags [get_ports {ZERO ZEROB}]
 
 # virtual clock of the code's source
 set period 10.0
@@ -25,6 +26,11 @@ set_load -max 2.48 $whole_copies
 set_load -min 1.67 $whole_copies
 set_load -max 0.50 $arms
 set_load -min 0.33 $arms
+
+# ZEROB drives four nfet switch gates and a pfet steering gate, ZERO one or two small gates.
+# Both loads are estimates, since the circuits they drive are not drawn yet.
+set_load -max 0.10 $zero_flags
+set_load -min 0.05 $zero_flags
 
 # derate
 set_timing_derate -early 0.95

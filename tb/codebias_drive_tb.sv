@@ -6,6 +6,7 @@ module codebias_drive_tb;
 
   // gate-net pairs: the 4-bit copy's arms 0 to 3, then the whole copies
   localparam int PAIRS = 11;
+  localparam int OUTPUTS = 2 * PAIRS + 2;
   localparam int COPIES = 8;
   localparam int FULL_SCALE = 128;
 
@@ -41,6 +42,7 @@ module codebias_drive_tb;
 
   wire GO0, GO1, GO2, GO3, GO4, GO5A, GO5B, GO6A, GO6B, GO6C, GO6D;
   wire GD0, GD1, GD2, GD3, GD4, GD5A, GD5B, GD6A, GD6B, GD6C, GD6D;
+  wire ZERO, ZEROB;
 
   codebias_drive dut (
     .C0(pins[0]), .C1(pins[1]), .C2(pins[2]), .C3(pins[3]),
@@ -48,7 +50,8 @@ module codebias_drive_tb;
     .GO0(GO0), .GO1(GO1), .GO2(GO2), .GO3(GO3), .GO4(GO4), .GO5A(GO5A), .GO5B(GO5B),
     .GO6A(GO6A), .GO6B(GO6B), .GO6C(GO6C), .GO6D(GO6D),
     .GD0(GD0), .GD1(GD1), .GD2(GD2), .GD3(GD3), .GD4(GD4), .GD5A(GD5A), .GD5B(GD5B),
-    .GD6A(GD6A), .GD6B(GD6B), .GD6C(GD6C), .GD6D(GD6D)
+    .GD6A(GD6A), .GD6B(GD6B), .GD6C(GD6C), .GD6D(GD6D),
+    .ZERO(ZERO), .ZEROB(ZEROB)
   );
 
   // gate nets in pair order
@@ -94,6 +97,15 @@ module codebias_drive_tb;
 
   // count x or z bits on every output
   task automatic sample_unknowns(input string when);
+    checks += 2;
+    if (unknown(ZERO)) begin
+      unknown_outputs++;
+      $display("UNKNOWN %s: ZERO is %b", when, ZERO);
+    end
+    if (unknown(ZEROB)) begin
+      unknown_outputs++;
+      $display("UNKNOWN %s: ZEROB is %b", when, ZEROB);
+    end
     for (int i = 0; i < PAIRS; i++) begin
       checks += 2;
       if (unknown(go[i])) begin
@@ -107,7 +119,17 @@ module codebias_drive_tb;
     end
   endtask
 
-  // check every drive, pair and NODE's current at one code
+  // check one code-0 flag
+  task automatic check_flag(input int value, input string name, input logic flag,
+                            input logic expected);
+    checks++;
+    if (flag !== expected) begin
+      failures++;
+      $display("FAIL code %0d net %s: got %b, expected %b", value, name, flag, expected);
+    end
+  endtask
+
+  // check every drive, pair, NODE's current and the code-0 flags at one code
   task automatic check_code(input int value);
     logic expected_go;
     logic expected_gd;
@@ -154,17 +176,16 @@ module codebias_drive_tb;
       $display("FAIL code %0d net NODE: current %0g LSB, expected %0d LSB", value, node_lsb, value);
     end
 
-    for (int i = 0; i < PAIRS; i++) begin
-      if (unknown(go[i]))
-        unknown_outputs++;
-      if (unknown(gd[i]))
-        unknown_outputs++;
-    end
+    // code-0 decode
+    check_flag(value, "ZERO", ZERO, value == 0);
+    check_flag(value, "ZEROB", ZEROB, value != 0);
+
+    unknown_outputs += unknown_count();
   endtask
 
   // count unknown outputs without judging them
   function automatic int unknown_count();
-    int count = 0;
+    int count = unknown(ZERO) + unknown(ZEROB);
     for (int i = 0; i < PAIRS; i++)
       count += unknown(go[i]) + unknown(gd[i]);
     return count;
@@ -177,10 +198,10 @@ module codebias_drive_tb;
 
     // leave the inputs undriven, then drive them unknown
     #5;
-    $display("logic: inputs undriven, %0d of %0d outputs unknown", unknown_count(), 2 * PAIRS);
+    $display("logic: inputs undriven, %0d of %0d outputs unknown", unknown_count(), OUTPUTS);
     driven = 1'b1;
     #5;
-    $display("logic: inputs driven unknown, %0d of %0d outputs unknown", unknown_count(), 2 * PAIRS);
+    $display("logic: inputs driven unknown, %0d of %0d outputs unknown", unknown_count(), OUTPUTS);
 
     // first defined inputs, sampled just after they settle
     $display("logic: first defined code at %0.0f ns", $realtime);

@@ -1,7 +1,9 @@
-// codebias_drive test netlist: GO from an inverter, GD from a buffer, one of each a net
+// codebias_drive test netlist: GO from an inverter, GD from a buffer, one of each a net, and
+// the code-0 decode from two NOR gates
 module codebias_drive (C0, C1, C2, C3, C4, C5, C6,
     GD0, GD1, GD2, GD3, GD4, GD5A, GD5B, GD6A, GD6B, GD6C, GD6D,
-    GO0, GO1, GO2, GO3, GO4, GO5A, GO5B, GO6A, GO6B, GO6C, GO6D);
+    GO0, GO1, GO2, GO3, GO4, GO5A, GO5B, GO6A, GO6B, GO6C, GO6D,
+    ZERO, ZEROB);
  input C0;
  input C1;
  input C2;
@@ -31,7 +33,11 @@ module codebias_drive (C0, C1, C2, C3, C4, C5, C6,
  output GD6B;
  output GD6C;
  output GD6D;
+ output ZERO;
+ output ZEROB;
  wire code6;
+ wire low_clear;
+ wire high_clear;
 
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
  sky130_fd_sc_hd__fill_1 FILLER_0_1 ();
@@ -59,4 +65,8 @@ module codebias_drive (C0, C1, C2, C3, C4, C5, C6,
  sky130_fd_sc_hd__buf_8 gd6c (.X(GD6C), .A(code6));
  sky130_fd_sc_hd__inv_2 go6d (.A(code6), .Y(GO6D));
  sky130_fd_sc_hd__buf_8 gd6d (.X(GD6D), .A(code6));
+ sky130_fd_sc_hd__nor4_1 low (.A(C0), .B(C1), .C(C2), .D(C3), .Y(low_clear));
+ sky130_fd_sc_hd__nor3_1 high (.A(C4), .B(C5), .C(code6), .Y(high_clear));
+ sky130_fd_sc_hd__and2_1 zero (.A(low_clear), .B(high_clear), .X(ZERO));
+ sky130_fd_sc_hd__nand2_1 zerob (.A(low_clear), .B(high_clear), .Y(ZEROB));
 endmodule

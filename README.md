@@ -68,7 +68,7 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 | `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet_01v8_hvt input pair of 10/4 um, 55 nA tail, its well's junction to the substrate |
 | `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors, each of eight 20/8 um units, under cascodes of ten 4/2 um units; Cc 9.8 pF, Rz 220 kohm |
 | `codebias_casc` | `cells/codebias_casc.spice` | replica branch of one mirror unit under one cascode unit (1.25 times the outputs' density), 5T OTA driving VCASC, 1.8 pF MIM |
-| `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load; each cell's equal parallel fingers written as one device with mult and m (130 transistors in place of 754) |
+| `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load, and the code-0 decode (ZERO, ZEROB); each cell's equal parallel fingers written as one device with mult and m (162 transistors in place of 798), with junction areas from each finger's width |
 | `codebias` | `cells/codebias.spice` | top level with estimated wire loads |
 
 ## Results
@@ -143,20 +143,23 @@ codes and prints the worst difference. The row `copy_split` holds the copies' bi
 0.05% of their weight without mismatch, and the planted fault `ladder_unit_narrow` (one unit of a C5
 copy drawn 9 um wide) must make it fail.
 
-`rtl/codebias_drive.sv` is the switch drive. `tb/codebias_drive_tb.sv` applies every code, checks
-each of the 22 gate nets against a table of the switch function and a model of the ladder's switches,
-and counts unknown outputs once the inputs are driven. The planted fault `drive_go_gd_exchanged`
+`rtl/codebias_drive.sv` is the switch drive. It also decodes code 0: ZERO is asserted at code 0
+only and ZEROB at every other code, for the circuits that park the output-node loop and open the
+output switches at code 0. `tb/codebias_drive_tb.sv` applies every code, checks each of the 22 gate
+nets against a table of the switch function and a model of the ladder's switches, checks ZERO and
+ZEROB against the decode, and counts unknown outputs once the inputs are driven. The planted fault `drive_go_gd_exchanged`
 (GO2 and GD2 exchanged) must make it fail. `flow/run.sh` takes the drive through the stock OpenROAD
 flow on sky130hd (slow ss, -40 C, 1.60 V and fast ff, -40 C, 1.95 V, 5% derate), with each gate pin
-loaded by its switches' capacitance from the gate_load bench.
+loaded by its switches' capacitance from the gate_load bench and ZERO and ZEROB by an estimated
+0.10 pF each.
 
 | figure | limit | value | run |
 |---|---|---|---|
 | model against transistors, worst (LSB) | 0.5 at tt and ss_cold | 0.026 at tt, 0.010 at ss_cold, 0.142 at ff_hot | `make cards` |
 | copies' split error, no mismatch (%) | 0.05 | 0.0007 at tt, 0.0009 at ss_cold, 0.0045 at ff_hot | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
 | linearity yield, 10,000 draws a corner | reported | 100% at every corner, at least 99.96% at 95% confidence | `make yield` (`doc/yield.md`) |
-| logic bench failures, unknown outputs | 0, 0 | 0 of 4,440 checks, 0 | `signoff sim signoff/codebias.toml logic flow -j 2` |
-| flow: routing violations, worst slack (ns) | 0, at least 0 | 0, 0.2685 (hold, fast corner; setup 0.340) | `signoff sim signoff/codebias.toml logic flow -j 2` |
+| logic bench failures, unknown outputs | 0, 0 | 0 of 4,704 checks, 0 | `signoff sim signoff/codebias.toml logic flow -j 2` |
+| flow: routing violations, worst slack (ns) | 0, at least 0 | 0, 0.2769 (hold, fast corner; setup 0.311) | `signoff sim signoff/codebias.toml logic flow -j 2` |
 
 ## Layout
 

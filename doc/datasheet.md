@@ -188,19 +188,23 @@ details are in `doc/yield.md`.
 ## Switch drive
 
 The seven code bits drive 22 gate nets, one GO and one GD net for each copy of the ladder (GO =
-not C, GD = C). `rtl/codebias_drive.sv` holds the logic, and `flow/run.sh` takes it through the
-stock OpenROAD flow on sky130hd. The flow loads each gate pin with its switches' measured
-capacitance (2.48 pF on a whole copy's net, 0.50 pF on an arm's), times the code pins to the gate
-pins against a 10 ns virtual clock at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V with a 5% derate,
-and sizes the drivers to their loads: a buf_12 on each whole copy's net and a buf_8 on each arm's.
-`cells/codebias_drive.spice` is written from the routed netlist by `cells/codebias_drive.py`.
+not C, GD = C). The drive also decodes code 0 for the output-node loop and the output switches:
+ZERO is high at code 0 only, and ZEROB is its complement. `rtl/codebias_drive.sv` holds the logic,
+and `flow/run.sh` takes it through the stock OpenROAD flow on sky130hd. The flow loads each gate
+pin with its switches' measured capacitance (2.48 pF on a whole copy's net, 0.50 pF on an arm's)
+and ZERO and ZEROB with an estimated 0.10 pF each. It times the code pins to the outputs against
+a 10 ns virtual clock at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V with a 5% derate, and sizes the
+drivers to their loads: a buf_12 on each whole copy's net, a buf_8 on each arm's and a buf_2 on
+ZERO and ZEROB. `cells/codebias_drive.spice` is written from the routed netlist by
+`cells/codebias_drive.py`, which gives every transistor drain and source areas and perimeters from
+its width with the 0.29 um diffusion length of the hand-written cells.
 
 | figure | value | run |
 |---|---|---|
-| cells, area | 36 cells, 539 um2 on a 60 x 60 um die | `make flow` |
+| cells, area | 42 cells, 577 um2 on a 60 x 60 um die | `make flow` |
 | routing violations | 0 | F |
-| worst slack, setup and hold | 0.2685 ns (hold, fast corner), setup 0.340 ns | F |
-| logic bench, all 128 codes | 0 failures of 4,440 checks, 0 unknown outputs | F |
+| worst slack, setup and hold | 0.2769 ns (hold, fast corner), setup 0.311 ns | F |
+| logic bench, all 128 codes | 0 failures of 4,704 checks, 0 unknown outputs | F |
 
 ## Layout
 

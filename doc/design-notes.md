@@ -267,3 +267,14 @@ The CI run of commit 766019a passed every row but failed the faults check. The p
 `ota_inputs_exchanged` still named the old pair's lines, so it no longer applied to the new
 `cells/codebias_ota.spice`. The patch was written again from the new cell, and with it the polarity
 row misses by 1558 mV at tt.
+
+## Drive cell without junctions
+`cells/codebias_drive.spice` was written with bare W and L, because the kit's cell netlist carries
+no drain or source areas, so the drive's transistors had no junction capacitance while every
+hand-written cell had it. `cells/codebias_drive.py` now gives each finger ad, as, pd, ps, nrd and
+nrs from its width, with the 0.29 um diffusion length of the other cells, and a merged device
+carries one finger's areas because m multiplies them. The areas are written in um2 and the
+perimeters in um, since ngspice scales areas by the square of the kit's `.option scale=1.0u` and
+perimeters by the scale once. On the same routed netlist (with the code-0 decode), the 63 to 64
+step at tt reads a glitch of 14.7 LSB and -0.080 pC with the junctions, against 15.9 LSB and
+-0.080 pC without them (`signoff sim signoff/codebias.toml step --corner tt --samples 0`).
