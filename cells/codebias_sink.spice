@@ -27,13 +27,13 @@ xrm RDRAIN NMIR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 * Ten 4/2 um units each against the replica's one, while the mirrors are eight units against one:
 * the replica cascode runs at 10/8 of the outputs' density, so the mirror drains sit n UT ln 1.25
 * above the replica's drain, which covers the drain-induced shift and the cascode OTA's error.
-xc1 cd1 VCASC md1 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=10 m=10
-xc2 cd2 VCASC md2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=10 m=10
-xc3 cd3 VCASC md3 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=10 m=10
-xc4 cd4 VCASC md4 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=10 m=10
+xc1 cd1 VCASC md1 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
+xc2 cd2 VCASC md2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
+xc3 cd3 VCASC md3 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
+xc4 cd4 VCASC md4 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
 
 * replica cascode, drain at VDD
-xrc VDD VCASC RDRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
+xrc VDD VCASC RDRAIN VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 
 * output switches
 * At code 0 M0 and the mirrors stay parked near the code-1 current, and each output's current is
