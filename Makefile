@@ -11,12 +11,12 @@ MAGIC ?= magic
 
 all: layout model drive_check
 
-# ladder layout from the kit's device generators, drawn headless
-layout: build/layout/codebias_ladder.gds
+# ladder and sink layouts from the kit's device generators, drawn headless
+layout: build/layout/codebias_ladder.gds build/layout/codebias_sink.gds
 
-build/layout/codebias_ladder.gds: layout/codebias_ladder.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/codebias_ladder.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # Verilog-A model, compiled for ngspice
 model: build/model/codebias.osdi
@@ -40,9 +40,10 @@ cards: deps layout model
 yield: deps layout model
 	$(PYTHON) tools/yield_run.py --samples 10000
 
-# layout picture for the README, committed with its generator
+# layout pictures for the README, committed with their generator
 picture: layout
 	$(PYTHON) tools/layout_png.py
+	$(PYTHON) tools/layout_png.py --gds build/layout/codebias_sink.gds --out doc/sink_layout.png --width 960
 
 # switch drive through the stock OpenROAD flow, into build/flow
 flow:

@@ -61,3 +61,27 @@ def test_missing_layout_fails(tmp_path):
     assert result.returncode == 1
     assert "no layout" in result.stdout
     assert not (tmp_path / "a.png").exists()
+
+
+def test_wide_layout_gets_a_low_picture():
+    assert layout_png.image_size(960, 279.0, 51.7) == (960, 178)
+
+
+def test_tall_layout_gets_a_tall_picture():
+    assert layout_png.image_size(640, 217.7, 243.3) == (640, 715)
+
+
+def test_square_layout_stays_square():
+    assert layout_png.image_size(640, 100.0, 100.0) == (640, 640)
+
+
+def test_height_follows_the_aspect_not_its_inverse():
+    assert layout_png.image_size(400, 200.0, 100.0) == (400, 200)
+    assert layout_png.image_size(400, 100.0, 200.0) == (400, 800)
+
+
+def test_empty_layout_fails():
+    with pytest.raises(layout_png.PictureError):
+        layout_png.image_size(640, 0.0, 10.0)
+    with pytest.raises(layout_png.PictureError):
+        layout_png.image_size(640, 10.0, 0.0)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Layout picture of the ladder"""
+"""Layout picture of a drawn cell"""
 
 import argparse
 import os
@@ -40,6 +40,13 @@ def read_text_chunks(path):
     return chunks
 
 
+def image_size(width, box_width, box_height):
+    """Pixels of a picture that is width wide and keeps the layout's aspect."""
+    if box_width <= 0 or box_height <= 0:
+        raise PictureError(f"the layout is empty ({box_width} x {box_height} um)")
+    return width, max(1, round(width * box_height / box_width))
+
+
 def render(gds, png, layers, width):
     import klayout.lay as lay
 
@@ -49,7 +56,11 @@ def render(gds, png, layers, width):
         view.load_layer_props(layers)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, width, width)
+    box = view.active_cellview().cell.dbbox()
+    size = image_size(width, box.width(), box.height())
+    print(f"layout_png: {box.width():.1f} x {box.height():.1f} um, {size[0]} x {size[1]} pixels",
+          file=sys.stderr)
+    view.save_image(png, *size)
 
 
 def main(argv):
