@@ -66,7 +66,7 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 | `codebias_ladder` | `cells/codebias_ladder.spice` | eight 4-bit R-2R copies, 144 pfet_01v8_lvt units of 10/20 um; written by `cells/codebias_ladder.py`; drawn by `layout/codebias_ladder.tcl` |
 | `codebias_level` | `cells/codebias_level.spice` | nfet_01v8 diode over a PTAT res_high_po drop, tap string; VREF 0.18 V, nearly flat |
 | `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet_01v8_hvt input pair of 10/4 um, 55 nA tail, its well's junction to the substrate |
-| `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors, each of eight 20/8 um units, under cascodes of ten 4/2 um units; Cc 9.8 pF, Rz 220 kohm |
+| `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors of eight 10/4 um units each, under cascodes of ten 4/2 um units, with the replica branch's unit of each; output switch pairs, Miller Cc and Rz, mirror gate filter; drawn by `layout/codebias_sink.tcl` |
 | `codebias_casc` | `cells/codebias_casc.spice` | replica branch of one mirror unit under one cascode unit (1.25 times the outputs' density), 5T OTA driving VCASC, 1.8 pF MIM |
 | `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load; each cell's equal parallel fingers written as one device with mult and m (130 transistors in place of 754) |
 | `codebias` | `cells/codebias.spice` | top level with estimated wire loads |
@@ -172,8 +172,6 @@ edge on metal2.
 
 ![ladder layout](doc/ladder_layout.png)
 
-`doc/ladder_layout.png` is made by `make picture` (`tools/layout_png.py`).
-
 | figure | value | run |
 |---|---|---|
 | size | 217.7 x 243.3 um (0.053 mm2) | `signoff run signoff/ladder.toml` |
@@ -182,8 +180,44 @@ edge on metal2.
 
 The ladder bench (`benches/ladder.sp`) feeds the extracted ladder from the real reference, mirror
 and drive, holds NODE at VREF with an ideal buffer and reads NODE's current over the 128 codes.
-In `signoff/codebias.toml` the ladder has its layout key, so every bench of the generator simulates
-the ladder extracted (capacitance only), while the other blocks are still schematics.
+
+The sink is drawn by `layout/codebias_sink.tcl` (`build/layout/codebias_sink.gds`) from the kit's
+nfet_01v8, res_high_po_0p35 and cap_mim_m3_1 generators. M0, the four output mirrors and the
+replica's mirror unit form one row of 41 equal 10/4 um units with a dummy at each end. The
+replica's unit is at the centre, and the eight units of M0 and of each output lie in four pairs
+symmetric about it, so every group's centroid is the array's centre. The pairs are also chosen so
+that the groups' sums of squared distances from the centre agree within 0.4%, which cancels a
+bowed gradient as well. The 41 cascode units of 4/2 um form a second row in the same way (ten
+units an output in five pairs, the replica's unit at the centre), and the eight 4/1 um switches
+sit beside it. A p-tap ring and a tap strip between the rows tie the substrate. Drains and sources
+run on metal2 tracks below each row and gates on tracks above it, and metal3 links at the left edge
+join each mirror drain to its cascode's source. Rz and the filter lie above the ring as bars
+across it, and the Cc plate is on the right. The ports are labelled on metal2 at the ring's edge
+(OUT0 to OUT3 and VDD on the right, the others on the left), and VSS on the ring. The unit sizes
+and the counts of Cc plates, Rz bars and filter bars are set at the top of the script.
+
+![sink layout](doc/sink_layout.png)
+
+| figure | value | run |
+|---|---|---|
+| size | 279.0 x 52.1 um (0.015 mm2) | `signoff run signoff/sink.toml` |
+| Magic and KLayout DRC, netgen LVS | no DRC error; netgen: circuits match uniquely | `signoff run signoff/sink.toml` |
+| wiring capacitance (fF) | 857 in all, 58 on NGATE | `signoff run signoff/sink.toml` |
+| sink alone, sigma of OUT0 less OUT3 at code 64, 30 samples (%), extracted | 0.59 at tt (limit 1.0) | `signoff run signoff/sink.toml` |
+| the same for each of the six pairs (%) | 0.47 to 0.64 at tt | `signoff sim signoff/sink.toml sink_match --corner tt --samples 30` |
+
+The sink bench (`benches/sink_match.sp`) feeds NODE with 10 uA from a bench source, half of full
+scale at tt. An ideal amplifier on NGATE holds NODE at 0.18 V, and a second one sets VCASC so that
+RDRAIN sits at NODE (VCASC settles near 0.83 V). ZERO is at VSS, ZEROB and VDD at the supply, and
+the outputs are held at 0.85 V. The bench prints the difference of every output pair in percent of
+the four outputs' mean, and the row judges OUT0 less OUT3, as the generator's output_match row
+does. A sample runs in about 0.65 s, and the whole `signoff run signoff/sink.toml` takes 22 s.
+Its planted fault `sink_unit_missing` wires one of OUT0's mirror units as a dummy, which LVS must
+catch.
+
+`doc/ladder_layout.png` and `doc/sink_layout.png` are made by `make picture` (`tools/layout_png.py`).
+In `signoff/codebias.toml` the ladder and the sink have their layout keys, so every bench of the
+generator simulates both extracted (capacitance only), while the other blocks are still schematics.
 
 ## Use
 
@@ -214,7 +248,7 @@ and `make plots` made the committed results on a fresh clone of commit 7df7b59:
 | `make cards` | the model bench at tt, ss_cold and ff_hot, about 6 minutes | `model/codebias_*.mod` |
 | `make yield` | the ladder's 30 mismatch samples at each corner, then the model over 10,000 draws a corner, about 7 minutes on 6 cores | `doc/yield.md` |
 | `make plots` | the sweep, fullscale, compliance and startup benches at the three corners, about 8 minutes beside `make yield`; installs matplotlib | `doc/plot_*.png`, `doc/plots.md` |
-| `make picture` | the ladder's layout picture | `doc/ladder_layout.png` |
+| `make picture` | the ladder's and the sink's layout pictures | `doc/ladder_layout.png`, `doc/sink_layout.png` |
 
 The datasheet is `doc/datasheet.md`.
 
@@ -257,7 +291,7 @@ were merged (commit b659d86) the same sweeps took 12,400 s and the whole run 40 
 | `tools/phase_margin.py` | phase margin and DC loop gain from the loop bench's AC data |
 | `tools/pinch.py` | pinch-off level and split slope from the pinch bench's sweeps |
 | `tools/ladder_split.py` | DNL, INL and the 63 to 64 step of the ladder bench's NODE current |
-| `tools/layout_png.py` | the layout picture, from the GDS that `make layout` writes |
+| `tools/layout_png.py` | a layout picture at the cell's own aspect, from the GDS that `make layout` writes |
 | `tools/plots.py` | the datasheet's curves and `doc/plots.md`, from the sweep, fullscale, compliance and startup benches at the three corners (`make plots`) |
 | `tools/weights.py` | bit weight errors, the NODE-side term g and the copies' split from the ladder bench's two sweeps |
 | `tools/model_bench.py` | the model bench: block simulations, the transistor sweep and the model's sweep, err_lsb |

@@ -267,3 +267,19 @@ The CI run of commit 766019a passed every row but failed the faults check. The p
 `ota_inputs_exchanged` still named the old pair's lines, so it no longer applied to the new
 `cells/codebias_ota.spice`. The patch was written again from the new cell, and with it the polarity
 row misses by 1558 mV at tt.
+
+## Sink layout
+The sink is drawn by `layout/codebias_sink.tcl` in 279.0 x 52.1 um. Three faults were met on the
+way to a clean `signoff run signoff/sink.toml`:
+
+- LVS found both resistors as res_generic_po. The first script ran Magic's full DRC before it
+  wrote the GDS, and a GDS written after that check lacks the RPM layer (86/20), so the bars read
+  back as plain poly. The script now writes the GDS first and checks after.
+- A trial with three Cc plates failed capm.11 (capm within 1.34 um of other metal3) 354 times. The
+  kit's MIM cell places its capm 0.73 um left of the cell's centre, so at a pitch of the side plus
+  2.86 um each capm came 1.2 um from its left neighbour's bottom plate, and the bottom-plate bus
+  ran 1.2 um above the capm. A pitch of the side plus 3.5 um and the bus 1.7 um away clear it. A
+  trial with ten Rz bars, one filter bar and two plates is clean as well.
+- A row that judged all six output pairs under one printed name was refused, because a sigma
+  needs one value a sample. The row judges OUT0 less OUT3, and the bench prints the other five
+  pairs beside it.
