@@ -22,11 +22,13 @@ xm4 md4 NMIR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 xrm RDRAIN NMIR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 
 * cascodes
-* W/L 20 at L 2 um: moderate inversion at full scale, so 0.15 V of V_DS holds them saturated, and
-* L 2 um cuts the drain-induced shift between the outputs (0.5 to 1.2 V) and the replica at VDD.
-* Ten 4/2 um units each against the replica's one, while the mirrors are eight units against one:
+* Ten 8/2 um units each against the replica's one, while the mirrors are eight units against one:
 * the replica cascode runs at 10/8 of the outputs' density, so the mirror drains sit n UT ln 1.25
-* above the replica's drain, which covers the drain-induced shift and the cascode OTA's error.
+* above the replica's drain, which covers the drain-induced shift (the replica's drain is at VDD,
+* the outputs' near 0.85 V) and the cascode OTA's error. W/L 4 a unit keeps them in weak inversion
+* at full scale, where that offset holds from code 1 to 127; 4/2 um units reached moderate
+* inversion, the offset grew by 3 mV over the codes and cost 0.01 LSB of INL. L 2 um keeps the
+* drain-induced shift small, and 0.15 V of V_DS holds them saturated.
 xc1 cd1 VCASC md1 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
 xc2 cd2 VCASC md2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
 xc3 cd3 VCASC md3 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10

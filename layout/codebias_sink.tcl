@@ -399,7 +399,7 @@ sky130::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bo
     [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type pwell
         guard_sub_surround 0 full_metal 1}]
 tap_strip $ring_left $ring_right $tap_y
-pin VSS m1 [expr {$ring_left - 0.1}] [expr {$centre_y - 1.0}] [expr {$ring_left + 0.1}] [expr {$centre_y + 1.0}]
+pin VSS m1 [expr {$ring_left + 1.0}] [expr {$tap_y - 0.1}] [expr {$ring_left + 2.0}] [expr {$tap_y + 0.1}]
 
 # Write, then check. Magic's full DRC switches its CIF style, after which
 # the GDS would lose the resistors' RPM layer.
