@@ -3,8 +3,10 @@
 `include "disciplines.vams"
 
 // Every output sinks I_fs/127 times the sum of b_k 2^k (1 + e_k), bent slightly by the arms that end at
-// NODE, which conduct (1 - g) times as much as those at DUMP. The parameters come from block simulations
-// at one corner (tools/model_bench.py), so a model card holds for that corner only.
+// NODE, which conduct (1 - g) times as much as those at DUMP. The code current follows a change with a
+// first-order lag tau, and it and the supply current fade out below the supply window. The parameters
+// come from block simulations at one corner (tools/model_bench.py), so a model card holds for that
+// corner only.
 module codebias(VDD, VSS, C0, C1, C2, C3, C4, C5, C6, OUT0, OUT1, OUT2, OUT3);
   inout VDD, VSS, C0, C1, C2, C3, C4, C5, C6, OUT0, OUT1, OUT2, OUT3;
   electrical VDD, VSS, C0, C1, C2, C3, C4, C5, C6, OUT0, OUT1, OUT2, OUT3;
@@ -37,8 +39,22 @@ module codebias(VDD, VSS, C0, C1, C2, C3, C4, C5, C6, OUT0, OUT1, OUT2, OUT3);
   parameter real idd_0 = 0 from [0:inf);
   parameter real idd_fs = 0 from [0:inf);
 
+  // Supply window. In a 0.1 V/ms ramp of the transistors at code 64 (benches/supply_ramp.sp at
+  // vdd = 1.62 V) the outputs reach 1% of their current at 1.62 V at 1.14 V and 98% at 1.52 V at
+  // ss_cold, the corner of least headroom. They start at 1.01 V at tt and 0.82 V at ff_hot, which
+  // the window does not follow.
+  parameter real v_supply_off = 1.15 from (0:inf);
+  parameter real v_supply_on = 1.5 from (0:inf);
+
+  // settling time constant of the code current, 0 for none
+  parameter real tau = 0 from [0:inf);
+
+  // code current in LSB of i_fs/127, settled through tau
+  electrical level;
+
   real half, b0, b1, b2, b3, b4, b5, b6;
-  real code_sum, fs_sum, bend, i_code;
+  real code_sum, fs_sum, bend, i_code, lsb;
+  real window, supply;
 
   analog begin
     // code bits
@@ -61,13 +77,22 @@ module codebias(VDD, VSS, C0, C1, C2, C3, C4, C5, C6, OUT0, OUT1, OUT2, OUT3);
     bend = (1 - g * fs_sum / 128) / (1 - g * code_sum / 128);
     i_code = i_leak + (i_fs - i_leak) * code_sum / fs_sum * bend;
 
+    // smooth step from 0 below v_supply_off to 1 above v_supply_on
+    window = min(max((V(VDD, VSS) - v_supply_off) / (v_supply_on - v_supply_off), 0), 1);
+    supply = window * window * (3 - 2 * window);
+
+    // first-order settling, tau dV/dt + V = target
+    lsb = i_fs / 127;
+    I(level) <+ V(level) - supply * i_code / lsb;
+    I(level) <+ ddt(tau * V(level));
+
     // outputs
-    I(OUT0, VSS) <+ i_code * (1 + lambda * (V(OUT0, VSS) - v_out)) * (1 - exp(-max(V(OUT0, VSS), 0) / v_knee));
-    I(OUT1, VSS) <+ i_code * (1 + lambda * (V(OUT1, VSS) - v_out)) * (1 - exp(-max(V(OUT1, VSS), 0) / v_knee));
-    I(OUT2, VSS) <+ i_code * (1 + lambda * (V(OUT2, VSS) - v_out)) * (1 - exp(-max(V(OUT2, VSS), 0) / v_knee));
-    I(OUT3, VSS) <+ i_code * (1 + lambda * (V(OUT3, VSS) - v_out)) * (1 - exp(-max(V(OUT3, VSS), 0) / v_knee));
+    I(OUT0, VSS) <+ V(level) * lsb * (1 + lambda * (V(OUT0, VSS) - v_out)) * (1 - exp(-max(V(OUT0, VSS), 0) / v_knee));
+    I(OUT1, VSS) <+ V(level) * lsb * (1 + lambda * (V(OUT1, VSS) - v_out)) * (1 - exp(-max(V(OUT1, VSS), 0) / v_knee));
+    I(OUT2, VSS) <+ V(level) * lsb * (1 + lambda * (V(OUT2, VSS) - v_out)) * (1 - exp(-max(V(OUT2, VSS), 0) / v_knee));
+    I(OUT3, VSS) <+ V(level) * lsb * (1 + lambda * (V(OUT3, VSS) - v_out)) * (1 - exp(-max(V(OUT3, VSS), 0) / v_knee));
 
     // supply, without the output currents
-    I(VDD, VSS) <+ idd_0 + (idd_fs - idd_0) * code_sum / fs_sum;
+    I(VDD, VSS) <+ supply * (idd_0 + (idd_fs - idd_0) * code_sum / fs_sum);
   end
 endmodule

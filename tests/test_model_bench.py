@@ -102,7 +102,103 @@ def test_deck_keeps_the_top_level_and_drops_listed_cells(tmp_path):
 
 def test_model_card_carries_every_parameter():
     terms = {"i_fs": 19.6e-6, "i_leak": 1e-9, "idd_0": 27e-6, "idd_fs": 30e-6, "lambda": 0.001}
-    card = model_bench.model_card(terms, [0.01 * k for k in range(7)], 0.0009)
+    card = model_bench.model_card(terms, [0.01 * k for k in range(7)], 0.0009, 51.3e-6)
     assert card.startswith(".model codebias_card codebias\n")
-    for field in ("i_fs=1.96", "e6=6.0", "g=9.0", "lambda=1.0", "v_out=0.85", "idd_fs=3.0"):
+    for field in ("i_fs=1.96", "e6=6.0", "g=9.0", "lambda=1.0", "v_out=0.85", "idd_fs=3.0",
+                  "tau=5.13"):
         assert field in card
+
+
+# code step 0 to 64
+EDGE = model_bench.STEP_EDGE
+
+
+def step(tau, before=75e-12, swing=64 * LSB, end=600e-6, points=6001, delay=0.0):
+    """A first-order step of OUT0 at the edge, optionally held back by delay."""
+    time = np.linspace(0, end, points)
+    since = np.clip(time - EDGE - delay, 0, None)
+    return time, before + swing * (1 - np.exp(-since / tau))
+
+
+def test_settling_of_a_first_order_step():
+    # 0.25 LSB of a 64 LSB step is left after tau ln(256)
+    time, current = step(50e-6)
+    assert model_bench.settling(time, current) == pytest.approx(50e-6 * np.log(256), abs=0.2e-6)
+
+
+def test_settling_counts_from_the_edge():
+    time, current = step(20e-6, delay=30e-6)
+    assert model_bench.settling(time, current) == pytest.approx(30e-6 + 20e-6 * np.log(256),
+                                                                abs=0.2e-6)
+
+
+def test_settling_is_the_last_exit_from_the_band():
+    # a slew to the final level, a 0.4 LSB overshoot and a slow return: the return sets the time
+    time = np.linspace(0, 600e-6, 6001)
+    ramp = np.clip((time - EDGE) / 180e-6, 0, 1) * 64 * LSB
+    overshoot = 0.4 * LSB * np.where(time > 190e-6, np.exp(-(time - 190e-6) / 20e-6), 0)
+    expected = 190e-6 + 20e-6 * np.log(0.4 / 0.25) - EDGE
+    assert model_bench.settling(time, ramp + overshoot) == pytest.approx(expected, abs=0.2e-6)
+
+
+def test_time_constant_gives_back_the_settling():
+    assert model_bench.time_constant(50e-6 * np.log(256)) == pytest.approx(50e-6, rel=1e-12)
+    assert model_bench.time_constant(284.35e-6) == pytest.approx(51.28e-6, rel=1e-3)
+
+
+def test_faster_and_slower_steps_keep_their_order():
+    fast = model_bench.settling(*step(20e-6))
+    slow = model_bench.settling(*step(40e-6))
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_falling_step_fails():
+    time, current = step(20e-6, before=64 * LSB, swing=-64 * LSB)
+    with pytest.raises(SweepError):
+        model_bench.settling(time, current)
+
+
+def test_unsettled_step_fails():
+    # tau 200 us leaves 3.2 LSB moving at 600 us
+    with pytest.raises(SweepError):
+        model_bench.settling(*step(200e-6))
+
+
+def test_step_without_the_edge_fails():
+    time, current = step(20e-6)
+    keep = time > 2 * EDGE
+    with pytest.raises(SweepError):
+        model_bench.settling(time[keep], current[keep])
+
+
+def write_step(folder, time, current, log="No. of Data Rows : 6001\n"):
+    np.savetxt(os.path.join(folder, "model_step_out0.txt"), np.column_stack([time, current]))
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+
+
+def test_read_step_gives_the_table(tmp_path):
+    write_step(tmp_path, *step(30e-6))
+    time, current = model_bench.read_step(str(tmp_path))
+    assert len(time) == 6001
+    assert model_bench.settling(time, current) == pytest.approx(30e-6 * np.log(256), abs=0.2e-6)
+
+
+def test_garbled_step_table_fails(tmp_path):
+    write_step(tmp_path, *step(30e-6))
+    with open(os.path.join(CASES, "model_step_garbled.txt")) as source:
+        (tmp_path / "model_step_out0.txt").write_text(source.read())
+    with pytest.raises(SweepError):
+        model_bench.read_step(str(tmp_path))
+
+
+def test_missing_step_table_fails(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 6001\n")
+    with pytest.raises(SweepError):
+        model_bench.read_step(str(tmp_path))
+
+
+def test_step_with_a_failed_point_fails(tmp_path):
+    write_step(tmp_path, *step(30e-6), log="doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(SweepError):
+        model_bench.read_step(str(tmp_path))

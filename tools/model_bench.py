@@ -19,6 +19,13 @@ OWN_CELL = re.compile(r"^\s*\.include\s+\$ROOT/cells/codebias_\w+\.spice\s*$", r
 MODEL_COLUMNS = ["scale", "code", "i0", "i1", "i2", "i3", "idd"]
 VOUT = 0.85
 
+# code step 0 to 64 of benches/model_step.sp and model_step_card.sp
+STEP_EDGE = 10e-6
+STEP_CODES = 64
+STEP_BAND_LSB = 0.25
+STEP_FINAL = 40e-6
+STEP_DRIFT_LSB = 0.05
+
 
 def deck_text(path, root, header=None, netlist=None, params=None):
     """A bench deck made to run on its own: the corner's header and cells ahead of its body."""
@@ -92,12 +99,58 @@ def generator_terms(folder):
             "lambda": slope / (slope * VOUT + intercept)}
 
 
-def model_card(terms, errors, g):
+def model_card(terms, errors, g, tau):
     fields = [f"i_fs={terms['i_fs']:.9e}", f"i_leak={terms['i_leak']:.9e}"]
     fields += [f"e{k}={errors[k]:.9e}" for k in range(len(errors))]
     fields += [f"g={g:.9e}", f"lambda={terms['lambda']:.9e}", f"v_out={VOUT}",
-               f"idd_0={terms['idd_0']:.9e}", f"idd_fs={terms['idd_fs']:.9e}"]
+               f"idd_0={terms['idd_0']:.9e}", f"idd_fs={terms['idd_fs']:.9e}", f"tau={tau:.9e}"]
     return ".model codebias_card codebias\n" + "".join(f"+ {field}\n" for field in fields)
+
+
+def read_step(folder):
+    """Time and OUT0 current of a code step run."""
+    with open(os.path.join(folder, "run.log")) as handle:
+        linearity.check_log(handle.read())
+    data = read_table(os.path.join(folder, "model_step_out0.txt"), 2)
+    if data.shape[0] < 10 or not np.all(np.diff(data[:, 0]) > 0):
+        raise SweepError(f"{folder}: the step's time points are too few or out of order")
+    return data[:, 0], data[:, 1]
+
+
+def settling(time, current, edge=STEP_EDGE, codes=STEP_CODES, band_lsb=STEP_BAND_LSB):
+    """Time from the edge until OUT0 stays within band_lsb of its final current, in s.
+
+    The LSB is the step's own swing over its codes, and the final current is the mean of the
+    last STEP_FINAL of the run."""
+    end = time[-1]
+    final_window = time >= end - STEP_FINAL
+    late_window = (time >= end - 2 * STEP_FINAL) & ~final_window
+    before_window = time < edge
+    if not (final_window.sum() > 1 and late_window.sum() > 1 and before_window.sum() > 1):
+        raise SweepError("the step run is too short to read its settling")
+    before = current[before_window].mean()
+    final = current[final_window].mean()
+    lsb = (final - before) / codes
+    if not lsb > 0:
+        raise SweepError(f"the step does not rise: {before:.4g} A before, {final:.4g} A after")
+    if abs(current[late_window].mean() - final) > STEP_DRIFT_LSB * lsb:
+        raise SweepError(f"OUT0 still moves by over {STEP_DRIFT_LSB} LSB at the end of the run")
+
+    # last point outside the band, then the band's crossing after it
+    excess = np.abs(current - final) - band_lsb * lsb
+    outside = np.nonzero((time >= edge) & (excess > 0))[0]
+    if len(outside) == 0:
+        raise SweepError("OUT0 never leaves the band after the edge")
+    k = outside[-1]
+    if k == len(time) - 1:
+        raise SweepError("OUT0 ends outside the band")
+    crossing = time[k] + (time[k + 1] - time[k]) * excess[k] / (excess[k] - excess[k + 1])
+    return crossing - edge
+
+
+def time_constant(settle, codes=STEP_CODES, band_lsb=STEP_BAND_LSB):
+    """First-order tau that settles a step of codes within band_lsb in the given time."""
+    return settle / np.log(codes / band_lsb)
 
 
 def read_model_sweep(folder):
@@ -141,7 +194,8 @@ def main():
         runs = {}
         for name, deck in (("weights", "benches/ladder.sp"),
                            ("generator", "benches/model_generator.sp"),
-                           ("sweep", "benches/sweep.sp")):
+                           ("sweep", "benches/sweep.sp"),
+                           ("step", "benches/model_step.sp")):
             runs[name] = start(os.path.join(folder, name), name,
                                deck_text(deck, root, header, netlist))
         for name, run in runs.items():
@@ -150,17 +204,26 @@ def main():
         split = weights.read(os.path.join(folder, "weights"))
         terms = generator_terms(os.path.join(folder, "generator"))
         transistors = linearity.read_run(os.path.join(folder, "sweep"), "sweep_points.txt")
+        settle_transistors = settling(*read_step(os.path.join(folder, "step")))
+        tau = time_constant(settle_transistors)
 
-        # model through its OSDI file
-        model_folder = os.path.join(folder, "model")
-        os.makedirs(model_folder, exist_ok=True)
-        with open(os.path.join(model_folder, "model_card.sp"), "w") as handle:
-            handle.write(f"* codebias model card at {corner}, written by tools/model_bench.py\n")
-            handle.write(model_card(terms, split["errors"], split["g"]))
-        finish("model", start(model_folder, "model", deck_text(
-            "benches/model_sweep.sp", root, params={"param": f"vdd={vdd}", "temp": temp})))
-        model = read_model_sweep(model_folder)
+        # model through its OSDI file, swept and stepped
+        card = (f"* codebias model card at {corner}, written by tools/model_bench.py\n"
+                + model_card(terms, split["errors"], split["g"], tau))
+        params = {"param": f"vdd={vdd}", "temp": temp}
+        model_runs = {}
+        for name, deck in (("model", "benches/model_sweep.sp"),
+                           ("model_step", "benches/model_step_card.sp")):
+            model_folder = os.path.join(folder, name)
+            os.makedirs(model_folder, exist_ok=True)
+            with open(os.path.join(model_folder, "model_card.sp"), "w") as handle:
+                handle.write(card)
+            model_runs[name] = start(model_folder, name, deck_text(deck, root, params=params))
+        for name, run in model_runs.items():
+            finish(name, run)
+        model = read_model_sweep(os.path.join(folder, "model"))
         err = agreement(transistors, model)
+        settle_model = settling(*read_step(os.path.join(folder, "model_step")))
     except (SweepError, OSError) as error:
         print(f"ERROR: {error}")
         return 1
@@ -172,6 +235,11 @@ def main():
     print(f"g_pct = {split['g'] * 100:.6g}")
     print(f"lambda_pct_per_v = {terms['lambda'] * 100:.6g}")
     print(f"err_lsb = {err:.6g}")
+    print(f"tau_us = {tau * 1e6:.6g}")
+    print(f"settle_transistors_us = {settle_transistors * 1e6:.6g}")
+    print(f"settle_model_us = {settle_model * 1e6:.6g}")
+    print(f"settle_error_us = {(settle_model - settle_transistors) * 1e6:.6g}")
+    print(f"settle_error_abs_us = {abs(settle_model - settle_transistors) * 1e6:.6g}")
     return 0
 
 
