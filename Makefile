@@ -3,11 +3,13 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 6
+REPORT ?= build/signoff/codebias/report.json build/signoff/ladder/report.json
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all layout model cards yield picture flow drive drive_check deps plot-deps plots sweep test \
-	pytest signoff bench clean
+.PHONY: all layout model cards yield results picture flow drive drive_check deps plot-deps plots sweep \
+	test pytest signoff bench clean
 
 all: layout model drive_check
 
@@ -38,7 +40,12 @@ cards: deps layout model
 
 # full-code yield of the model over the ladder's mismatch samples, written to doc/yield.md
 yield: deps layout model
-	$(PYTHON) tools/yield_run.py --samples 10000
+	$(PYTHON) tools/yield_run.py --samples 10000 --jobs $(JOBS)
+
+# results tables of one sign-off run, e.g. make results COMMIT=<hash of the run's commit>
+results: deps
+	@test -n "$(COMMIT)" || { echo "results: give COMMIT, the commit that the run was made on"; exit 1; }
+	$(PYTHON) tools/results.py $(REPORT) --commit $(COMMIT)
 
 # layout picture for the README, committed with its generator
 picture: layout
