@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed (findings 1 to 11), again after the first
-cut and the changed plan (findings 12 to 20, the numbers of the design review), and by a second
-reading of the plan and the specification (rows 21 and 22). Each fault found is listed below with its
+cut and the changed plan (findings 12 to 20, the numbers of the design review), by a second
+reading of the plan and the specification (rows 21 and 22), and by a later review of the model
+and the documents (rows 23, 25 and 26). Each fault found is listed below with its
 failing case, its severity, the fix, the bench or test that covers it and the state of that test. A
 state names the run that gave it. Every figure here is from the schematic, at tt unless a corner is
 named.
@@ -81,9 +82,8 @@ named.
      - Units of 200 um2 (10/20 um) in a segmented ladder, where the three top bits are split by the
        copies' symmetry (finding 12).
      - Rows ``dnl`` and ``inl`` (30 samples a corner); stretch row ``msb_step_sigma``.
-     - Passes on the extracted ladder: worst DNL of 30 samples 0.218, 0.196 and 0.282 LSB at tt,
-       ss_cold and ff_hot; worst INL 0.239, 0.231 and 0.401 LSB; sigma of the 63 to 64 step 0.050,
-       0.077 and 0.032 LSB (``signoff run signoff/codebias.toml``, the CI run). On the schematic,
+     - Rows ``dnl``, ``inl`` and ``msb_step_sigma`` of one run of ``signoff run
+       signoff/codebias.toml`` on the extracted ladder are in ``doc/results.md`` (finding 25). On the schematic,
        before the sinks were built of units, the worst DNL was 0.247, 0.235 and 0.292 LSB
        (``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``).
    * - 7
@@ -142,8 +142,8 @@ named.
      - Rows ``function``, ``dnl`` and ``inl`` at tt, ss_cold and ff_hot over 30 samples;
        ``benches/superposition.sp`` prints the cards' error (stretch row ``unit_superposition``).
      - Passes on the extracted ladder: no bad code at any corner, DNL without mismatch 0.186, 0.144
-       and 0.260 LSB, worst DNL of 30 samples 0.218, 0.196 and 0.282 LSB at tt, ss_cold and ff_hot
-       (``signoff run signoff/codebias.toml``, the CI run). The
+       and 0.260 LSB (``make plots``); the worst DNL of 30 samples is row ``dnl`` in
+       ``doc/results.md``. The
        rest of the DNL is the 4-bit copy's own split. One unit misses superposition by 0.78%, 1.01% and
        1.99% at tt, ss_cold and ff_hot (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
    * - 13
@@ -250,3 +250,36 @@ named.
      - Rows ``output_match`` and ``output_match_01`` to ``output_match_23``, sigma at most 1.0%.
      - Passes at tt: sigma 0.26% for OUT0 less OUT3, 0.21 to 0.29% for the other pairs
        (30 samples).
+   * - 23
+     - The model read its bits against VDD/2, so with VDD at 0 and the code pins high it sank the
+       full card current, and it stepped codes at once where the transistors take hundreds of
+       microseconds to leave code 0.
+     - serious
+     - Code and supply currents multiplied by a smooth supply window (1.15 to 1.5 V, from
+       ``benches/supply_ramp.sp``); the code current settles through a ddt branch with tau taken
+       from a 0 to 64 step of the transistors (``benches/model_step.sp``).
+     - Row ``model_settling``: the model's 0.25 LSB settling of the same step within 1 us of the
+       transistors', at tt and ss_cold.
+     - Passes: the model settles within 0.001 us of the transistors' 284.4 us at tt, 299.2 us at
+       ss_cold and 207.4 us at ff_hot (``make cards``). With VDD at 0 and every code pin high the
+       model sinks and draws nothing.
+   * - 25
+     - Figures credited to one CI run disagreed between the README, the datasheet, this review and
+       the ladder cell's header.
+     - serious
+     - ``tools/results.py`` (``make results``) writes ``doc/results.md`` and the tables of the README
+       and the datasheet from one run's report.json and values.csv, after checking the run's
+       committed inputs against the commit that it names; the figures quoted here and in the ladder
+       cell point to it.
+     - ``tests/test_results.py`` (a small report and values file in ``tests/cases/results``).
+     - Passes (``python3 -m pytest tests -q``). The tables hold a sample from ``signoff run
+       signoff/ladder.toml --only spec`` until the next CI run.
+   * - 26
+     - The yield's "at least 99.96%" read as a bound on silicon, but it bounds 10,000 draws of the
+       model from a Gaussian fitted to 30 ladder samples, whose sigma may itself be 1.34 times low.
+     - moderate
+     - ``doc/yield.md`` and the datasheet say what the interval bounds; a third run draws with the
+       covariance at its 95% upper bound (times 29 / chi2.ppf(0.025, 29)).
+     - ``make yield``; ``tests/test_yield_run.py``.
+     - Every draw passes at every corner, also at the upper covariance: worst DNL 0.343, 0.459 and
+       0.337 LSB at tt, ss_cold and ff_hot (``make yield JOBS=3``, ``doc/yield.md``).

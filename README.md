@@ -73,58 +73,26 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 
 ## Results
 
-Figures are given at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
-Every run simulates the ladder from its extracted layout (capacitance only) and the other blocks
-from their schematics. The three corner columns run every bench at every corner without mismatch:
-the sweep, fullscale, compliance and startup figures come from `make plots`, and the rest from
-`signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner
-tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` (the superposition figures from the CI
-run). The last column comes from the CI run of commit a82e544 (`make test`, which runs `signoff run
-signoff/codebias.toml`). It gives tt / ss_cold / ff_hot at the corners where each row runs, and a
-dash where it does not. Mismatch figures use 30 fixed-seed samples. `make bench BENCH=NAME
+The table below is written by `make results` (`tools/results.py`) from one sign-off run: the
+report.json and spec/values.csv that `signoff run` leaves for each configuration, read against the
+commit that the run was made on. `doc/results.md` holds the same table with that commit and the
+command. Each row of `signoff/codebias.toml` and `signoff/ladder.toml` gives its limit and its worst
+figure at each corner where it runs: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
+1.98 V, 125 C). Every run simulates the ladder from its extracted layout (capacitance only) and the
+other blocks from their schematics, and the column "from" says which of them, or the Verilog-A
+model, gave the figure. Mismatch rows use 30 fixed-seed samples. `make bench BENCH=NAME
 CORNER=CORNER` reruns one bench at one corner.
 
-| figure | limit | tt | ss_cold | ff_hot | CI run, tt / ss_cold / ff_hot | bench |
-|---|---|---|---|---|---|---|
-| bad codes, no mismatch | 0 | 0 | 0 | 0 | 0 / 0 / 0 | sweep |
-| DNL, no mismatch (LSB) |  | 0.186 | 0.144 | 0.260 | - / - / - | sweep |
-| INL, no mismatch (LSB) | 0.15 at tt and ss_cold | 0.147 | 0.117 | 0.298 | 0.147 / 0.117 / - | sweep |
-| worst DNL, 30 samples (LSB) | 0.5 |  |  |  | 0.238 / 0.220 / 0.291 | sweep |
-| worst INL, 30 samples (LSB) | 1.0 |  |  |  | 0.249 / 0.252 / 0.375 | sweep |
-| output match, sigma of a pair at code 64, 30 samples (%) | 1.0 |  |  |  | 0.23 to 0.30 / - / - | match |
-| output to M0 ratio spread (%) | 0.3 at tt and ss_cold | 0.069 | 0.030 | 1.11 | 0.069 / 0.030 / - | sweep |
-| lowest mirror drain less NODE (mV) | 0 | 1.34 | 0.71 | 2.65 | 1.34 / 0.71 / 2.65 | sweep |
-| the same at 1.98 V (mV) | 0 at ss_cold |  | -0.91 |  | - / -0.91 / - | sweep |
-| full scale at 27 C (uA) | 12 to 34 | 19.6 | 17.0 | 23.3 | 19.6 / 17.0 / 23.3 | fullscale |
-| full-scale drift, -40 to 125 C (%) | reported | 42.1 | 44.0 | 40.4 | 42.1 / 44.0 / 40.4 | fullscale |
-| compliance shift, 0.5 to 1.2 V (%) | 1.0 at ss_cold | 0.062 | 0.049 | 0.148 | - / 0.049 / - | compliance |
-| start-up after a 10 us ramp (us) | 20 | 8.1 | 9.4 | 6.9 | 8.1 / 9.4 / 6.9 | startup |
-| outputs at 90%, from the ramp's start (us) | reported | 169 | 200 | 140 | 169 / 200 / 140 | startup |
-| exit from the zero-current state (us) | 20 | 0.30 | 0.41 | 0.26 | 0.30 / 0.41 / 0.26 | startup |
-| supply current, codes 0 to 127 (uA) | 120 at tt | 27.6 to 30.0 | 19.5 to 21.2 | 40.6 to 44.2 | 27.6 to 30.0 / - / - | supply |
-| worst phase margin, codes 1 to 127 (deg) | 60 | 69.8 | 72.1 | 67.5 | 69.8 / 72.1 / 67.5 | loop |
-| cascode loop, worst phase margin (deg) | 60 | 82.2 | 82.2 | 80.7 | 82.2 / 82.2 / 80.7 | loop |
-| OTA gain, inputs at 0 to 0.3 V (dB) | 40 | 44.8 | 43.8 | 43.0 | 44.8 / 43.7 / 43.0 | ota |
-| NODE against VREF after release (mV) | 5 | 0.66 | 0.64 | 0.81 | 0.66 / 0.64 / 0.81 | polarity |
-| pinch-off V_P of one arm unit (V) |  | 0.540 | 0.659 | 0.408 |  | pinch |
-| pinch-off margin (V) | 0.15 at ff_hot | 0.361 | 0.477 | 0.228 | - / - / 0.228 | pinch |
-| pinch-off margin at 1.62 V (V) | 0.15 at ff_hot | 0.336 | 0.477 | 0.179 | - / - / 0.179 | pinch |
-| knee margin (V), stretch | 0.15 | 0.195 | 0.155 | 0.121 | 0.195 / 0.155 / 0.121 | pinch |
-| code-64 change, NODE at 0 V to its level (LSB) | reported | -0.028 | -0.037 | -0.028 | -0.028 / -0.037 / -0.028 | pinch |
-| NODE level (V) | 0.15 to 0.30 | 0.178 to 0.180 | 0.181 to 0.182 | 0.179 to 0.180 | 0.178 to 0.180 / 0.181 to 0.182 / 0.179 to 0.180 | sweep |
-| V_TOP, highest over the codes (V) | 1.30 at ss_cold | 1.049 | 1.092 | 1.020 | - / 1.092 / - | sweep |
-| copies' split error, no mismatch (%) | 0.05 | 0.0007 | 0.0009 | 0.0045 | 0.0007 / 0.0009 / 0.0045 | weights |
-| model against transistors (LSB) | 0.5 at tt and ss_cold | 0.026 | 0.010 | 0.142 | 0.026 / 0.010 / - | model |
-| 63 to 64 step: glitch peak (LSB), charge (pC) | reported | 14.5, -0.080 | 10.8, -0.062 | 15.1, -0.121 |  | step |
-| 63 to 64 step: settling to 0.25 LSB (us) | reported | 0.62 | 0.66 | 0.64 | 0.62 / 0.66 / 0.64 | step |
-| unit superposition error (%) | reported | 0.78 | 1.01 | 1.99 | 0.78 / 1.01 / 1.99 | superposition |
-| unit source-end overdrive at 2.5 uA (V) | reported | 0.39 | 0.33 | 0.48 | 0.39 / 0.33 / 0.48 | superposition |
-| gate net load, largest (pF) | reported | 2.21 | 2.48 | 1.97 | 2.21 / 2.48 / 1.97 | gate_load |
+<!-- results begin -->
+| block | row | limit | unit | tt | ss_cold | ff_hot | from | status |
+|---|---|---|---|---|---|---|---|---|
+| ladder | `ladder_dnl` | at most 0.35 | LSB | 0.2267 | 0.2785 | 0.2812 | extracted layout | met |
+<!-- results end -->
 
-An empty cell is a corner at which that row was not run. The output match is the sigma of each of
-the six output pairs at code 64 over 30 samples at tt, 0.23 to 0.30% (0.30% for OUT0 less OUT3,
-the figure of row output_match). The knee margin is a stretch row and is missed at ff_hot. The runs
-at the crossing corners are in `doc/crossings.md`, and the datasheet is `doc/datasheet.md`.
+An empty cell is a corner at which that row was not run. The output match rows are the sigma of
+each output pair at code 64 over 30 samples at tt. The knee margin is a stretch row. The runs at the
+crossing corners are in `doc/crossings.md`, the curves in `doc/plots.md` (`make plots`), and the
+datasheet is `doc/datasheet.md`.
 
 In the CI run every row of `signoff/ladder.toml` is met and its run ends SIGNOFF PASS. Every row of
 `signoff/codebias.toml` but one is met, and its run ends SIGNOFF OPEN: row `mirror_drains_hv`, the
@@ -139,9 +107,14 @@ model bench (`tools/model_bench.py`, a command bench of `signoff/codebias.toml`)
 code-0 current, the supply current and the output conductance from the whole generator at codes 0
 and 127, the bit errors e_0 to e_6 from the ladder with its output node at 0 V, and the NODE-side
 term g from the same ladder at VREF. It then sweeps the transistors and the model through all 128
-codes and prints the worst difference. The row `copy_split` holds the copies' bits (C4 to C6) within
-0.05% of their weight without mismatch, and the planted fault `ladder_unit_narrow` (one unit of a C5
-copy drawn 9 um wide) must make it fail.
+codes and prints the worst difference. It also steps the whole generator from code 0 to 64
+(`benches/model_step.sp`), reads OUT0's settling within 0.25 LSB, and gives the model the time
+constant tau = t_settle / ln(64 / 0.25), so that a first-order step of 64 LSB settles in the same
+time. The model's own step (`benches/model_step_card.sp`) must settle within 1 us of the
+transistors' (row `model_settling`). Below its supply window (1.15 to 1.5 V, from
+`benches/supply_ramp.sp`) the model sinks no current and draws no supply current. The row
+`copy_split` holds the copies' bits (C4 to C6) within 0.05% of their weight without mismatch, and
+the planted fault `ladder_unit_narrow` (one unit of a C5 copy drawn 9 um wide) must make it fail.
 
 `rtl/codebias_drive.sv` is the switch drive. `tb/codebias_drive_tb.sv` applies every code, checks
 each of the 22 gate nets against a table of the switch function and a model of the ladder's switches,
@@ -153,8 +126,9 @@ loaded by its switches' capacitance from the gate_load bench.
 | figure | limit | value | run |
 |---|---|---|---|
 | model against transistors, worst (LSB) | 0.5 at tt and ss_cold | 0.026 at tt, 0.010 at ss_cold, 0.142 at ff_hot | `make cards` |
+| 0 to 64 step, settling within 0.25 LSB (us), transistors and model | 1.0 apart at tt and ss_cold | 284.4 at tt, 299.2 at ss_cold, 207.4 at ff_hot for both, within 0.001 us (tau 51.3, 54.0 and 37.4 us) | `make cards` |
 | copies' split error, no mismatch (%) | 0.05 | 0.0007 at tt, 0.0009 at ss_cold, 0.0045 at ff_hot | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
-| linearity yield, 10,000 draws a corner | reported | 100% at every corner, at least 99.96% at 95% confidence | `make yield` (`doc/yield.md`) |
+| model's linearity yield, 10,000 draws a corner | reported | every draw passes at every corner, also with the covariance at its 95% upper bound (worst DNL 0.459 LSB, ss_cold); this bounds the model's draws from a Gaussian fitted to 30 ladder samples, not silicon | `make yield JOBS=3` (`doc/yield.md`) |
 | logic bench failures, unknown outputs | 0, 0 | 0 of 4,440 checks, 0 | `signoff sim signoff/codebias.toml logic flow -j 2` |
 | flow: routing violations, worst slack (ns) | 0, at least 0 | 0, 0.2685 (hold, fast corner; setup 0.340) | `signoff sim signoff/codebias.toml logic flow -j 2` |
 
@@ -178,7 +152,7 @@ edge on metal2.
 |---|---|---|
 | size | 217.7 x 243.3 um (0.053 mm2) | `signoff run signoff/ladder.toml` |
 | Magic and KLayout DRC, netgen LVS | no DRC error; netgen: circuits match uniquely | `signoff run signoff/ladder.toml` |
-| ladder alone, worst DNL of 30 samples (LSB), extracted | 0.230 at tt, 0.208 at ss_cold, 0.284 at ff_hot (limit 0.35) | `signoff run signoff/ladder.toml` |
+| ladder alone, worst DNL of 30 samples (LSB), extracted | row `ladder_dnl` of the results table (limit 0.35) | `signoff run signoff/ladder.toml` |
 
 The ladder bench (`benches/ladder.sp`) feeds the extracted ladder from the real reference, mirror
 and drive, holds NODE at VREF with an ideal buffer and reads NODE's current over the 128 codes.
@@ -206,13 +180,15 @@ A sweep takes about 25 s at tt on one core.
 
 `make` builds the layout, the model (`build/model/codebias.osdi`) and the switch drive through
 the flow, and stops if `cells/codebias_drive.spice` is not what the flow makes now (`make flow
-drive` rewrites it). The longer records are make targets whose results are committed; `make yield`
-and `make plots` made the committed results on a fresh clone of commit 7df7b59:
+drive` rewrites it). The longer records are make targets whose results are committed. `make plots`
+made the committed curves on a fresh clone of commit 7df7b59, `make yield JOBS=3` made
+`doc/yield.md` at commit 6da7611, and `make cards` made the model cards at commit 52820fb:
 
 | target | what it does | result |
 |---|---|---|
-| `make cards` | the model bench at tt, ss_cold and ff_hot, about 6 minutes | `model/codebias_*.mod` |
-| `make yield` | the ladder's 30 mismatch samples at each corner, then the model over 10,000 draws a corner, about 7 minutes on 6 cores | `doc/yield.md` |
+| `make cards` | the model bench at tt, ss_cold and ff_hot, about 1.5 minutes | `model/codebias_*.mod` |
+| `make yield` | the ladder's 30 mismatch samples at each corner, then the model over 10,000 draws a corner, three times, about 3.5 minutes with `JOBS=3` (the cores) | `doc/yield.md` |
+| `make results COMMIT=HASH` | the results tables from the run's report.json files (`REPORT`, by default the two that `make test` leaves in `build/signoff`), checked against the commit's files | `doc/results.md`, the tables in README.md and `doc/datasheet.md` |
 | `make plots` | the sweep, fullscale, compliance and startup benches at the three corners, about 8 minutes beside `make yield`; installs matplotlib | `doc/plot_*.png`, `doc/plots.md` |
 | `make picture` | the ladder's layout picture | `doc/ladder_layout.png` |
 
@@ -262,6 +238,8 @@ were merged (commit b659d86) the same sweeps took 12,400 s and the whole run 40 
 | `tools/weights.py` | bit weight errors, the NODE-side term g and the copies' split from the ladder bench's two sweeps |
 | `tools/model_bench.py` | the model bench: block simulations, the transistor sweep and the model's sweep, err_lsb |
 | `tools/yield_run.py` | the model's linearity yield over draws from the ladder's mismatch samples (`make yield`) |
+| `tools/supply_ramp.py` | supply levels at which the outputs come up, from the supply_ramp bench |
+| `tools/results.py` | the results tables of `doc/results.md`, README.md and the datasheet from one run's report.json (`make results`) |
 | `tools/flow_report.py` | routing violations and worst slack from the flow's reports |
 | `tb/run.sh` | the logic bench in Icarus: every code against the switch function, and the reset test |
 | `flow/run.sh` | the switch drive through the stock OpenROAD flow on sky130hd |
@@ -272,6 +250,7 @@ were merged (commit b659d86) the same sweeps took 12,400 s and the whole run 40 
 | file | contents |
 |---|---|
 | `doc/datasheet.md` | the user's datasheet: pins, operating conditions, electrical table, curves, model and drive |
+| `doc/results.md` | every row's worst figure at each corner in one sign-off run, made by `make results` |
 | `doc/yield.md` | the model's linearity yield, made by `make yield` |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the tests that cover them |
 | `doc/design-notes.md` | failures met during design, with cause and fix |

@@ -53,9 +53,12 @@ circuit needs an absolute current, calibrate it with the code.
 
 ## Electrical characteristics
 
-Min and max are taken over the three corners below, and typ is the tt figure. Each figure gives its
-source and its run. All runs simulate the ladder from its extracted layout (capacitance only) and
-every other block from its schematic, except the model's figures.
+The table gives every row of the specification and of the project's own sign-off configuration with
+its limit and its worst figure at each corner where it runs. It is written by `make results` from
+one sign-off run, whose commit and command `doc/results.md` names, so that every figure in it comes
+from that run. All runs simulate the ladder from its extracted layout (capacitance only) and every
+other block from its schematic, and the column "from" says which of them, or the Verilog-A model,
+gave the figure.
 
 | corner | process | VDD | temperature |
 |---|---|---|---|
@@ -63,54 +66,28 @@ every other block from its schematic, except the model's figures.
 | ss_cold | slow, resistors and capacitors high | 1.62 V | -40 C |
 | ff_hot | fast, resistors and capacitors low | 1.98 V | 125 C |
 
-| parameter | conditions | min | typ | max | unit | source | run |
-|---|---|---|---|---|---|---|---|
-| resolution | | | 7 | | bit | | |
-| full scale, code 127 | 27 C, each corner's process and VDD | 16.98 | 19.63 | 23.32 | uA | extracted ladder | A |
-| full scale, code 127 | over -40 to 125 C | 13.87 | | 28.86 | uA | extracted ladder | A |
-| full-scale drift, -40 to 125 C | relative to 27 C | 40.4 | 42.1 | 44.0 | % | extracted ladder | A |
-| LSB, I_fs / 127 | 27 C | 0.134 | 0.155 | 0.184 | uA | extracted ladder | A |
-| DNL, no mismatch | all codes, endpoint | | 0.186 | 0.260 | LSB | extracted ladder | A |
-| INL, no mismatch | all codes, endpoint | | 0.147 | 0.298 | LSB | extracted ladder | A |
-| DNL, worst of 30 mismatch samples | all codes, four outputs | | 0.238 | 0.291 | LSB | extracted ladder | E |
-| INL, worst of 30 mismatch samples | all codes, four outputs | | 0.249 | 0.375 | LSB | extracted ladder | E |
-| linearity yield | DNL at most 0.5 LSB and INL at most 1 LSB, 10,000 draws | 99.96 | | | % | model | D |
-| output match, sigma | code 64, any pair of outputs, tt, 30 samples | 0.23 | | 0.30 | % | extracted ladder | E |
-| output at code 0 | | | 0.0005 | 0.0078 | LSB | extracted ladder | A |
-| output shift | code 127, OUT from 0.5 to 1.2 V | 0.049 | 0.062 | 0.148 | % | extracted ladder | A |
-| supply current | codes 0 to 127, output currents not counted | 19.5 | 27.6 to 30.0 | 44.2 | uA | extracted ladder | B |
-| output node level | codes 1 to 127 | 0.178 | 0.179 | 0.182 | V | extracted ladder | A |
-| reference start-up | 90% of I_ref from the start of a 10 us ramp | 6.9 | 8.1 | 9.4 | us | extracted ladder | A |
-| reference start-up | from the zero-current state, supply up | 0.26 | 0.30 | 0.41 | us | extracted ladder | A |
-| output start-up | 90% of the output at code 64 from the start of the ramp | 140 | 169 | 200 | us | extracted ladder | A |
-| code step 63 to 64 | settling within 0.25 LSB | 0.62 | 0.62 | 0.66 | us | extracted ladder | B |
-| code step 63 to 64 | glitch peak | 10.8 | 14.5 | 15.1 | LSB | extracted ladder | B |
-| code step 63 to 64 | glitch charge | -0.121 | -0.080 | -0.062 | pC | extracted ladder | B |
-| code step 0 to 1 | settling within 0.25 LSB | 94 | 157 | 160 | us | extracted ladder | B |
-| code step 127 to 0 | settling within 0.25 LSB | 120 | 128 | 136 | us | extracted ladder | B |
-| output-node loop phase margin | codes 1 to 127 | 67.5 | 69.8 | | deg | extracted ladder | B |
-| OTA DC gain | inputs at 0 to 0.3 V, output over codes 1 to 127 | 43.0 | 44.8 | | dB | extracted ladder | B |
-| cascode-bias loop phase margin | codes 1 to 127 | 80.7 | 82.2 | | deg | extracted ladder | B |
-| model against transistors | worst over 128 codes and four outputs | 0.010 | 0.026 | 0.142 | LSB | model | C |
+<!-- results begin -->
+| block | row | limit | unit | tt | ss_cold | ff_hot | from | status |
+|---|---|---|---|---|---|---|---|---|
+| ladder | `ladder_dnl` | at most 0.35 | LSB | 0.2267 | 0.2785 | 0.2812 | extracted layout | met |
+<!-- results end -->
 
-The runs are:
+The output shift at ss_cold is the figure that the specification limits to 1% (row `compliance`).
+Full scale at 27 C must lie within 12 to 34 uA, and the supply current at tt within 120 uA.
+
+The curves and the figures in the text below come from these runs:
 
 | run | command |
 |---|---|
 | A | `make plots` on a fresh clone of commit 7df7b59 (`signoff sim signoff/codebias.toml sweep fullscale compliance startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/plots`) |
 | B | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
 | C | `make cards` (`signoff sim signoff/codebias.toml model --corner tt,ss_cold,ff_hot -j 2`) |
-| D | `make yield` on a fresh clone of commit 7df7b59 (`doc/yield.md`) |
-| E | `signoff run signoff/codebias.toml` in the CI run (`make test`) of commit a82e544 |
+| D | `make yield JOBS=3` (`doc/yield.md`) |
 | F | `signoff sim signoff/codebias.toml logic flow -j 2` |
 
-Runs B and C were made before the drive cell's equal fingers were merged into one device each
+Run B was made before the drive cell's equal fingers were merged into one device each
 (doc/design-notes.md, "CI time held by the drive's fingers"). Without mismatch the merged drive
-gives the same currents within 5e-4 LSB and the same 63 to 64 step at tt, and the CI run reads the
-same figures as B and C to the digits given; only the mismatch samples of run E are new draws.
-
-The output shift at ss_cold, 0.049%, is the figure that the specification limits to 1%. Full scale
-at 27 C must lie within 12 to 34 uA, and the supply current at tt within 120 uA.
+gives the same currents within 5e-4 LSB and the same 63 to 64 step at tt.
 
 ## Curves
 
@@ -133,10 +110,11 @@ identical copies split them.
 The regulating loop slews its sink gate at its 55 nA tail current into the 9.8 pF compensation
 capacitor and the sinks' gates. A step between two codes of similar current settles within a
 microsecond, after a glitch from the switches' gate charge (14.5 LSB peak and -0.080 pC for the
-63 to 64 step at tt). A step from code 0 takes much longer, because every output has fallen to its
-leakage and the sink gate must slew up from VSS, so code 0 to 1 settles in 94 to 160 us. The
-outputs reach 90% 140 to 200 us after the start of a 10 us supply ramp, long after the reference
-itself (under 10 us). Keep the code away from 0 while your circuit runs if you need fast changes.
+63 to 64 step at tt, run B). A step from code 0 takes much longer, because every output has fallen
+to its leakage and the sink gate must slew up from VSS, so code 0 to 1 settles in 94 to 160 us (run
+B) and code 0 to 64 in 207 to 299 us (run C). The outputs reach 90% 140 to 200 us after the start of
+a 10 us supply ramp, long after the reference itself (under 10 us, run A). Keep the code away from 0
+while your circuit runs if you need fast changes.
 
 ## Verilog-A model
 
@@ -149,6 +127,22 @@ b_k is 1 when pin k is above VDD/2. The bend B = (1 - g S_127/128) / (1 - g S/12
 arms that end at the output node, which conduct (1 - g) times as much as those at ground. An output
 below 0.5 V is outside the model's range: a 50 mV knee only keeps a grounded output from sinking
 current. VDD draws idd_0 at code 0, rising in step with S to idd_fs at code 127.
+
+The output current follows a code change with a first-order lag, tau dI/dt = I_target - I. Both
+the target and the supply current are multiplied by the supply window W = x^2 (3 - 2x), where
+x = (VDD - v_supply_off) / (v_supply_on - v_supply_off) is held between 0 and 1. Below 1.15 V the
+model therefore sinks and draws nothing, whatever the code pins read, and above 1.5 V the window
+is 1. The window comes from a 0.1 V/ms supply ramp of the transistors at code 64
+(`benches/supply_ramp.sp` at 1.62 V): at ss_cold, the corner of least headroom, the outputs reach
+1% of their current at 1.14 V and 98% at 1.52 V. At tt they start at 1.01 V and at ff_hot at
+0.82 V, which the window does not follow.
+
+tau is set so that the model settles a step from code 0 to 64 within 0.25 LSB in the same time as
+the transistors, tau = t_settle / ln(64 / 0.25). The transistors slew through most of that step
+and overshoot by 0.4 to 0.8 LSB, so only the settling time is matched, not the shape. A step
+between two codes away from 0 settles within a microsecond on the transistors but takes the same
+tau in the model (71 us for one LSB at tt), so the model is slow there. Set tau = 0 on a card where
+only the DC currents matter.
 
 Compile it with `make model` (OpenVAF, into `build/model/codebias.osdi`), and load it in ngspice:
 
@@ -175,15 +169,25 @@ the copies' bits C4 to C6 by less than 0.001%, and g is 0.094%.
 | v_out | output voltage at which i_fs was taken (0.85 V) | V |
 | v_knee | knee below which an output stops sinking (0.05 V) | V |
 | idd_0, idd_fs | supply current at codes 0 and 127 | A |
+| tau | time constant of the output current's settling, 0 for none | s |
+| v_supply_off, v_supply_on | supply window's ends (1.15 and 1.5 V) | V |
 
 The model agrees with the transistor sweep within 0.026 LSB at tt and 0.010 LSB at ss_cold, where
 the specification holds it to 0.5 LSB. At ff_hot it misses by 0.14 LSB, because there the output
-to sink ratio moves by 1.1% over the codes, which the model does not carry.
+to sink ratio moves by 1.1% over the codes, which the model does not carry. The 0 to 64 step
+settles within 0.25 LSB in 284.4 us at tt, 299.2 us at ss_cold and 207.4 us at ff_hot on the
+transistors, so tau is 51.3, 54.0 and 37.4 us, and the model's own step settles within 0.001 us of
+those times, where row `model_settling` allows 1 us.
 
-`make yield` runs the model over 10,000 draws of e_0 to e_6 and g a corner, drawn from the mean
-and covariance of the ladder's own 30 mismatch samples. Every draw met a DNL of 0.5 LSB and an
-INL of 1 LSB at tt, ss_cold and ff_hot, so the yield is at least 99.96% at 95% confidence. The
-details are in `doc/yield.md`.
+`make yield` runs the model over 10,000 draws of e_0 to e_6 and g a corner, drawn from a
+Gaussian fitted to the mean and covariance of 30 mismatch samples of the ladder. Every draw met a
+DNL of 0.5 LSB and an INL of 1 LSB at tt, ss_cold and ff_hot, so at 95% confidence at least 99.96%
+of such draws pass. That bounds 10,000 draws of the model from the fitted Gaussian, not the yield
+of silicon: it leaves out the error of the fit and every effect that the model does not carry.
+With 30 samples a fitted sigma may be 1.34 times low at 95% confidence, and with the covariance
+scaled to that bound every draw still passes, with a worst DNL of 0.343, 0.459 and 0.337 LSB and a
+worst INL of 0.272, 0.347 and 0.255 LSB at tt, ss_cold and ff_hot. The details are in
+`doc/yield.md`.
 
 ## Switch drive
 

@@ -267,3 +267,30 @@ The CI run of commit 766019a passed every row but failed the faults check. The p
 `ota_inputs_exchanged` still named the old pair's lines, so it no longer applied to the new
 `cells/codebias_ota.spice`. The patch was written again from the new cell, and with it the polarity
 row misses by 1558 mV at tt.
+
+## Model without supply or settling
+With VDD at 0 and the code pins high, the Verilog-A model read every bit as 1 against VDD/2 = 0 and
+sank the full card current, where the transistors sink nothing, and it stepped between codes at
+once, where the transistors take hundreds of microseconds to leave code 0. The model now multiplies
+its code current and its supply current by a smooth window of the supply, 0 below 1.15 V and 1
+above 1.5 V. The window's ends come from `benches/supply_ramp.sp`, a 0.1 V/ms supply ramp at code
+64 run at 1.62 V (`signoff sim signoff/codebias.toml supply_ramp --corner tt,ss_cold,ff_hot --at
+vdd=1.62 -j 3`): at ss_cold the outputs reach 1% of their current at 1.14 V and 98% at 1.52 V, at
+tt 1.01 and 1.49 V, at ff_hot 0.82 and 1.45 V. The code current settles through an internal node
+with a ddt branch, whose time constant tau the model bench takes from a 0 to 64 step of the whole
+generator: 284 us to 0.25 LSB at tt and 299 us at ss_cold, so tau is 51.3 and 54.0 us. Row
+`model_settling` holds the model's own step within 1 us of the transistors'.
+
+## Model step read short
+The model's first 0 to 64 step ran to 600 us, like the transistors'. With tau at 54 us its
+exponential was still 0.001 LSB short of its final current there, so the final current, averaged
+over the last 40 us, sat low, and the settling read 0.36 us early at ss_cold and 0.20 us at tt. A
+tighter reltol and a shorter time step changed nothing. The model's step now runs to 1.5 ms, and
+it reads within 1 ns of the transistors' at tt.
+
+## Figures credited to one run disagreed
+README.md, the datasheet, the design review and the ladder cell's header gave different worst DNL,
+INL and phase-margin figures, each said to come from the CI run, because they were copied by hand
+from several runs. The results tables in README.md, the datasheet and `doc/results.md` are now
+written by `make results` (`tools/results.py`) from the report.json and values.csv of one run,
+after it has checked that the run's committed inputs are the files of the commit that it names.
