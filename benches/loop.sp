@@ -74,7 +74,6 @@ set wr_singlescale
 set wr_vecnames
 save v(NODE) v(INP) v(NGATE) v(VREF) @m.xota.xp1.msky130_fd_pr__pfet_01v8_hvt[cgg]
 + v(RDRAIN) v(SENSE) v(VCASC) @m.xcasc.xp2.msky130_fd_pr__pfet_01v8[cgg]
-+ @m.xsink.xm0.msky130_fd_pr__nfet_01v8[id] @m.xsink.xm0.msky130_fd_pr__nfet_01v8[gm]
 let vhi = @vdd[dc]
 echo "loop: codes 1, 2, 8, 64 and 127, op then ac of each loop"
 
@@ -91,15 +90,13 @@ foreach code 1 2 8 64 127
   destroy all
   op
   let cin = @m.xota.xp1.msky130_fd_pr__pfet_01v8_hvt[cgg]
-  let im0 = @m.xsink.xm0.msky130_fd_pr__nfet_01v8[id]
-  let gm0 = @m.xsink.xm0.msky130_fd_pr__nfet_01v8[gm]
   let vnode = v(NODE)
   let vref = v(VREF)
   let vgate = v(NGATE)
   let ccin = @m.xcasc.xp2.msky130_fd_pr__pfet_01v8[cgg]
   let vdrain = v(RDRAIN)
   let vcasc = v(VCASC)
-  echo "loop: code $code op: node $&vnode vref $&vref ngate $&vgate im0 $&im0 gm0 $&gm0 cin $&cin"
+  echo "loop: code $code op: node $&vnode vref $&vref ngate $&vgate cin $&cin"
   echo "loop: code $code op: replica drain $&vdrain vcasc $&vcasc cin $&ccin"
   set opplot = $curplot
 

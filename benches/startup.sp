@@ -1,14 +1,18 @@
 codebias startup: the reference after a supply ramp and from its zero-current state
 
-* whole generator at code 64, code pins through 1 kohm, outputs held at 0.85 V
+* whole generator at code 64, or code 1 when code1 = 1, code pins through 1 kohm, outputs held at
+* 0.85 V; the set pin rises with the supply
+.param code1=0
 vcode cs 0 pwl(0 {zerorun*vdd} 10u {vdd} 100u {vdd})
-rc0 0 C0 1k
+ecode0 cs0 0 cs 0 {code1}
+ecode6 cs6 0 cs 0 {1-code1}
+rc0 cs0 C0 1k
 rc1 0 C1 1k
 rc2 0 C2 1k
 rc3 0 C3 1k
 rc4 0 C4 1k
 rc5 0 C5 1k
-rc6 cs C6 1k
+rc6 cs6 C6 1k
 vo0 OUT0 0 0.85
 vo1 OUT1 0 0.85
 vo2 OUT2 0 0.85
@@ -40,8 +44,6 @@ set num_threads=1
 save v(xdut.xref.rtop) i(vrep) @m.xdut.xref.xs1.msky130_fd_pr__nfet_01v8[id] i(vo0)
 
 * run the supply ramp, long enough for the outputs
-* The outputs come up long after the reference, because NGATE slews from VSS at the OTA's tail
-* current into Cc and the sink gates.
 echo "startup: supply ramp 0 to vdd in 10 us, outputs followed to 600 us"
 tran 20n 600u 0 50n
 let t90 = -1
@@ -101,10 +103,32 @@ else
 end
 if out_t90 > 0 and ifinal > 0 and abs(ifinal - ilate) < 0.01*ifinal
   let out_t90_us = out_t90*1e6
+  echo "out_t90_code64_us = $&out_t90_us"
   echo "out_t90_us = $&out_t90_us"
 else
   echo "ERROR: the outputs did not settle by 600 us"
 end
+
+* the outputs' own 90% time at code 1
+echo "startup: supply ramp 0 to vdd in 10 us at code 1, outputs followed to 100 us"
+alterparam code1=1
+reset
+tran 20n 100u 0 50n
+let out1_t90 = -1
+let ifinal1 = 0
+let iout1 = -i(vo0)
+meas tran ifinal1 avg iout1 from=90u to=100u
+meas tran ilate1 avg iout1 from=80u to=90u
+let othr1 = 0.9*ifinal1
+meas tran out1_t90 when iout1=$&othr1 rise=1
+if out1_t90 > 0 and ifinal1 > 0 and abs(ifinal1 - ilate1) < 0.01*ifinal1
+  let out_t90_code1_us = out1_t90*1e6
+  echo "out_t90_code1_us = $&out_t90_code1_us"
+  echo "out_t90_us = $&out_t90_code1_us"
+else
+  echo "ERROR: the outputs did not settle by 100 us at code 1"
+end
+alterparam code1=0
 
 * rerun from the zero-current state with the supply up
 echo "startup: zero-current state, supply already up"

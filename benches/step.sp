@@ -96,6 +96,9 @@ while run < 5
       let overshoot_pct = 100*(after - dip)/(-swing)
       let glitch_lsb = (glitch_dip - after)/lsb
     end
+    if run < 4
+      echo "settle_code0_us = $&settle_us"
+    end
     if run = 0
       echo "settle_127_0_us = $&settle_us"
     end

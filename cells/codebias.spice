@@ -17,15 +17,12 @@ xcasc VDD VSS NODE VCASC CTAIL RDRAIN codebias_casc
 xpark IPARK NODE ZERO ZEROB VDD VSS codebias_park
 
 * wire estimates
-* TOP and NODE carry only the wires between blocks: the ladder's own straps come with its extraction.
+* Only the wires between blocks: the ladder's and the sink's own wiring, the output pins' stubs
+* among it, come with their extraction.
 cwire_top TOP VSS 50f
 cwire_node NODE VSS 100f
 cwire_ngate NGATE VSS 150f
 cwire_vref VREF VSS 50f
 cwire_vcasc VCASC VSS 100f
 cwire_rdrain RDRAIN VSS 50f
-cwire_out0 OUT0 VSS 50f
-cwire_out1 OUT1 VSS 50f
-cwire_out2 OUT2 VSS 50f
-cwire_out3 OUT3 VSS 50f
 .ends codebias

@@ -46,4 +46,10 @@ xrs16 rs16 rs17 VSS sky130_fd_pr__res_high_po w=0.35 l=95
 xrs17 rs17 rs18 VSS sky130_fd_pr__res_high_po w=0.35 l=95
 xrs18 rs18 rs19 VSS sky130_fd_pr__res_high_po w=0.35 l=95
 xrs19 rs19 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95
+
+* VREF capacitor, about 2 pF
+* The tap's 0.34 Mohm would let a code step's swing at NODE pull VREF through the input devices'
+* gate capacitance, and the boost comparator then chattered at ss_cold. This holds VREF within a
+* few mV, and with the tap it sets a 0.7 us time constant, far inside start-up.
+xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends codebias_level

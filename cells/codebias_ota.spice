@@ -1,9 +1,9 @@
 * codebias_ota
-* Five-transistor OTA (pfet_01v8_hvt input pair, nfet_01v8 mirror load) with an up-slew boost: a
-* small pfet comparator pair on the same inputs, whose output side sinks twice the input side's
-* current, lets the excess through a diode only once INP is about n UT ln 2 above INN, and a mirror
-* adds K times that excess to the tail. INP drives the device on the load's diode side, so OUT
-* rises with INP.
+* Five-transistor OTA (pfet_01v8_hvt input pair, nfet_01v8 mirror load) with an up-slew boost and
+* a NODE clamp: a small pfet comparator on the same inputs lets a current through an excess diode
+* once INP runs above INN, and mirrors add a multiple of it to this tail and the cascode-bias
+* OTA's, and at a larger error sink the code step's excess from NODE. INP drives the device on the
+* load's diode side, so OUT rises with INP.
 
 .subckt codebias_ota VDD VSS INP INN OUT ITAIL ICMP CLAMP CBOOST RPULL
 * input pair, own well at the tail
@@ -25,35 +25,42 @@ xwell VSS ITAIL sky130_fd_pr__model__parasitic__diode_pd2nw area=182 perim=54
 xn1 dx dx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
 xn2 OUT dx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
 
-* boost comparator pair, hvt like the input pair for the same headroom
-* 1.2 uA of tail, so its output slews a few V/us into the clamp and boost gates and catches NODE
-* within tens of nanoseconds of a large up-step
-xc1 ca INP ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
+* boost comparator, hvt like the input pair for the same headroom
+* One device on INP against two on INN, 1.2 uA of tail in all, so its outputs slew a few V/us into
+* the clamp and boost gates and catch NODE within tens of nanoseconds of a large up-step. At
+* balance the INP side takes half the tail and each INN side a quarter.
+xc1 ca INP ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xc2 cz INN ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
-xcwell VSS ICMP sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32
+xc3 cy INN ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
+xcwell VSS ICMP sky130_fd_pr__model__parasitic__diode_pd2nw area=80 perim=36
 
-* comparator load, 1:2
-* cz's side sinks twice ca's current, so at balance cz sits near VSS and neither the boost nor the
-* clamp conducts; they turn on once INP is n UT ln 2 above INN
+* comparator loads
+* cz's side sinks twice the INP side's current and cy's six times it, so the boost (cz) starts
+* once INP is n UT ln 4 above INN and the clamp (cy) only at n UT ln 12. At balance both sit near
+* VSS. The clamp's higher threshold leaves the boost at full strength while the clamp holds NODE,
+* also when the code current is a single LSB, and the boost's threshold sits above the loop's own
+* overshoot after a step, so the boost does not turn on and off around the settled point.
 xd1 ca ca VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xd2 cz ca VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=2 m=2
+xd3 cy ca VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=6 m=6
 
-* excess diode
+* excess diodes
 xdz cz cz VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdy cy cy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* tail boosts, K = 8 into this tail and 2 into the cascode-bias OTA's (CBOOST)
-* The pfets are wide for a low V_SG at 10 uA, so the mirror into the tail, near 1.4 V, stays
+* tail boosts, K = 3 into this tail and 0.75 into the cascode-bias OTA's (CBOOST)
+* The pfets are wide for a low V_SG at 4 uA, so the mirror into the tail, near 1.4 V, stays
 * saturated at 1.62 V.
-xdk bp cz VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+xdk bp cz VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
 xbp1 bp bp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xbp2 ITAIL bp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xbp3 CBOOST bp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
 
-* NODE clamp, K = 20
-* While INP runs above INN the excess also sinks up to about 20 uA from CLAMP (NODE), so a code
-* step that outruns NGATE does not charge NODE, whose charge M0 would later pass on to the
-* outputs. At balance cz sits near VSS and the clamp only leaks.
-xcl CLAMP cz VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+* NODE clamp, K = 40
+* While INP runs above INN by more than n UT ln 6 the clamp sinks up to about 20 uA from CLAMP
+* (NODE), so a code step that outruns NGATE does not charge NODE, whose charge M0 would later pass
+* on to the outputs. At balance cy sits near VSS and the clamp only leaks.
+xcl CLAMP cy VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
 
 * replica drain pull-down, a quarter of the excess
 * At power-up the cascode-bias OTA's input gate couples the replica drain up with VDD, while the
@@ -61,4 +68,15 @@ xcl CLAMP cz VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 * replica drain down while INP is high. At full scale it adds at most 0.3 uA to the replica's 2.5 uA,
 * a few millivolts on VCASC, and at balance it only leaks.
 xrp RPULL cz VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* tail that follows the code
+* A 5/2 um replica of an M0 unit on OUT (NGATE) carries an eighth of M0's current, and a 1:16
+* mirror adds an eighth of that to the tail. The loop's gm then grows with the code as M0's does,
+* so its crossing rises with the second pole from code 1 (1.2 nA, nothing changed) to full scale
+* (about 0.15 uA), and the residue that the boost leaves after a large step settles within a few
+* microseconds. The cascode-bias OTA keeps its fixed tail, because its offset moves with its tail
+* and that bent the output ratio over the codes.
+xtr tr OUT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+xtd tr tr VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xtm ITAIL tr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 .ends codebias_ota

@@ -63,7 +63,7 @@ xrf1 rf1 NMIR VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xcc0 NODE cz sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * nulling resistor
-* eight bars of 0.35 x 60 um, about 440 kohm
+* ten bars of 0.35 x 60 um, about 550 kohm, so its zero sits near the second pole at code 1
 xrz0 cz rz1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz1 rz1 rz2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz2 rz2 rz3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
@@ -71,5 +71,7 @@ xrz3 rz3 rz4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz4 rz4 rz5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz5 rz5 rz6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz6 rz6 rz7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrz7 rz7 NGATE VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrz7 rz7 rz8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrz8 rz8 rz9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrz9 rz9 NGATE VSS sky130_fd_pr__res_high_po w=0.35 l=60
 .ends codebias_sink

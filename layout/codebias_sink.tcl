@@ -11,7 +11,7 @@ set switch_l 1
 # Passives, as in the schematic. The loop's tuning may still move these counts.
 set cc_plates 1
 set cc_side 35
-set rz_bars 8
+set rz_bars 10
 set rz_length 60
 set filter_bars 2
 set filter_length 30
