@@ -32,8 +32,8 @@ xdrv VDD 0 C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6
 xlad TOP NODE 0 0 VDD GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_ladder
 xlev ILEVEL VREF 0 codebias_level
 xota VDD 0 INP VREF NGATE ITAIL ICMP NODE CTAIL RDRAIN codebias_ota
-xsink NODE NGATE VCASC ZERO ZEROB RDRAIN VDD 0 OUT0 OUT1 OUT2 OUT3 codebias_sink
-xcasc VDD 0 NODE VCASC CTAIL SENSE codebias_casc
+xsink NODE NGATE VCASC ZERO ZEROB RDRAIN RCD VDD 0 OUT0 OUT1 OUT2 OUT3 codebias_sink
+xcasc VDD 0 NODE VCASC CTAIL SENSE RCD codebias_casc
 xpark IPARK NODE ZERO ZEROB VDD 0 codebias_park
 
 * wire estimates, as in the top level

@@ -13,7 +13,7 @@ vpark IPARK 0 0.5
 
 * the OTA driving the sinks, M0's drain held at NODE's level
 xota VDD 0 INP INN NGATE ITAIL ICMP NODE CTAIL RDRAIN codebias_ota
-xsink NODE NGATE VCASC 0 VDD RDRAIN VDD 0 S0 S1 S2 S3 codebias_sink
+xsink NODE NGATE VCASC 0 VDD RDRAIN VDD VDD 0 S0 S1 S2 S3 codebias_sink
 vnode NODE 0 0.18
 vcasc VCASC 0 0.9
 vs0 S0 0 0.85

@@ -23,7 +23,10 @@ vo1 OUT1 0 0.85
 vo2 OUT2 0 0.85
 vo3 OUT3 0 0.85
 
-xsink NODE NGATE VCASC ZERO ZEROB RDRAIN VDD 0 OUT0 OUT1 OUT2 OUT3 codebias_sink
+* replica cascode's drain near 1 V, as the generator's diode puts it
+vrcd RCD 0 1.0
+
+xsink NODE NGATE VCASC ZERO ZEROB RDRAIN RCD VDD 0 OUT0 OUT1 OUT2 OUT3 codebias_sink
 
 .control
 set num_threads=1

@@ -12,8 +12,8 @@ xdrv VDD VSS C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C G
 xlad TOP NODE VSS VSS VDD GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_ladder
 xlev ILEVEL VREF VSS codebias_level
 xota VDD VSS NODE VREF NGATE ITAIL ICMP NODE CTAIL RDRAIN codebias_ota
-xsink NODE NGATE VCASC ZERO ZEROB RDRAIN VDD VSS OUT0 OUT1 OUT2 OUT3 codebias_sink
-xcasc VDD VSS NODE VCASC CTAIL RDRAIN codebias_casc
+xsink NODE NGATE VCASC ZERO ZEROB RDRAIN RCD VDD VSS OUT0 OUT1 OUT2 OUT3 codebias_sink
+xcasc VDD VSS NODE VCASC CTAIL RDRAIN RCD codebias_casc
 xpark IPARK NODE ZERO ZEROB VDD VSS codebias_park
 
 * wire estimates

@@ -1,10 +1,10 @@
 * codebias_casc
 * Cascode bias: a 5T OTA with a pfet_01v8 input pair and nfet_01v8 mirror load, which holds the
 * replica branch's mirror drain (in codebias_sink, sensed at SENSE) at NODE by driving VCASC, the
-* gate of every cascode. SENSE is tied to the replica drain at the top level, so the loop bench can
-* break the loop there.
+* gate of every cascode, and a pfet diode that feeds the replica cascode's drain (RCD) from VDD.
+* SENSE is tied to the replica drain at the top level, so the loop bench can break the loop there.
 
-.subckt codebias_casc VDD VSS NODE VCASC ITAIL SENSE
+.subckt codebias_casc VDD VSS NODE VCASC ITAIL SENSE RCD
 * input pair, well at VDD
 * INP (NODE) drives the load's diode side, so VCASC falls as RDRAIN rises. The well at VDD
 * raises the pair's V_SG, which keeps the output device saturated with VCASC near 0.9 V at full
@@ -21,4 +21,12 @@ xn2 VCASC dx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps
 * VCASC capacitor, about 0.9 pF
 * sets the loop's dominant pole, so it crosses well below the replica drain's pole at code 1
 xcv VCASC VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+
+* replica cascode drain
+* A 1/2 um pfet diode from VDD puts the replica cascode's drain near 1 V, close to the outputs'
+* level, so the drain-induced shift between the replica and the outputs shrinks and the replica
+* runs at only 1.125 times the outputs' density. At VDD the drains sat 0.7 mV below NODE at ss,
+* 1.98 V, -40 C. The diode's drop follows the replica's current, but the weak-inversion cascodes
+* keep the offset that this adds nearly flat over the codes.
+xrd RCD RCD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 .ends codebias_casc

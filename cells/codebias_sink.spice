@@ -5,7 +5,7 @@
 * Every mirror and cascode is built of one unit each, so the replica's density against the
 * outputs' is set by unit counts, not by the kit's width effects.
 
-.subckt codebias_sink NODE NGATE VCASC ZERO ZEROB RDRAIN VDD VSS OUT0 OUT1 OUT2 OUT3
+.subckt codebias_sink NODE NGATE VCASC ZERO ZEROB RDRAIN RCD VDD VSS OUT0 OUT1 OUT2 OUT3
 * loop sink
 * Eight 10/4 um units, 320 um2 in all. W/L 20 holds moderate inversion, so V_DS 0.15 V saturates it
 * up to 34 uA. A quarter of the 20/8 um units' gate area puts NGATE's pole at code 1 three to four
@@ -22,20 +22,21 @@ xm4 md4 NMIR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 xrm RDRAIN NMIR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 
 * cascodes
-* Ten 8/2 um units each against the replica's one, while the mirrors are eight units against one:
-* the replica cascode runs at 10/8 of the outputs' density, so the mirror drains sit n UT ln 1.25
-* above the replica's drain, which covers the drain-induced shift (the replica's drain is at VDD,
-* the outputs' near 0.85 V) and the cascode OTA's error. W/L 4 a unit keeps them in weak inversion
-* at full scale, where that offset holds from code 1 to 127; 4/2 um units reached moderate
-* inversion, the offset grew by 3 mV over the codes and cost 0.01 LSB of INL. L 2 um keeps the
-* drain-induced shift small, and 0.15 V of V_DS holds them saturated.
-xc1 cd1 VCASC md1 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
-xc2 cd2 VCASC md2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
-xc3 cd3 VCASC md3 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
-xc4 cd4 VCASC md4 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 mult=10 m=10
+* Eighteen 4/2 um units each against the replica's two, while the mirrors are eight units against
+* one: the replica cascode runs at 18/16 of the outputs' density, so the mirror drains sit
+* n UT ln 1.125 above the replica's drain, which covers the cascode OTA's error and what is left of
+* the drain-induced shift with the replica's drain at RCD, a diode below VDD (codebias_casc). W/L
+* 36 an output keeps them in weak inversion at full scale, where that offset holds from code 1 to
+* 127; ten 4/2 um units (W/L 20) reached moderate inversion, the offset grew by 3 mV over the codes
+* and cost 0.01 LSB of INL. L 2 um keeps the drain-induced shift small, and 0.15 V of V_DS holds
+* them saturated.
+xc1 cd1 VCASC md1 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=18 m=18
+xc2 cd2 VCASC md2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=18 m=18
+xc3 cd3 VCASC md3 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=18 m=18
+xc4 cd4 VCASC md4 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=18 m=18
 
-* replica cascode, drain at VDD
-xrc VDD VCASC RDRAIN VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+* replica cascode, two units, drain at RCD
+xrc RCD VCASC RDRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 mult=2 m=2
 
 * output switches
 * At code 0 M0 and the mirrors stay parked near the code-1 current, and each output's current is

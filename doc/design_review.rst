@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed (findings 1 to 11), again after the first
 cut and the changed plan (findings 12 to 20, the numbers of the design review), by a second
 reading of the plan and the specification (rows 21 and 22), and by a later review of the model
-and the documents (rows 23, 25 and 26). Each fault found is listed below with its
+and the documents and of the plan beyond the specification (rows 23 to 27, 31 and 32). Each fault found is listed below with its
 failing case, its severity, the fix, the bench or test that covers it and the state of that test. A
 state names the run that gave it. Every figure here is from the schematic, at tt unless a corner is
 named.
@@ -119,10 +119,11 @@ named.
    * - 10
      - At code 0 the OTA rails NGATE to VSS, and the next code must slew back.
      - moderate
-     - None needed beyond the loop's slew, which the datasheet gives.
-     - Row ``code0_leakage`` (i0_lsb at most 0.5); ``benches/step.sp`` 127 to 0 and 0 to 1.
-     - Passes: i0_lsb at most 0.0076 LSB (ff_hot, ``signoff sim signoff/codebias.toml sweep --corner tt,ss_cold,ff_hot -j 8``). The 127 to 0 step at tt settles within
-       0.25 LSB in 127 us (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``).
+     - First none beyond the loop's slew; then the code-0 park of finding 31, which keeps NGATE near
+       the code-1 level through code 0, and outputs steered off their pins at code 0.
+     - Row ``code0_leakage`` (i0_lsb at most 0.5); row ``step_settle_code0`` (127 to 0, 0 to 1,
+       0 to 127 and 1 to 0 within 10 us).
+     - Passes in the CI run that ``doc/results.md`` names.
    * - 11
      - A failed operating point silently becomes a transient one.
      - moderate
@@ -211,18 +212,16 @@ named.
      - moderate
      - ``benches/step.sp`` ends the glitch where NODE last comes back within 5 mV of VREF, reads the
        overshoot after it and prints the glitch's peak, width and charge.
-     - ``benches/step.sp`` (stretch rows ``step_settle`` and ``step_overshoot``).
-     - Printed at tt: a glitch of 16.6 LSB peak for 0.87 us, -0.060 pC, then 9.7% overshoot and
-       settling within 0.25 LSB 0.48 us after the edge (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). The peak grew from 4 LSB with the buf_8
-       drivers' faster edges, while the charge stayed near -0.05 pC.
+     - Row ``step_overshoot`` (at most 10% on all five steps); stretch row ``glitch_charge``.
+     - Passes in the CI run that ``doc/results.md`` names.
    * - 19
-     - The startup bench timed I_ref, but the outputs reach 90% only 150 to 215 us after the
-       ramp, because NGATE slews from VSS at the tail current.
+     - The startup bench timed I_ref, but the outputs reached 90% only 150 to 215 us after the
+       ramp, because NGATE slewed from VSS at the tail current.
      - moderate
-     - None; the datasheet gives the figure.
-     - ``benches/startup.sp`` prints ``out_t90_us`` (stretch row ``outputs_startup``).
-     - Printed: 169 us at tt, 200 us at ss_cold and 140 us at ff_hot with the ladder extracted
-       (``make plots``), and given in ``doc/datasheet.md``.
+     - The comparator-driven tail boost of finding 32, with the replica drain's pull-down, brings
+       NGATE up within a few microseconds of the reference.
+     - Row ``outputs_startup``: outputs at 90% within 20 us of the ramp's start, codes 64 and 1.
+     - Passes in the CI run that ``doc/results.md`` names.
    * - 20
      - With the kit's threshold, trial units had 0.11 to 0.19 V of overdrive at ss_cold, and 0.4 V
        at 2.5 uA a copy needs W/L near 0.5, with L at most 20 um in the pfet_01v8_lvt bins.
@@ -252,7 +251,7 @@ named.
        (30 samples).
    * - 23
      - The model read its bits against VDD/2, so with VDD at 0 and the code pins high it sank the
-       full card current, and it stepped codes at once where the transistors take hundreds of
+       full card current, and it stepped codes at once where the transistors took hundreds of
        microseconds to leave code 0.
      - serious
      - Code and supply currents multiplied by a smooth supply window (1.15 to 1.5 V, from
@@ -260,9 +259,19 @@ named.
        from a 0 to 64 step of the transistors (``benches/model_step.sp``).
      - Row ``model_settling``: the model's 0.25 LSB settling of the same step within 1 us of the
        transistors', at tt and ss_cold.
-     - Passes: the model settles within 0.001 us of the transistors' 284.4 us at tt, 299.2 us at
-       ss_cold and 207.4 us at ff_hot (``make cards``). With VDD at 0 and every code pin high the
-       model sinks and draws nothing.
+     - Passes in the CI run that ``doc/results.md`` names (row ``model_settling``). With VDD at 0
+       and every code pin high the model sinks and draws nothing.
+   * - 24
+     - The project's rows were judged at the nominal supply only: at tt and 1.98 V the sweep read
+       INL 0.1502 LSB against ``inl_nominal``'s 0.15, and the reason given for attempts 7 and 8 at
+       ``mirror_drains_hv`` (missing ``inl_nominal``) held for the kept design too.
+     - serious
+     - Rows ``inl_nominal_hv`` and ``mirror_drains_hv`` at 1.98 V at tt and ss_cold; the three
+       replica designs judged again on the fast-output generator, and the one that meets every
+       row kept (``doc/attempts/mirror-drains-hv-9.md``).
+     - Rows ``inl_nominal``, ``inl_nominal_hv``, ``mirror_drains`` and ``mirror_drains_hv``.
+     - Passes in the CI run that ``doc/results.md`` names; ``mirror_drains_hv`` left the pending
+       list.
    * - 25
      - Figures credited to one CI run disagreed between the README, the datasheet, this review and
        the ladder cell's header.
@@ -283,3 +292,37 @@ named.
      - ``make yield``; ``tests/test_yield_run.py``.
      - Every draw passes at every corner, also at the upper covariance: worst DNL 0.343, 0.459 and
        0.337 LSB at tt, ss_cold and ff_hot (``make yield JOBS=3``, ``doc/yield.md``).
+   * - 27
+     - The drive's transistors, written from the flow's netlist, carried no junction areas, so their
+       drain capacitance and leakage were missing from the glitch and the supply current.
+     - moderate
+     - ``cells/codebias_drive.py`` gives each finger ad, as, pd, ps, nrd and nrs from its width.
+     - ``tests/test_codebias_drive.py`` (known widths, a merged device, a garbled width); the step
+       bench's glitch figures.
+     - Passes (``python3 -m pytest tests -q``); on the old loop the 63 to 64 glitch read 14.7 LSB
+       and -0.080 pC with the areas against 15.9 LSB and -0.080 pC without them (``signoff sim
+       signoff/codebias.toml step --corner tt --samples 0``).
+   * - 31
+     - A boost or clamp that ignores code 0 stays boosted for as long as the code is 0, or lets the
+       outputs carry current there: NODE sits near VSS at code 0 while VREF stays at 0.18 V.
+     - serious
+     - The drive decodes code 0 (ZERO, ZEROB). At code 0 a park current of about one LSB is
+       steered into NODE, so the loop keeps M0 and the mirrors near their code-1 current and the
+       boost comparator sees no error, and each output's current is steered from its pin to VDD.
+     - Logic bench (ZERO and ZEROB at every code); the supply bench prints the boost and clamp
+       currents at codes 0, 1 and 127; rows ``code0_leakage``, ``step_settle_code0`` and
+       ``supply_current``.
+     - Passes in the CI run that ``doc/results.md`` names. Settled, the boost and the clamp carry
+       picoamps at tt and under 1 nA at ff_hot, at all three codes (``signoff sim
+       signoff/codebias.toml supply --corner tt,ss_cold,ff_hot --samples 0``).
+   * - 32
+     - The second pole at code 1 (19 to 22 kHz) capped the code-1 loop, so no tail current or Cc
+       alone could settle a step from code 0 within 10 us.
+     - serious
+     - Sink units of 10/4 um (a quarter of the area), the mirrors' gates behind a 55 kohm filter so
+       NGATE carries M0's gate alone, Cc of one 35 um plate, Rz of 550 kohm; the park keeps code 0
+       near code 1, and a comparator-driven tail boost and NODE clamp carry the large steps.
+     - Rows ``loop_code1`` to ``loop_code127``, ``casc_loop``, ``step_settle_code0``,
+       ``step_settle_63_64``, ``step_overshoot``, ``outputs_startup`` and the output match rows.
+     - Passes in the CI run that ``doc/results.md`` names. The output pairs' sigma at code 64 rose
+       from about 0.25% to about 0.5% with the smaller units, inside the 1% rows.

@@ -3,7 +3,7 @@
 # Unit sizes (um), as in the schematic
 set mirror_w 10
 set mirror_l 4
-set cascode_w 8
+set cascode_w 4
 set cascode_l 2
 set switch_w 4
 set switch_l 1
@@ -21,8 +21,8 @@ set filter_length 30
 # centre, so a bowed gradient cancels too.
 set mirror_units 8
 set mirror_half {M0 M1 M2 M0 M1 M3 M4 M2 M4 M2 M4 M3 M3 M0 M3 M1 M1 M4 M0 M2}
-set cascode_units 10
-set cascode_half {C1 C2 C1 C3 C2 C4 C4 C4 C3 C3 C1 C2 C4 C3 C1 C2 C2 C3 C1 C4}
+set cascode_units 18
+set cascode_half {CR C2 C4 C1 C3 C3 C4 C1 C2 C4 C2 C3 C1 C2 C1 C4 C3 C4 C2 C3 C1 C1 C2 C3 C4 C3 C1 C4 C2 C1 C2 C3 C4 C4 C3 C2 C1}
 set switches {S1 Z1 S2 Z2 S3 Z3 S4 Z4}
 
 # Drain, gate and source of each group
@@ -30,7 +30,7 @@ set terminals {
     M0 {NODE NGATE VSS} M1 {md1 NMIR VSS} M2 {md2 NMIR VSS} M3 {md3 NMIR VSS}
     M4 {md4 NMIR VSS} MR {RDRAIN NMIR VSS}
     C1 {cd1 VCASC md1} C2 {cd2 VCASC md2} C3 {cd3 VCASC md3} C4 {cd4 VCASC md4}
-    CR {VDD VCASC RDRAIN}
+    CR {RCD VCASC RDRAIN}
     S1 {OUT0 ZEROB cd1} S2 {OUT1 ZEROB cd2} S3 {OUT2 ZEROB cd3} S4 {OUT3 ZEROB cd4}
     Z1 {VDD ZERO cd1} Z2 {VDD ZERO cd2} Z3 {VDD ZERO cd3} Z4 {VDD ZERO cd4}
 }
@@ -38,7 +38,7 @@ set terminals {
 # Metal2 tracks of each bundle, bottom to top: the outputs' nets under the
 # cascode row, its gates above it, and the mirror row's drains and gates
 set bundles {
-    lower {RDRAIN md1 md2 md3 md4 cd1 cd2 cd3 cd4 VDD OUT0 OUT1 OUT2 OUT3}
+    lower {RDRAIN md1 md2 md3 md4 cd1 cd2 cd3 cd4 RCD VDD OUT0 OUT1 OUT2 OUT3}
     cascode_gates {VCASC ZERO ZEROB}
     drains {md4 md3 md2 md1 RDRAIN NODE}
     mirror_gates {NMIR NGATE}
@@ -47,7 +47,7 @@ set links {RDRAIN md1 md2 md3 md4}
 set track_pitch 0.8
 set unit_gap 0.7
 
-set order {NODE NGATE VCASC ZERO ZEROB RDRAIN VDD VSS OUT0 OUT1 OUT2 OUT3}
+set order {NODE NGATE VCASC ZERO ZEROB RDRAIN RCD VDD VSS OUT0 OUT1 OUT2 OUT3}
 
 # Offsets in the kit's generators, measured on their output. An nfet with its
 # gate contact on top has its diffusion from -(w/2 + 0.155) to w/2 - 0.155, its
@@ -227,7 +227,7 @@ box values 0 0 0 0
 
 # Set the columns: both arrays centred on x = 0, the switches right of the cascodes
 set mirror_row [array_row $mirror_half MR]
-set cascode_row [array_row $cascode_half CR]
+set cascode_row [array_row $cascode_half dummy]
 set mirror_pitch [expr {$mirror_l + 0.58 + $unit_gap}]
 set cascode_pitch [expr {$cascode_l + 0.58 + $unit_gap}]
 set switch_pitch [expr {$switch_l + 0.58 + $unit_gap}]
@@ -235,8 +235,8 @@ set mirror_first [expr {-([llength $mirror_row] - 1) / 2.0 * $mirror_pitch}]
 set cascode_first [expr {-([llength $cascode_row] - 1) / 2.0 * $cascode_pitch}]
 set switch_first [expr {-$cascode_first + $cascode_pitch + 2.0 + $switch_pitch}]
 set switch_last [expr {$switch_first + ([llength $switches] - 1) * $switch_pitch}]
-set unit_left [expr {$mirror_first - $mirror_l / 2.0 - 0.3}]
-set unit_right [expr {max(-$mirror_first + $mirror_l / 2.0, $switch_last + $switch_l / 2.0) + 0.3}]
+set unit_left [expr {min($mirror_first - $mirror_l / 2.0, $cascode_first - $cascode_l / 2.0) - 0.3}]
+set unit_right [expr {max(-$mirror_first + $mirror_l / 2.0, $switch_last + $switch_l / 2.0, -$cascode_first + $cascode_l / 2.0) + 0.3}]
 set link_first [expr {$unit_left - 2.0}]
 set port_x [expr {$link_first - [llength $links] * 1.0 - 0.5}]
 set ring_left [expr {$port_x - 1.5}]

@@ -49,6 +49,15 @@ of the code steers 2^k/128 of that current to NODE, and the rest goes to DUMP, s
 drives four cascoded output mirrors. A second, small loop sets the cascodes' gate so that every
 mirror drain sits at NODE's level at every code. Each output sinks the code current into its pin.
 
+The outputs start and step fast. A small comparator on the OTA's inputs boosts the OTA's tail (and
+the cascode-bias OTA's) while NODE runs above VREF after a step up or at power-up, and above a
+second threshold it clamps NODE, so the charge of a large step never reaches the outputs. The
+OTA's tail also follows the code current, so the loop speeds up with the code as its second pole
+does. At code 0 the drive's decode (ZERO, ZEROB) steers a park current of about one LSB into NODE,
+so the loop holds M0 near its code-1 current, and steers each output's current from its pin to VDD.
+Leaving code 0 is then a small step. The mirrors' gates sit behind a small filter, so NGATE carries
+M0's gate alone.
+
 ## Pins
 
 | pin | direction | function |
@@ -62,12 +71,13 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 | cell | file | contents |
 |---|---|---|
 | `codebias_ref` | `cells/codebias_ref.spice` | beta multiplier, 8:1 nfet pair, res_high_po, start-up |
-| `codebias_mirror` | `cells/codebias_mirror.spice` | pfet_01v8 mirror of 16/8 um units; TOP, ILEVEL and two narrow tails |
+| `codebias_mirror` | `cells/codebias_mirror.spice` | pfet_01v8 mirror of 16/8 um units; TOP, ILEVEL, two narrow tails, the boost comparator's 1.2 uA tail and the park current |
 | `codebias_ladder` | `cells/codebias_ladder.spice` | eight 4-bit R-2R copies, 144 pfet_01v8_lvt units of 10/20 um; written by `cells/codebias_ladder.py`; drawn by `layout/codebias_ladder.tcl` |
-| `codebias_level` | `cells/codebias_level.spice` | nfet_01v8 diode over a PTAT res_high_po drop, tap string; VREF 0.18 V, nearly flat |
-| `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet_01v8_hvt input pair of 10/4 um, 55 nA tail, its well's junction to the substrate |
-| `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors of eight 10/4 um units each, under cascodes of ten 4/2 um units, with the replica branch's unit of each; output switch pairs, Miller Cc and Rz, mirror gate filter; drawn by `layout/codebias_sink.tcl` |
-| `codebias_casc` | `cells/codebias_casc.spice` | replica branch of one mirror unit under one cascode unit (1.25 times the outputs' density), 5T OTA driving VCASC, 1.8 pF MIM |
+| `codebias_level` | `cells/codebias_level.spice` | nfet_01v8 diode over a PTAT res_high_po drop, tap string; VREF 0.18 V, nearly flat, with a 2 pF MIM |
+| `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet_01v8_hvt input pair of 10/4 um, 55 nA tail plus one that follows the code; boost comparator with the tail boosts, the NODE clamp and the replica drain's pull-down |
+| `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors of eight 10/4 um units each, under cascodes of eighteen 4/2 um units, with the replica branch's one mirror and two cascode units; output switch pairs, Miller Cc and Rz, mirror gate filter; drawn by `layout/codebias_sink.tcl` |
+| `codebias_casc` | `cells/codebias_casc.spice` | 5T OTA driving VCASC so that the replica's mirror drain sits at NODE (replica at 1.125 times the outputs' density), 0.9 pF MIM, pfet diode feeding the replica cascode's drain |
+| `codebias_park` | `cells/codebias_park.spice` | pfet steering pair: the park current into NODE at code 0, to VSS otherwise |
 | `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load, and the code-0 decode (ZERO, ZEROB); each cell's equal parallel fingers written as one device with mult and m (162 transistors in place of 798), with junction areas from each finger's width |
 | `codebias` | `cells/codebias.spice` | top level with estimated wire loads |
 

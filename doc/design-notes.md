@@ -321,3 +321,78 @@ INL and phase-margin figures, each said to come from the CI run, because they we
 from several runs. The results tables in README.md, the datasheet and `doc/results.md` are now
 written by `make results` (`tools/results.py`) from the report.json and values.csv of one run,
 after it has checked that the run's committed inputs are the files of the commit that it names.
+
+## Fast outputs: mirror drains collapsed at code 0
+The first park opened a switch between each output cascode and its pin at code 0. With no path
+for their current, the mirrors pulled their drains to VSS and went into triode, and at the step to
+code 1 the drains rose 0.28 V in tens of nanoseconds. The mirrors' channel charge then moved onto
+NGATE, which jumped 30 mV, and OUT0 overshot by 138% (step bench, tt). Each output is now steered by
+a switch pair: to its pin, or at code 0 to VDD, so the cascodes keep conducting and the mirror
+drains stay at NODE's level through code 0.
+
+## Fast outputs: NODE charged by a large code step
+At the 0 to 127 step the ladder's 20 uA arrives at NODE at once while M0 still carries the park
+current, so NODE rose to 1.07 V within 0.2 us. NGATE, with the boost, reached its final level in
+about 5 us, but the charge on NODE (about 4 pF) then had to leave through M0, whose mirrors passed it
+to the outputs as a 10% overshoot, and the cascode-bias loop, which follows NODE, took the mirror
+drains down to 0.03 V meanwhile. The settling to 0.25 LSB took 16 us at tt. A clamp from NODE to
+VSS, turned on by the boost comparator above a second threshold, now takes that charge, so it
+never reaches the outputs, and NODE stays within about 0.1 V of VREF after the first 50 ns.
+
+## Fast outputs: boost comparator too slow
+The first boost comparator ran on a 55 nA tail, and its output drove the clamp's and the boost
+mirror's gates, about 3 pF, at 32 mV/us, so it caught NODE only after NODE had reached TOP. Its
+tail is now 1.2 uA, and the devices on its outputs are short, so its outputs slew a few V/us.
+
+## Fast outputs: replica drain coupled up at power-up
+At power-up the outputs came up only when VCASC did, 3 to 4 us after NGATE. The cascode OTA's
+SENSE gate couples the replica drain up with VDD (to 1 V) while the replica mirror is still off,
+and the OTA, seeing the replica drain above NODE, held VCASC at VSS until NGATE rose far enough for
+the replica mirror to pull its drain down. A small nfet from the boost comparator's output now
+pulls the replica drain down while NODE is above VREF; at balance it only leaks.
+
+## Fast outputs: no boost at code 1
+With the clamp and the boost on one comparator output, the clamp held NODE where the comparator's
+excess matched the code current over the clamp's ratio. At code 1 that left an excess of 8 nA and
+a boost of 60 nA, and the outputs reached 90% 56 us after the ramp's start. The comparator now has
+one device on INP against two on INN, with a 1:2 load on the boost's side and a 1:6 load on the
+clamp's: the boost starts at n U_T ln 4 and the clamp at n U_T ln 12, so the boost is at full
+strength whenever the clamp holds NODE.
+
+## Fast outputs: boost chatter at ss_cold
+After the 0 to 127 step at ss_cold the output-node loop fell into a limit cycle: with the boost
+on, the OTA's tail rose 50 times, the loop's crossing passed the second pole, NODE rang past the
+boost's threshold, and the boost turned on again. VREF, a 0.34 Mohm tap, was pulled 0.13 V by the
+input devices' gates at the same time. Three changes end it: a 2 pF MIM on VREF; the boost's
+mirror ratio cut from 8 to 3 and its threshold raised to n U_T ln 4; and a tail that follows the
+code, an eighth of an M0 unit's replica current, so the loop's crossing rises with the second
+pole at high codes and the residue after the boost settles in a few microseconds instead of
+crossing the threshold again. The same tail added to the cascode-bias OTA moved that OTA's offset
+with the code and raised the output-ratio spread from 0.05 to 0.10% at tt, so that OTA keeps its
+fixed tail.
+
+## Fast outputs: INL of the smaller sinks
+With the mirror units at 10/4 um, a quarter of the 20/8 um units' area, INL without mismatch at tt
+rose from 0.147 to 0.150 LSB, over `inl_nominal`. The output to M0 ratio grew 0.08% from code 1 to
+127, because the mirror drains rose 3.2 mV above NODE over the codes: the 4/2 um cascodes reached
+moderate inversion at full scale (IC about 2), where the replica's 1.25 density offset is larger
+than n U_T ln 1.25. Cascodes of twice the W/L keep them in weak inversion, the offset stays flat and
+INL at tt is 0.140 LSB. The cascodes are now eighteen 4/2 um units an output and two in the
+replica (see the next note).
+
+## Fast outputs: M0 read through a copy
+With the sink extracted, M0's eight units carry the extractor's names, so the sweep could no
+longer read M0's current by its instance name, and the loop bench's operating-point print failed
+the same way. The sweep reads M0's current from a copy of its eight units in the bench, with gate
+and drain on NGATE and NODE; the loop bench no longer prints M0's current.
+
+## Supply bench read no device current
+The supply bench saved the boost and clamp currents ahead of its loop of runs, and read zeros
+with ngspice's window warning. Each `reset` drops a device's saved currents, so the bench now saves
+after the reset of each run.
+
+## Sink layout: VSS label off the ring
+With the cascode rows made taller, LVS found every nfet body on an untied substrate. The VSS label
+sat on the guard ring's edge at the ring's mid-height, and the kit's ring generator places that
+edge on its own grid, so the label's box fell just outside the metal. The label now sits on the
+tap strip between the rows, whose coordinates the script sets itself.
