@@ -18,29 +18,30 @@ while both of the ladder's pseudo-grounds lie past the drain-end pinch-off.
  VDD ──┬────────────────┬──────────────────────────────────────────┐
        │                │ PB                                       │ WELL = VDD
  ┌─────┴──────┐    ┌────┴───────────────┐                          │
- │ _ref       │ PB │ _mirror, long L    ├─ ITAIL, CTAIL (55 nA) ─┐ │
+ │ _ref       │ PB │ _mirror, long L    ├─ ITAIL, CTAIL, ICMP ───┐ │
  │ beta mult. ├───►│ TOP = 8 x I_ref    ├─ ILEVEL (1 x I_ref) ─┐ │ │
- │ + start-up │    └────┬───────────────┘                      │ │ │
- └────────────┘         │ TOP (20 uA)                          │ │ │
-                   ┌────┴──────────────┐                       │ │ │
- C0..C6 ─► _drive ─┤ _ladder, 8 x 4-bit├─ DUMP ─ VSS           │ │ │
-   22 nets GO, GD  │ R-2R, gates at VSS│                       │ │ │
-                   └────┬──────────────┘                       │ │ │
+ │ + start-up │    └────┬───────────┬───┘                      │ │ │
+ └────────────┘         │ TOP       │ IPARK (1 LSB)            │ │ │
+                   ┌────┴─────────┐ ┌┴──────────────────┐      │ │ │
+ C0..C6 ─► _drive ─┤ _ladder,     │ │ _park: to NODE at │      │ │ │
+   GO, GD,         │ 8 x 4-bit    │ │ code 0, else VSS  │      │ │ │
+   ZERO, ZEROB     │ R-2R         │ └┬──────────────────┘      │ │ │
+                   └────┬─────────┘  │                         │ │ │
                         │ NODE (0.18 V)                        │ │ │
       ┌─────────────────┴──┐  INN ┌──────────────────────────┐ │ │ │
-      │ _ota, 5T, PMOS in  │◄─────┤ _level: nfet diode over  │◄┘ │ │
-      │ INP = NODE         │ VREF │ a PTAT drop, tap string  │   │ │
-      │ ITAIL ◄────────────┼──────┤ (PTAT + CTAT, flat)      │   │ │
+      │ _ota, 5T, PMOS in, │◄─────┤ _level: nfet diode over  │◄┘ │ │
+      │ boost comparator,  │ VREF │ a PTAT drop, tap string  │   │ │
+      │ NODE clamp         │      │ (PTAT + CTAT, flat)      │   │ │
       └─────────┬──────────┘      └──────────────────────────┘   │ │
                 │ NGATE                                          │ │
       ┌─────────┴───────────────────────┐  VCASC ┌────────────┐  │ │
-      │ _sink: M0 (drain NODE), Cc + Rz ├◄───────┤ _casc:     │  │ │
-      │ from NODE to NGATE; four        │        │ replica    │  │ │
-      │ mirrors, each under a cascode   │ NGATE, │ branch, OTA│  │ │
-      │ at VCASC                        ├───────►│ holds its  │  │ │
-      └───────────────┬─────────────────┘ NODE   │ drain at   │  │ │
-                      └── OUT0..OUT3             │ NODE       │  │ │
-                          (0.5 to 1.2 V)         └────────────┘  │ │
+      │ _sink: M0 (drain NODE), Cc + Rz ├◄───────┤ _casc: OTA │  │ │
+      │ from NODE to NGATE; four        │        │ holds the  │  │ │
+      │ mirrors under cascodes at VCASC,│ RDRAIN │ replica's  │  │ │
+      │ the replica branch, switches    ├───────►│ drain at   │  │ │
+      └───────────────┬─────────────────┘        │ NODE       │  │ │
+                      └── OUT0..OUT3             └────────────┘  │ │
+                          (0.5 to 1.2 V; VDD at code 0)          │ │
 ```
 
 The reference sets I_ref = 2.5 uA, and the mirror feeds 8 I_ref into the ladder's top node. Bit k
@@ -104,11 +105,11 @@ each output pair at code 64 over 30 samples at tt. The knee margin is a stretch 
 crossing corners are in `doc/crossings.md`, the curves in `doc/plots.md` (`make plots`), and the
 datasheet is `doc/datasheet.md`.
 
-In the CI run every row of `signoff/ladder.toml` is met and its run ends SIGNOFF PASS. Every row of
-`signoff/codebias.toml` but one is met, and its run ends SIGNOFF OPEN: row `mirror_drains_hv`, the
-crossing at ss, 1.98 V, -40 C where the mirror drains sit 0.91 mV below NODE, is out of reach after
-three recorded attempts (`doc/attempts/mirror-drains-hv-*.md`) and stands in `signoff/pending`
-with its best figure.
+In the CI run that `doc/results.md` names, every row of `signoff/ladder.toml`,
+`signoff/sink.toml` and `signoff/codebias.toml` is met, and each run ends SIGNOFF PASS. The row
+`mirror_drains_hv` (the mirror drains at 1.98 V), out of reach with the earlier replica, is met
+since the three replica designs were judged again on the fast-output generator
+(`doc/attempts/mirror-drains-hv-9.md`), and `signoff/pending` is empty.
 
 ## Model and logic
 

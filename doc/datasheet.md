@@ -107,14 +107,29 @@ identical copies split them.
 
 ## Dynamic behaviour
 
-The regulating loop slews its sink gate at its 55 nA tail current into the 9.8 pF compensation
-capacitor and the sinks' gates. A step between two codes of similar current settles within a
-microsecond, after a glitch from the switches' gate charge (14.5 LSB peak and -0.080 pC for the
-63 to 64 step at tt, run B). A step from code 0 takes much longer, because every output has fallen
-to its leakage and the sink gate must slew up from VSS, so code 0 to 1 settles in 94 to 160 us (run
-B) and code 0 to 64 in 207 to 299 us (run C). The outputs reach 90% 140 to 200 us after the start of
-a 10 us supply ramp, long after the reference itself (under 10 us, run A). Keep the code away from 0
-while your circuit runs if you need fast changes.
+The output-node loop is a two-stage Miller loop: the OTA, then the sink M0 with Cc and Rz from NODE
+to NGATE. Its crossing sits near 30 kHz at code 1 and rises with the code, because the OTA's tail
+carries a share of the code current as well as its fixed 55 nA. A step between two neighbouring
+codes settles within about a microsecond, after a glitch from the switches' gate charge (row
+`glitch_charge` gives its charge at the 63 to 64 step).
+
+Large steps up are carried by a comparator on the OTA's inputs. Once NODE runs n U_T ln 4 above
+VREF it adds up to a few microamps to the OTA's tail and to the cascode-bias OTA's, and at n U_T ln
+12 it clamps NODE, so the charge that a large step would leave on NODE does not pass through M0 to
+the outputs. In steady state both are off: the supply bench reads picoamps in them at tt and under
+1 nA at ff_hot, at codes 0, 1 and 127.
+
+At code 0 the outputs are steered from their pins to VDD, and a park current of about one LSB
+flows into NODE, so the loop keeps M0 and the mirrors near their code-1 current. A step to code 0
+therefore takes the outputs off within nanoseconds, and a step from code 0 starts at the code-1
+level. The rows `step_settle_code0` (127 to 0, 0 to 1, 0 to 127 and 1 to 0, at most 10 us),
+`step_settle_63_64` (at most 2 us), `step_overshoot` (at most 10%, read after the glitch) and
+`outputs_startup` (90% within 20 us of the start of a 10 us supply ramp, codes 64 and 1) hold these
+behaviours in the table above.
+
+The sinks are built of 10/4 um units, a quarter of the area that the loop's second pole allowed
+before the boost and park, so the output pairs' sigma at code 64 is about 0.5% (rows
+`output_match_01` to `output_match_23`, limit 1%) where 20/8 um units gave about 0.25%.
 
 ## Verilog-A model
 
@@ -138,11 +153,9 @@ is 1. The window comes from a 0.1 V/ms supply ramp of the transistors at code 64
 0.82 V, which the window does not follow.
 
 tau is set so that the model settles a step from code 0 to 64 within 0.25 LSB in the same time as
-the transistors, tau = t_settle / ln(64 / 0.25). The transistors slew through most of that step
-and overshoot by 0.4 to 0.8 LSB, so only the settling time is matched, not the shape. A step
-between two codes away from 0 settles within a microsecond on the transistors but takes the same
-tau in the model (71 us for one LSB at tt), so the model is slow there. Set tau = 0 on a card where
-only the DC currents matter.
+the transistors, tau = t_settle / ln(64 / 0.25). The transistors reach that step through the
+boost and clamp rather than along one exponential, so only the settling time is matched, not the
+shape. Set tau = 0 on a card where only the DC currents matter.
 
 Compile it with `make model` (OpenVAF, into `build/model/codebias.osdi`), and load it in ngspice:
 
@@ -157,7 +170,7 @@ three corners, made by `make cards`. Each comes from block simulations at its co
 alone, fed by the reference, mirror and drive, with its output node at 0 V for e_0 to e_6 and at
 VREF for g, and the whole generator at codes 0 and 127 for I_fs, I_leak, the supply current and
 lambda. At tt the 4-bit section's weights are off by -3.0%, -1.9%, -0.2% and +1.3% for C0 to C3,
-the copies' bits C4 to C6 by less than 0.001%, and g is 0.094%.
+the copies' bits C4 to C6 by less than 0.001%, and g is 0.094% (run C).
 
 | parameter | meaning | unit |
 |---|---|---|
@@ -172,11 +185,11 @@ the copies' bits C4 to C6 by less than 0.001%, and g is 0.094%.
 | tau | time constant of the output current's settling, 0 for none | s |
 | v_supply_off, v_supply_on | supply window's ends (1.15 and 1.5 V) | V |
 
-The model agrees with the transistor sweep within 0.026 LSB at tt and 0.010 LSB at ss_cold, where
-the specification holds it to 0.5 LSB. At ff_hot it misses by 0.14 LSB, because there the output
-to sink ratio moves by 1.1% over the codes, which the model does not carry. The 0 to 64 step
-settles within 0.25 LSB in 284.4 us at tt, 299.2 us at ss_cold and 207.4 us at ff_hot on the
-transistors, so tau is 51.3, 54.0 and 37.4 us, and the model's own step settles within 0.001 us of
+The model agrees with the transistor sweep within 0.023 LSB at tt and 0.033 LSB at ss_cold (run
+C), where the specification holds it to 0.5 LSB. At ff_hot it misses by 0.10 LSB, because there
+the output to sink ratio moves by 1.1% over the codes, which the model does not carry. The 0 to 64
+step settles within 0.25 LSB in 5.29 us at tt, 7.91 us at ss_cold and 5.27 us at ff_hot on the
+transistors, so tau is 0.95, 1.43 and 0.95 us, and the model's own step settles within 0.09 us of
 those times, where row `model_settling` allows 1 us.
 
 `make yield` runs the model over 10,000 draws of e_0 to e_6 and g a corner, drawn from a

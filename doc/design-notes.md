@@ -396,3 +396,14 @@ With the cascode rows made taller, LVS found every nfet body on an untied substr
 sat on the guard ring's edge at the ring's mid-height, and the kit's ring generator places that
 edge on its own grid, so the label's box fell just outside the metal. The label now sits on the
 tap strip between the rows, whose coordinates the script sets itself.
+
+## Glitch charge not halved
+The 63 to 64 step's glitch charge in OUT0 fell from -0.080, -0.062 and -0.121 pC at tt, ss_cold
+and ff_hot to about -0.06, -0.045 and -0.08 pC with the fast loop (step bench), mostly because the
+filter in front of the mirrors' gates spreads what passes through M0. It was not halved. The charge
+is the NODE-side switches' channel charge: at the major carry the four C6 copies' switches to NODE
+turn on and the other copies' turn off, twenty gates against fourteen, each a 10/20 um unit of
+about 1.7 pF of oxide, and the loop returns NODE to VREF, so that charge leaves through M0 and
+reaches the outputs whatever the drive's edges. Slower edges spread it in time but leave its area,
+and halving it would take switches of a different size or compensating half-size devices on the
+opposite nets, a change of the drawn ladder that this step did not make.
