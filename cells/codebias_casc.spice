@@ -23,10 +23,10 @@ xn2 VCASC dx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps
 xcv VCASC VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * replica cascode drain
-* A 1/2 um pfet diode from VDD puts the replica cascode's drain near 1 V, close to the outputs'
-* level, so the drain-induced shift between the replica and the outputs shrinks and the replica
-* runs at only 1.125 times the outputs' density. At VDD the drains sat 0.7 mV below NODE at ss,
-* 1.98 V, -40 C. The diode's drop follows the replica's current, but the weak-inversion cascodes
-* keep the offset that this adds nearly flat over the codes.
-xrd RCD RCD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* A 4/2 um pfet diode from VDD puts the replica cascode's drain 0.7 to 1.1 V below VDD, nearer the
+* outputs' level, so the drain-induced shift between the replica and the outputs shrinks and the
+* replica runs at only 1.125 times the outputs' density. At VDD the drains sat 0.7 mV below NODE
+* at ss, 1.98 V, -40 C. A 1/2 um diode dropped 1.2 V at ss, 1.62 V, -40 C with the low resistor
+* corner's 2.4 uA, which took the replica cascode into triode near full scale.
+xrd RCD RCD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
 .ends codebias_casc

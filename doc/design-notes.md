@@ -407,3 +407,12 @@ about 1.7 pF of oxide, and the loop returns NODE to VREF, so that charge leaves 
 reaches the outputs whatever the drive's edges. Slower edges spread it in time but leave its area,
 and halving it would take switches of a different size or compensating half-size devices on the
 opposite nets, a change of the drawn ladder that this step did not make.
+
+## Replica diode out of headroom at a crossing
+With the replica cascode's drain fed through a 1/2 um pfet diode, the crossing of slow process,
+1.62 V and -40 C with the low resistor corner (ss_rc_low, full scale 18.9 uA) read INL 0.565 LSB and
+an output ratio spread of 0.59% (`signoff sim doc/crossings/crossings.toml sweep --corner
+ss_rc_low`). The diode dropped about 1.2 V at the replica's 2.4 uA, the replica cascode went into
+triode above code 96, and the loop pushed VCASC up until the mirror drains sat 37 mV above NODE at
+code 127. A 4/2 um diode drops about 0.9 V there: INL 0.111 LSB and a spread of 0.05% at that
+crossing, while the drains still sit 1.46 mV above NODE at ss, 1.98 V, -40 C.

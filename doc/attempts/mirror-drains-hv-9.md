@@ -33,3 +33,9 @@ movement is about half of what the 4/2 um cascodes gave, and the INL at ss_cold 
 (0.154 before). In the layout the output cascodes are eighteen 4/2 um units and the replica's two,
 the same 1.125 ratio by unit count with an even number of units on each side of the array's centre,
 and the diode sits in `codebias_casc`.
+
+The 1/2 um diode of attempts 7 and 8 ran out of headroom at the crossing of slow process, 1.62 V
+and -40 C with low resistors (INL 0.565 LSB, doc/design-notes.md), so the kept design has a 4/2
+um diode. With it the sweep reads INL 0.137 / 0.112 LSB and drains 2.59 / 3.41 mV above NODE at tt
+/ ss_cold, 0.140 / 0.117 LSB and 1.62 / 1.46 mV at 1.98 V (`signoff sim signoff/codebias.toml
+sweep --corner tt,ss_cold,ff_hot --samples 0 -j 6`, ladder and sink extracted).
