@@ -175,13 +175,13 @@ replica's mirror unit form one row of 41 equal 10/4 um units with a dummy at eac
 replica's unit is at the centre, and the eight units of M0 and of each output lie in four pairs
 symmetric about it, so every group's centroid is the array's centre. The pairs are also chosen so
 that the groups' sums of squared distances from the centre agree within 0.4%, which cancels a
-bowed gradient as well. The 41 cascode units of 4/2 um form a second row in the same way (ten
-units an output in five pairs, the replica's unit at the centre), and the eight 4/1 um switches
-sit beside it. A p-tap ring and a tap strip between the rows tie the substrate. Drains and sources
+bowed gradient as well. The 74 cascode units of 4/2 um form a second row in the same way
+(eighteen units an output in nine pairs, the replica's two units either side of a centre dummy),
+and the eight 4/1 um switches sit beside it. A p-tap ring and a tap strip between the rows tie the substrate. Drains and sources
 run on metal2 tracks below each row and gates on tracks above it, and metal3 links at the left edge
 join each mirror drain to its cascode's source. Rz and the filter lie above the ring as bars
 across it, and the Cc plate is on the right. The ports are labelled on metal2 at the ring's edge
-(OUT0 to OUT3 and VDD on the right, the others on the left), and VSS on the ring. The unit sizes
+(OUT0 to OUT3 and VDD on the right, the others on the left), and VSS on the tap strip. The unit sizes
 and the counts of Cc plates, Rz bars and filter bars are set at the top of the script.
 
 ![sink layout](doc/sink_layout.png)

@@ -79,15 +79,12 @@ The curves and the figures in the text below come from these runs:
 
 | run | command |
 |---|---|
-| A | `make plots` on a fresh clone of commit 7df7b59 (`signoff sim signoff/codebias.toml sweep fullscale compliance startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/plots`) |
-| B | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
-| C | `make cards` (`signoff sim signoff/codebias.toml model --corner tt,ss_cold,ff_hot -j 2`) |
+| A | `make plots` on a fresh clone of commit 089a025 (`signoff sim signoff/codebias.toml sweep fullscale compliance startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/plots`) |
+| B | `signoff sim signoff/codebias.toml supply --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 089a025 |
+| C | `make cards` (`signoff sim signoff/codebias.toml model --corner tt,ss_cold,ff_hot -j 2`) on commit ed1d9f8, before the replica diode was widened from 1/2 to 4/2 um |
 | D | `make yield JOBS=3` (`doc/yield.md`) |
 | F | `signoff sim signoff/codebias.toml logic flow -j 2` |
 
-Run B was made before the drive cell's equal fingers were merged into one device each
-(doc/design-notes.md, "CI time held by the drive's fingers"). Without mismatch the merged drive
-gives the same currents within 5e-4 LSB and the same 63 to 64 step at tt.
 
 ## Curves
 
@@ -117,7 +114,7 @@ Large steps up are carried by a comparator on the OTA's inputs. Once NODE runs n
 VREF it adds up to a few microamps to the OTA's tail and to the cascode-bias OTA's, and at n U_T ln
 12 it clamps NODE, so the charge that a large step would leave on NODE does not pass through M0 to
 the outputs. In steady state both are off: the supply bench reads picoamps in them at tt and under
-1 nA at ff_hot, at codes 0, 1 and 127.
+1 nA at ff_hot, at codes 0, 1 and 127 (run B).
 
 At code 0 the outputs are steered from their pins to VDD, and a park current of about one LSB
 flows into NODE, so the loop keeps M0 and the mirrors near their code-1 current. A step to code 0
@@ -225,22 +222,26 @@ its width with the 0.29 um diffusion length of the hand-written cells.
 
 ## Layout
 
-Only the ladder is drawn so far. `layout/codebias_ladder.tcl` places its 144 units of 10/20 um and
-56 dummies from the kit's pfet_01v8_lvt generator, one copy a column, in one n-well with an n-tap
-ring. It measures 217.7 x 243.3 um and passes Magic and KLayout DRC and netgen LVS
-(`signoff run signoff/ladder.toml`).
+The ladder and the output sink are drawn. `layout/codebias_ladder.tcl` places the ladder's 144
+units of 10/20 um and 56 dummies from the kit's pfet_01v8_lvt generator, one copy a column, in one
+n-well with an n-tap ring (217.7 x 243.3 um). `layout/codebias_sink.tcl` places M0, the four
+output mirrors and the replica's mirror unit in one common-centroid row of 10/4 um units, the
+cascodes in a second row of 4/2 um units, and the switches, Cc, Rz and the gate filter beside
+them. Both pass Magic and KLayout DRC and netgen LVS (`signoff run signoff/ladder.toml` and
+`signoff run signoff/sink.toml`), and every bench of the generator simulates both extracted.
 
 ![Ladder layout](ladder_layout.png)
+
+![Sink layout](sink_layout.png)
 
 ## What was not measured
 
 - Noise. No noise analysis of the outputs was run.
 - Supply rejection, and the outputs' response to a supply step.
-- The layout of every block except the ladder, and resistance in the ladder's extraction.
+- The layout of every block except the ladder and the sink, and resistance in their extraction.
 - Mismatch at ss_cold and ff_hot for the output match, which was run at tt only.
 - The spread of full scale under mismatch. Only process corners were run for it.
-- Corners other than the three above are in `doc/crossings.md`, run once on the schematic. At slow
-  process, 1.98 V and -40 C the mirror drains sit 0.91 mV below the output node; CI keeps that
-  case as row `mirror_drains_hv`, listed in `signoff/pending`. At fast process and 125 C each
-  output's junctions leak about 2.6 nA, so the output to sink ratio at code 1 reads 1.3 to 1.7%
-  high (0.45% against the ladder's own current) and the code-0 output is 0.008 to 0.010 LSB.
+- Corners other than the three above are in `doc/crossings.md`, run once, with the ladder and the
+  sink extracted. At fast process and 125 C each output's junctions leak about 2.6 nA, so the
+  output to sink ratio at code 1 reads 1.1 to 1.5% high (about 0.45% against the ladder's own
+  current).
