@@ -416,3 +416,13 @@ ss_rc_low`). The diode dropped about 1.2 V at the replica's 2.4 uA, the replica 
 triode above code 96, and the loop pushed VCASC up until the mirror drains sat 37 mV above NODE at
 code 127. A 4/2 um diode drops about 0.9 V there: INL 0.111 LSB and a spread of 0.05% at that
 crossing, while the drains still sit 1.46 mV above NODE at ss, 1.98 V, -40 C.
+
+## Sweeps slower with the fast loop
+The code sweep needs gmin stepping at many more points since the boost comparator, its diodes and
+mirrors, and the tail that follows the code were added: 21 to 64 of the 128 points at tt against 6
+before, and a tt sweep took 96 s on a loaded machine where it took 24 s. Removing the boost, the
+clamp or the replica pull-down one at a time took the count only to about 20 to 40, so no single
+branch causes it; the nodes whose currents fall to picoamps at balance (the comparator's excess
+diodes and the boost mirror) leave each Newton step little to hold on to. KLU cut a tt sweep to
+85 s in a trial but moved currents by 0.003 LSB against the default solver, and `.option rshunt`
+changed them by 0.005 LSB, so the sweep keeps the default solver and the CI run takes longer.
