@@ -229,8 +229,10 @@ A sweep takes about 25 s at tt on one core.
 `make` builds the layout, the model (`build/model/codebias.osdi`) and the switch drive through
 the flow, and stops if `cells/codebias_drive.spice` is not what the flow makes now (`make flow
 drive` rewrites it). The longer records are make targets whose results are committed. `make plots`
-made the committed curves on a fresh clone of commit 7df7b59, `make yield JOBS=3` made
-`doc/yield.md` at commit 6da7611, and `make cards` made the model cards at commit 52820fb:
+made the committed curves on a fresh clone of commit 089a025 (their titles and `doc/plots.md`
+written again from the same runs with `python3 tools/plots.py --runs`), `make yield JOBS=3` made
+`doc/yield.md` at commit 6da7611 (the ladder's samples, which the fast loop does not touch), and
+`make cards` made the model cards at commit ed1d9f8, before the replica diode was widened:
 
 | target | what it does | result |
 |---|---|---|
