@@ -220,11 +220,12 @@ On a fresh machine two commands do the set-up and the work:
     make test       # pytest, then signoff run on each configuration in signoff/
 
 Both install the Python packages (numpy, scipy, pytest) if they are missing, and both draw the
-ladder first (`make layout`), because every bench simulates it extracted. `make sweep
+ladder and the sink first (`make layout`), because every bench simulates them extracted. `make sweep
 CORNER=ff_hot` sweeps another corner. Like `signoff sim`, `make sweep` exits non-zero when a row that
 the sweep prints is missed at that corner. Rows set at fewer corners (`inl_nominal`, `output_ratio`)
 are judged at every corner that you give, so at ff_hot they read as missed.
-A sweep takes about 25 s at tt on one core.
+A sweep takes about 1.5 minutes at tt on an idle core and several at ss_cold (see the bench
+times below).
 
 `make` builds the layout, the model (`build/model/codebias.osdi`) and the switch drive through
 the flow, and stops if `cells/codebias_drive.spice` is not what the flow makes now (`make flow
