@@ -109,13 +109,10 @@ named.
      - One ngspice process a sample, one DC sweep of the code (128 points), only the needed vectors
        saved; the drive cell's equal fingers written as one device each.
      - Bench times in the README; the whole ``signoff run`` within 25 minutes on 8 cores.
-     - Passes: the whole ``.ci/run`` on a clean clone of commit a82e544 took 14 min 40 s on 8 cores,
-       9 min 10 s of it in the rows of ``signoff run signoff/codebias.toml`` and 39 s in its faults
-       (bench times in the README). Many points of a sweep still need gmin stepping at ss_cold, but
-       the drive cell now writes each kit cell's equal parallel fingers as one device (754
-       transistors to 130, 72% of the generator's before), which cut each Newton iteration's time
-       about threefold; the sweep allows 500 iterations a point from the last one and from the
-       start. The CI run of commit b659d86, before that, took 40 min 14 s (doc/design-notes.md).
+     - Missed since the fast output loop: the codebias rows took 74 min in the CI run of commit
+       089a025, where the earlier loop's run (commit a82e544) took 9 min 10 s of a 14 min 40 s
+       ``.ci/run``. The sweeps need gmin stepping at many more points (doc/design-notes.md, "Sweeps
+       slower with the fast loop"); the run stays within CI's 2 hours.
    * - 10
      - At code 0 the OTA rails NGATE to VSS, and the next code must slew back.
      - moderate
@@ -281,8 +278,8 @@ named.
        committed inputs against the commit that it names; the figures quoted here and in the ladder
        cell point to it.
      - ``tests/test_results.py`` (a small report and values file in ``tests/cases/results``).
-     - Passes (``python3 -m pytest tests -q``). The tables hold a sample from ``signoff run
-       signoff/ladder.toml --only spec`` until the next CI run.
+     - Passes (``python3 -m pytest tests -q``); the tables hold the CI run of commit 089a025
+       (``make results``).
    * - 26
      - The yield's "at least 99.96%" read as a bound on silicon, but it bounds 10,000 draws of the
        model from a Gaussian fitted to 30 ladder samples, whose sigma may itself be 1.34 times low.

@@ -248,32 +248,32 @@ The datasheet is `doc/datasheet.md`.
 ## Bench times
 
 The times below are each run's wall time in the CI run of `signoff run signoff/codebias.toml` on
-commit a82e544 (from the times at which its deck and its log were written), with eight runs at a
-time on 8 cores. The whole `.ci/run` on a clean clone took 14 min 40 s, of which 9 min 10 s went to
-the codebias rows, 39 s to its planted faults and about 1 min 40 s to the ladder's checks
-(`signoff run signoff/ladder.toml`). The 90 mismatch sweeps take about 3,400 s of run time, 80% of
-the codebias rows' 4,300 s, and the 30 at ss_cold 2,230 s of it. Before the drive's equal fingers
-were merged (commit b659d86) the same sweeps took 12,400 s and the whole run 40 min 14 s
-(doc/design-notes.md, "CI time held by the drive's fingers").
+commit 089a025 (from the times at which its deck and its log were written), with eight runs at a
+time on 8 cores. The codebias rows took 4,467 s (74 min) of wall time, about 34,000 s of run time,
+of which the 90 mismatch sweeps took 29,700 s. A sweep of the fast-output generator needs gmin
+stepping at many more of its points than before (doc/design-notes.md, "Sweeps slower with the fast
+loop"), so the whole `.ci/run` now takes about 1.5 hours on 8 cores, over the 30-minute aim and
+within CI's 2 hours; on the earlier loop (commit a82e544) it took 14 min 40 s.
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) | runs in CI |
 |---|---|---|---|---|
-| sweep, no mismatch | 24 | 79 | 20 | 3 |
-| sweep at 1.98 V (row mirror_drains_hv) | | 32 | | 1 |
-| sweep, one mismatch sample (mean) | 22 | 74 | 18 | 90 |
-| model (its own weights, generator and transistor sweep, then the model) | 25 | 78 | | 2 |
-| pinch | 33 | 37 | 26 to 28 | 4 |
-| startup | 32 | 32 | 31 | 3 |
-| compliance | | 54 | | 1 |
-| flow | 48 | | | 1 |
-| step | 17 | 18 | 17 | 3 |
-| polarity | 17 | 17 | 17 | 3 |
-| fullscale | 9 | 10 to 12 | 6 to 12 | 8 |
-| loop | 6 | 9 | 7 | 3 |
-| weights | 5 | 5 | 5 | 3 |
-| supply | 5 | | | 1 |
-| ota | 14 | 15 | 13 | 3 |
-| match, one sample | 1 | | | 30 |
+| sweep, no mismatch | 263 | 685 | 240 | 3 |
+| sweep at 1.98 V (rows inl_nominal_hv, mirror_drains_hv) | 165 | 416 |  | 2 |
+| sweep, one mismatch sample (mean) | 274 | 535 | 181 | 90 |
+| model (weights, generator, transistor sweep and step, then the model) | 190 | 464 |  | 2 |
+| pinch | 65 | 69 | 47 to 60 | 4 |
+| startup | 73 | 68 | 70 | 3 |
+| compliance |  | 99 |  | 1 |
+| flow | 51 |  |  | 1 |
+| step | 87 | 88 | 85 | 3 |
+| polarity | 32 | 34 | 30 | 3 |
+| fullscale | 70 to 77 | 50 to 105 | 39 to 66 | 8 |
+| loop | 12 | 17 | 12 | 3 |
+| weights | 9 | 8 | 9 | 3 |
+| supply | 14 |  |  | 1 |
+| ota | 80 | 86 | 78 | 3 |
+| match, one sample (mean) | 2 |  |  | 30 |
+total 33995 sample sweeps 29690
 | superposition, gate_load, logic | under 1 | under 1 | under 1 | 7 |
 
 ## Scripts
