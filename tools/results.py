@@ -13,7 +13,7 @@ import tomllib
 
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
-SOURCES = {"layout": "extracted layout", "schematic": "schematic"}
+SOURCES = {"layout": "extracted layout", "schematic": "schematic", "configured": "its command, as printed"}
 STATUSES = {"pass": "met", "fail": "missed"}
 MODEL_BENCH = "model"
 COMMIT = re.compile(r"^[0-9a-f]{7,40}$")
@@ -140,14 +140,18 @@ def table_rows(report, corners, rows, values):
     lines = []
     for row in rows:
         name = row["name"]
-        if name not in report["statuses"]:
+        # a stretch row gates nothing, so the report lists it among its notes, not its items
+        if name not in report["statuses"] and not row.get("stretch"):
             raise ResultsError(f"row {name} is not in the report of {report['name']}")
         found = values.get(name)
         if not found:
             raise ResultsError(f"row {name} has no values in the run of {report['name']}")
         units = {unit for points in found.values() for _, _, unit in points}
         cells = [worst(row, found[corner]) if corner in found else "" for corner in corners]
-        status = STATUSES.get(report["statuses"][name], report["statuses"][name])
+        if name in report["statuses"]:
+            status = STATUSES.get(report["statuses"][name], report["statuses"][name])
+        else:
+            status = "stretch, printed"
         points = [point for corner in found for point in found[corner]]
         lines.append(f"| {report['name']} | `{name}` | {limit_text(row)} | {', '.join(sorted(units))} | "
                      + " | ".join(cells) + f" | {source(row, points)} | {status} |")
