@@ -149,3 +149,23 @@ def test_document_without_markers_fails_before_writing(project):
     assert run(project) == 1
     assert not os.path.exists(project["out"])
     assert (project["root"] / "README.md").read_text() == "# Notes\n\nNo table here.\n"
+
+
+def test_stretch_row_outside_the_report_is_printed():
+    report = {"name": "codebias", "statuses": {"gated": "pass"}}
+    rows = [{"name": "gated", "figure": "sweep.gated", "max": 1.0},
+            {"name": "drift", "figure": "fullscale.drift", "stretch": True}]
+    values = {"gated": {"tt": [(0.5, "schematic", "V")]},
+              "drift": {"tt": [(42.0, "configured", "%")]}}
+    lines = results.table_rows(report, ["tt"], rows, values)
+    assert "| met |" in lines[0]
+    assert lines[1].endswith("| stretch, printed |")
+    assert "its command, as printed" in lines[1]
+
+
+def test_gated_row_outside_the_report_fails():
+    report = {"name": "codebias", "statuses": {}}
+    rows = [{"name": "gated", "figure": "sweep.gated", "max": 1.0}]
+    values = {"gated": {"tt": [(0.5, "schematic", "V")]}}
+    with pytest.raises(results.ResultsError):
+        results.table_rows(report, ["tt"], rows, values)
