@@ -49,7 +49,7 @@ xdz cz cz VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 xdy cy cy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * tail boosts, K = 3 into this tail and 0.75 into the cascode-bias OTA's (CBOOST)
-* The pfets are wide for a low V_SG at 4 uA, so the mirror into the tail, near 1.4 V, stays
+* The pfets are wide for a low V_SG at 2 uA, so the mirror into the tail, near 1.4 V, stays
 * saturated at 1.62 V.
 xdk bp cz VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
 xbp1 bp bp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
@@ -57,7 +57,7 @@ xbp2 ITAIL bp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 xbp3 CBOOST bp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
 
 * NODE clamp, K = 40
-* While INP runs above INN by more than n UT ln 6 the clamp sinks up to about 20 uA from CLAMP
+* While INP runs above INN by more than n UT ln 12 the clamp sinks up to about 20 uA from CLAMP
 * (NODE), so a code step that outruns NGATE does not charge NODE, whose charge M0 would later pass
 * on to the outputs. At balance cy sits near VSS and the clamp only leaks.
 xcl CLAMP cy VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
@@ -71,7 +71,7 @@ xrp RPULL cz VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 
 * tail that follows the code
 * A 5/2 um replica of an M0 unit on OUT (NGATE) carries an eighth of M0's current, and a 1:16
-* mirror adds an eighth of that to the tail. The loop's gm then grows with the code as M0's does,
+* mirror adds a sixteenth of that to the tail. The loop's gm then grows with the code as M0's does,
 * so its crossing rises with the second pole from code 1 (1.2 nA, nothing changed) to full scale
 * (about 0.15 uA), and the residue that the boost leaves after a large step settles within a few
 * microseconds. The cascode-bias OTA keeps its fixed tail, because its offset moves with its tail
