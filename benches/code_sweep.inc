@@ -1,8 +1,9 @@
-* swept code pins, shared by the sweep and ladder benches
+* swept code pins, for the ladder bench and the model's sweeps
 * Each pin comes from a 1 kohm source. One DC sweep of CODE from 0 to 127 steps the seven pins
-* through every code, so each code's operating point starts from the last one's (128 separate
-* operating points took about 5 s each with the 144-unit ladder). (CODE + 0.5)/2^k rounds the
-* swept level before the bit is taken.
+* through every code; (CODE + 0.5)/2^k rounds the swept level before the bit is taken. Under
+* signoff's HSPICE-compatible mode each point of a .dc sweep is solved from the initial junction
+* guesses, not from the last point, which the ladder alone and the models take in their stride.
+* The whole generator's sweeps step the code in a transient instead (benches/code_steps.inc).
 vcode CODE 0 0
 bc0 cs0 0 v = v(VDD)*(floor((v(CODE)+0.5)/1)-2*floor((v(CODE)+0.5)/2))
 bc1 cs1 0 v = v(VDD)*(floor((v(CODE)+0.5)/2)-2*floor((v(CODE)+0.5)/4))

@@ -29,7 +29,7 @@ xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 
 .control
 set num_threads=1
-save i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.top) @m.xdut.xmir.xtop0.msky130_fd_pr__pfet_01v8[vdsat]
+save i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.top) @m.xdut.xcore.xmir.xtop0.msky130_fd_pr__pfet_01v8[vdsat]
 
 * full scale at this corner
 echo "fullscale: code 127 at the corner's temperature"
@@ -40,7 +40,7 @@ echo "fs_ua = $&fs_ua"
 
 * headroom of the TOP mirror devices
 let vsd = @vdd[dc] - v(xdut.top)
-let vdsat = abs(@m.xdut.xmir.xtop0.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat = abs(@m.xdut.xcore.xmir.xtop0.msky130_fd_pr__pfet_01v8[vdsat])
 let top_headroom_v = vsd - vdsat
 echo "top_headroom_v = $&top_headroom_v"
 

@@ -78,13 +78,13 @@ xdut VDDUT 0 D0 D1 D2 D3 D4 D5 D6 OUT0 OUT1 OUT2 OUT3 codebias
 .control
 set num_threads=1
 set wr_singlescale
-save v(NODE) i(vforce) v(xdut.node) v(xdut.itail) i(vunit) v(TK)
+save v(NODE) i(vforce) v(xdut.node) v(xdut.xcore.itail) i(vunit) v(TK)
 
 * read the generator's operating point
 echo "pinch: operating point of the whole generator, code 64"
 op
 let node_level = v(xdut.node)
-let tail_level = v(xdut.itail)
+let tail_level = v(xdut.xcore.itail)
 let temp_k = v(TK)
 wrdata pinch_op.txt node_level tail_level temp_k
 alter vtail dc = tail_level

@@ -29,7 +29,7 @@ vdd VDD 0 pwl(0 {zerorun*vdd} 10u {vdd} 100u {vdd})
 
 * zero-current state, held only for the operating point ahead of each transient
 * The ramp run starts at 0 V, where these zeros are the natural solution anyway.
-.ic v(xdut.pb)={zerorun*vdd} v(xdut.xref.ng)=0 v(xdut.xref.rtop)=0 v(xdut.xref.sense)=0
+.ic v(xdut.xcore.pb)={zerorun*vdd} v(xdut.xcore.xref.ng)=0 v(xdut.xcore.xref.rtop)=0 v(xdut.xcore.xref.sense)=0
 
 * replica of the degeneration, to turn V(RTOP) into I_ref at this corner and temperature
 * Keep these four segments equal to the cell's own, since iref_ua is read through them.
@@ -41,7 +41,7 @@ xrep3 Q3 0 0 sky130_fd_pr__res_high_po w=0.69 l=13.8
 
 .control
 set num_threads=1
-save v(xdut.xref.rtop) i(vrep) @m.xdut.xref.xs1.msky130_fd_pr__nfet_01v8[id] i(vo0)
+save v(xdut.xcore.xref.rtop) i(vrep) @m.xdut.xcore.xref.xs1.msky130_fd_pr__nfet_01v8[id] i(vo0)
 
 * run the supply ramp, long enough for the outputs
 echo "startup: supply ramp 0 to vdd in 10 us, outputs followed to 600 us"
@@ -49,11 +49,11 @@ tran 20n 600u 0 50n
 let t90 = -1
 let vfin = -1
 let ifin = 0
-meas tran vfin avg v(xdut.xref.rtop) from=55u to=60u
+meas tran vfin avg v(xdut.xcore.xref.rtop) from=55u to=60u
 meas tran ifin avg i(vrep) from=55u to=60u
-meas tran ires avg @m.xdut.xref.xs1.msky130_fd_pr__nfet_01v8[id] from=55u to=60u
+meas tran ires avg @m.xdut.xcore.xref.xs1.msky130_fd_pr__nfet_01v8[id] from=55u to=60u
 let thr = 0.9*vfin
-meas tran t90 when v(xdut.xref.rtop)=$&thr rise=1
+meas tran t90 when v(xdut.xcore.xref.rtop)=$&thr rise=1
 
 * the outputs' own 90% time
 let out_t90 = -1
@@ -137,9 +137,9 @@ reset
 tran 20n 60u
 let tzero = -1
 let vzfin = -1
-meas tran vzfin avg v(xdut.xref.rtop) from=55u to=60u
+meas tran vzfin avg v(xdut.xcore.xref.rtop) from=55u to=60u
 let thz = 0.9*vzfin
-meas tran tzero when v(xdut.xref.rtop)=$&thz rise=1
+meas tran tzero when v(xdut.xcore.xref.rtop)=$&thz rise=1
 if tzero > 0
   let zero_exit_us = tzero*1e6
   echo "zero_exit_us = $&zero_exit_us"

@@ -33,14 +33,14 @@ foreach code 0 1 127
   reset
 
   * save after the reset, which drops a device's saved currents
-  save i(vdd) i(vcode) @m.xdut.xota.xbp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xcl.msky130_fd_pr__nfet_01v8[id]
+  save i(vdd) i(vcode) @m.xdut.xcore.xota.xbp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota.xcl.msky130_fd_pr__nfet_01v8[id]
   tran 1u 1m
   let isupply = -i(vdd)
   meas tran idd avg isupply from=0.9m to=1m
   meas tran idd_early avg isupply from=0.8m to=0.9m
   * the OTA's tail boost and NODE clamp, which must be back at zero once settled
-  let boost = abs(@m.xdut.xota.xbp2.msky130_fd_pr__pfet_01v8[id])
-  let clamp = abs(@m.xdut.xota.xcl.msky130_fd_pr__nfet_01v8[id])
+  let boost = abs(@m.xdut.xcore.xota.xbp2.msky130_fd_pr__pfet_01v8[id])
+  let clamp = abs(@m.xdut.xcore.xota.xcl.msky130_fd_pr__nfet_01v8[id])
   meas tran boost_late avg boost from=0.9m to=1m
   meas tran clamp_late avg clamp from=0.9m to=1m
   let boost_na = boost_late*1e9
