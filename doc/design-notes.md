@@ -418,11 +418,20 @@ code 127. A 4/2 um diode drops about 0.9 V there: INL 0.111 LSB and a spread of 
 crossing, while the drains still sit 1.46 mV above NODE at ss, 1.98 V, -40 C.
 
 ## Sweeps slower with the fast loop
-The code sweep needs gmin stepping at many more points since the boost comparator, its diodes and
-mirrors, and the tail that follows the code were added: 21 to 64 of the 128 points at tt against 6
-before, and a tt sweep took 96 s on a loaded machine where it took 24 s. Removing the boost, the
-clamp or the replica pull-down one at a time took the count only to about 20 to 40, so no single
-branch causes it; the nodes whose currents fall to picoamps at balance (the comparator's excess
-diodes and the boost mirror) leave each Newton step little to hold on to. KLU cut a tt sweep to
-85 s in a trial but moved currents by 0.003 LSB against the default solver, and `.option rshunt`
-changed them by 0.005 LSB, so the sweep keeps the default solver and the CI run takes longer.
+The code sweep needed gmin stepping at many more points once the boost comparator, its diodes and
+mirrors, and the tail that follows the code were added (21 to 64 of the 128 points at tt against 6
+before), and the CI run took 1.5 hours. The cause lay in the simulator's mode, not in the
+continuation from one code to the next. signoff runs ngspice in its HSPICE-compatible mode
+(ngbehavior=hsa), and in that mode a .dc sweep solves every point as a new operating point from
+the initial junction guesses: the comparator's picoamp nodes then took 700 to 900 Newton iterations
+a code, or gmin stepping. The same deck without hsa ran in 57 s against 196 s. KLU and
+`.option rshunt` had been tried first and moved currents by 0.003 to 0.005 LSB, so neither was
+kept.
+
+The generator's sweeps now step the code in a transient instead (`benches/code_steps.inc`): the pins
+count through the codes as a binary counter, one code a second with 100 ns edges, and each code is
+read at the end of its hold. Gear integration lets the steps grow to half a second within a few
+dozen points after each edge, and each point starts from the last. A tt sweep takes 22 s in place
+of 196 s, and its 128 codes agreed with the .dc sweep's within 3e-6 LSB at tt (trtol 7, 50 and
+200 gave the same values). Each sweep compares every code's OUT0 and M0 currents halfway through
+the hold with those at its end and writes no points unless they agree within 1e-5 of full scale.
