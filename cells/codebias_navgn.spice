@@ -8,13 +8,14 @@
 
 .subckt codebias_navgn VDD VSS NODE SENSE VGN ITAIL
 * tail multiplier, ITAIL into an nfet diode, eight times ITAIL out of the pfet units
-* The 55 nA of ITAIL slewed VGN's 13 pF at 4 mV/us, so VGN took 100 us to come up after a supply
-* ramp. Eight times that charges it within about 20 us once NODE is up; the 0.5 uA it adds fits
-* the supply budget.
+* The 55 nA of ITAIL alone slewed VGN's 13 pF at 4 mV/us, so VGN took about 100 us to come up
+* after a supply ramp. Eight times that brings it up from VSS within 20 us at every corner and adds
+* 0.5 uA of supply. The pair's gm grows with it, and the crossing (55 to 80 kHz) still sits well
+* below SN's pole at code 1. Long nfets keep the 1:1 copy of ITAIL independent of the drain level.
 xtn ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xtm pd ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xpd pd pd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xpt tail pd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=8 m=8
+xtm tailgate ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpd tailgate tailgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpt tail tailgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=8 m=8
 
 * input pair, well at VDD
 * INP (NODE) drives the load's diode side, so VGN rises while SN sits below NODE. The well at VDD
