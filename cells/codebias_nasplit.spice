@@ -18,28 +18,30 @@ xm0 NODE NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 p
 * at every code (2.1 to 2.9 uA at full scale). Its own mismatch against M0 moves full scale only.
 xbr SN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 
-* split units, sixteen of 6/20 um at gate VGN, sources at SN, bodies at VSS
+* split units, sixteen of 6/10 um at gate VGN, sources at SN, bodies at VSS
 * Equal devices at one gate, one source and one drain level carry a sixteenth each at any inversion
-* level, so W/L 0.3 (moderate inversion at full scale) costs no ratio. Keep W narrow: at ff_hot
+* level, so W/L 0.6 (moderate inversion at full scale) costs no ratio. Keep W narrow: at ff_hot
 * the junctions leak about 10 pA per um of width, and each unit's drain leak lands on its output.
-* L 20 um is the kit's longest bin; 120 um2 gives sigma(VT) 0.31 mV with the kit's 3.36 mV um, an
-* output pair near 1.3% at most (sigma(VT)/(n U_T) a unit, weak inversion, 2% allowed at tt).
-xu1 d1 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu2 d2 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu3 d3 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu4 d4 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu5 d5 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu6 d6 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu7 d7 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu8 d8 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu9 d9 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu10 d10 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu11 d11 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu12 d12 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu13 d13 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu14 d14 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu15 d15 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xu16 d16 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+* The gate area is VGN's load: at 6/20 um the outputs took 55 us to reach 90% at code 1 and
+* ss_cold after a supply ramp, since VGN lagged and the cascodes lifted the drains, which the
+* units' 0.8 nA then discharged. 60 um2 gives sigma(VT) 0.43 mV with the kit's 3.36 mV um, an
+* output pair near 1.5% (sigma(VT)/(n U_T) a unit, weak inversion, 2% allowed at tt).
+xu1 d1 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu2 d2 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu3 d3 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu4 d4 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu5 d5 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu6 d6 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu7 d7 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu8 d8 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu9 d9 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu10 d10 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu11 d11 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu12 d12 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu13 d13 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu14 d14 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu15 d15 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
+xu16 d16 VGN SN VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
 
 * cascodes, nfet_01v8_lvt 40/1 um, gate at VGN (the outputs' through the code-0 switch)
 * With no bias of their own the drains follow the code's current. The drain's margin past the
