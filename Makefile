@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 6
-REPORT ?= build/signoff/codebias/report.json build/signoff/ladder/report.json
+REPORT ?= build/signoff/codebias/report.json build/signoff/ladder/report.json build/signoff/sink/report.json
+REPORT_NA ?= build/signoff/codebias_na/report.json
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
@@ -46,6 +47,7 @@ yield: deps layout model
 results: deps
 	@test -n "$(COMMIT)" || { echo "results: give COMMIT, the commit that the run was made on"; exit 1; }
 	$(PYTHON) tools/results.py $(REPORT) --commit $(COMMIT)
+	$(PYTHON) tools/results.py $(REPORT_NA) --commit $(COMMIT) --out doc/results_na.md --marker na
 
 # layout pictures for the README, committed with their generator
 picture: layout

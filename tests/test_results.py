@@ -169,3 +169,23 @@ def test_gated_row_outside_the_report_fails():
     values = {"gated": {"tt": [(0.5, "schematic", "V")]}}
     with pytest.raises(results.ResultsError):
         results.table_rows(report, ["tt"], rows, values)
+
+
+def test_named_markers_take_a_second_table(project):
+    readme = project["root"] / "README.md"
+    readme.write_text(DOCUMENT + "\n<!-- results na begin -->\nold\n<!-- results na end -->\n")
+    assert run(project, "--marker", "na") == 0
+    text = readme.read_text()
+    # the named table replaced, the plain one left as it was
+    assert "<!-- results begin -->\nold table\n<!-- results end -->" in text
+    assert "<!-- results na begin -->\n| block | row |" in text
+    assert "--marker na" in open(project["out"]).readline()
+
+
+def test_named_marker_missing_fails(project):
+    assert run(project, "--marker", "na") == 1
+    assert (project["root"] / "README.md").read_text() == DOCUMENT
+
+
+def test_marker_not_a_word_fails(project):
+    assert run(project, "--marker", "na -->") == 1

@@ -206,13 +206,23 @@ def document(table, runs, commit, command):
         ""])
 
 
-def splice(text, table, path):
+def markers(name):
+    """The begin and end markers of a table: <!-- results begin --> or <!-- results NAME begin -->."""
+    if name == "results":
+        return BEGIN, END
+    if not re.fullmatch(r"[a-z0-9_]+", name):
+        raise ResultsError(f"marker {name!r} is not a lower-case word")
+    return f"<!-- results {name} begin -->", f"<!-- results {name} end -->"
+
+
+def splice(text, table, path, marker="results"):
     """A document's text with the table between its markers."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError(f"{path}: needs one {BEGIN} ahead of one {END}")
-    head, rest = text.split(BEGIN)
-    tail = rest.split(END)[1]
-    return f"{head}{BEGIN}\n{table}\n{END}{tail}"
+    begin, end = markers(marker)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"{path}: needs one {begin} ahead of one {end}")
+    head, rest = text.split(begin)
+    tail = rest.split(end)[1]
+    return f"{head}{begin}\n{table}\n{end}{tail}"
 
 
 def main(argv):
@@ -222,12 +232,17 @@ def main(argv):
     parser.add_argument("--out", default="doc/results.md")
     parser.add_argument("--splice", nargs="*", default=["README.md", "doc/datasheet.md"],
                         help="documents that take the table between their markers")
+    parser.add_argument("--marker", default="results",
+                        help="the markers' name: results, or a word for a second table in the same documents")
     args = parser.parse_args(argv)
     root = os.getcwd()
     if not COMMIT.match(args.commit):
         print(f"ERROR: {args.commit!r} is not a commit hash")
         return 1
     command = "make results REPORT=\"" + " ".join(args.reports) + f"\" COMMIT={args.commit}"
+    if args.marker != "results":
+        command = f"python3 tools/results.py {' '.join(args.reports)} --commit {args.commit} " \
+                  f"--out {args.out} --marker {args.marker}"
 
     try:
         print(f"results: reading {', '.join(args.reports)} of commit {args.commit}", flush=True)
@@ -238,7 +253,7 @@ def main(argv):
         spliced = {}
         for path in args.splice:
             with open(path) as handle:
-                spliced[path] = splice(handle.read(), table, path)
+                spliced[path] = splice(handle.read(), table, path, args.marker)
 
         with open(args.out, "w") as handle:
             handle.write(document(table, runs, args.commit, command))

@@ -435,3 +435,51 @@ dozen points after each edge, and each point starts from the last. A tt sweep ta
 of 196 s, and its 128 codes agreed with the .dc sweep's within 3e-6 LSB at tt (trtol 7, 50 and
 200 gave the same values). Each sweep compares every code's OUT0 and M0 currents halfway through
 the hold with those at its end and writes no points unless they agree within 1e-5 of full scale.
+
+## Nanoamp split: junctions at the pins
+The first cut of codebias_na put each output cascode's drain on its pin through a switch pair, as
+the sink does. The split-share spread read 0.32% at tt and 0.47% at ss_cold against 0.2%, with
+the code-1 share high. The cause was the kit's 1 pS on every junction: four junctions at 0.85 V on
+each output came to about 4 pA, against 1.17 nA at code 1 (0.84 nA at ss_cold). The cascodes'
+drains now sit bare on the pins, and code 0 turns the output cascodes off by switching their gates
+from VGN to VSS, so no switch touches the pins.
+
+## Nanoamp split: leakage at 125 C
+The first cut's 30/7.5 um units and 40 um wide cascodes leaked about 1.2 nA into each output at
+ff_hot (about 10 pA per um of junction width at 125 C), nearly an LSB: one bad code, DNL 0.80 LSB
+at code 1. The units are now 6 um wide, which brings the code-0 output to 0.25 LSB and DNL to
+0.25 LSB at ff_hot. The leakage of SN (the branch's drain, about 80 pA, and the units' sources)
+still comes through the split, a sixteenth at each output, and each output path adds its own, so
+at 125 C the pins' current at code 1 is about half again the split's share. The split-ratio row
+therefore reads the units' own currents (`benches/split_na.sp`), and the pins' share against the
+branch is printed beside it.
+
+## Nanoamp split: short lvt cascodes
+Cascodes of nfet_01v8_lvt shorter than 1 um left the unit drains 3.1 to 5.8 U_T past the units'
+pinch-off at ss_cold, short of 6 U_T, because the lvt device's threshold rises at short L (0.18
+to 0.5 um) and the units reach moderate inversion at full scale when cold. The cascodes are
+40/1 um: W/L 40 at the units' gate with the lower threshold puts the drains (VT0 - VT0_lvt)/n +
+U_T ln(W/L ratio) above SN.
+
+## VGN loop: slow tail
+The VGN OTA on CTAIL's 55 nA alone slewed VGN's 13 pF at 4 mV/us, so VGN took about 100 us to
+come up after a supply ramp. A local mirror gives the pair eight times CTAIL (440 nA), so VGN
+comes up from VSS within 20 us at every corner with the loop's margin above 74 degrees.
+
+## VGN loop bench: a reactive break gave noise
+The VGN loop's AC response broken with 1e12 H and 1 F, as the generator's loop bench does, was
+noise from a few kHz up (about 0.15 in magnitude, random phase above 100 kHz), and still with 1e7 H
+and 1 uF: the reactive break is badly conditioned in this circuit. The bench solves the operating
+point with the loop closed through 1 ohm, opens the break to 1e15 ohm for the AC run, drives SENSE
+from a source at the closed loop's SN, and checks that the open loop lands on the same SN within
+0.1 mV.
+
+## Nanoamp start-up at code 1
+At code 1 and ss_cold the outputs reached 90% 53 to 55 us after the supply ramp, against 50 us.
+VGN lagged its level while the branch came up, so the units carried a fraction of their current
+while the cascodes, following VGN, lifted the unit drains about 80 mV past their level, and the
+units' 0.8 nA then had to pull the drains down. A faster VGN OTA (16 times CTAIL) changed nothing
+(53.8 us). Halving the units' gate area (6/10 um in place of 6/20 um) halved VGN's load, and the
+outputs now reach 90% within 32 us there. The start-up bench first read 3.5 us at code 1, from a
+few nA that the outputs pass while the pins and NODE come up with the supply; it now takes the
+last rising crossing.
