@@ -9,7 +9,7 @@ REPORT_NA ?= build/signoff/codebias_na/report.json
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all layout model cards yield results picture flow drive drive_check deps plot-deps plots sweep \
+.PHONY: all layout model cards yield results picture flow drive drive_check deps plot-deps plots plot_na sweep \
 	test pytest signoff bench clean
 
 all: layout model drive_check
@@ -82,6 +82,11 @@ plot-deps: deps
 # datasheet curves and doc/plots.md, from the benches at the three corners
 plots: plot-deps layout
 	$(PYTHON) tools/plots.py
+
+# the nanoamp variant's curve, from its sweep at the three corners
+plot_na: plot-deps layout
+	signoff sim signoff/codebias_na.toml sweep_na --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/curve_na
+	$(PYTHON) tools/curve_na.py
 
 # whole generator swept at one corner
 sweep: deps layout

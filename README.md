@@ -80,7 +80,8 @@ M0's gate alone.
 | `codebias_casc` | `cells/codebias_casc.spice` | 5T OTA driving VCASC so that the replica's mirror drain sits at NODE (replica at 1.125 times the outputs' density), 0.9 pF MIM, pfet diode feeding the replica cascode's drain |
 | `codebias_park` | `cells/codebias_park.spice` | pfet steering pair: the park current into NODE at code 0, to VSS otherwise |
 | `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load, and the code-0 decode (ZERO, ZEROB); each cell's equal parallel fingers written as one device with mult and m (162 transistors in place of 798), with junction areas from each finger's width |
-| `codebias` | `cells/codebias.spice` | top level with estimated wire loads |
+| `codebias_core` | `cells/codebias_core.spice` | the core's wiring (reference, mirror, drive, ladder, level, OTA, park), shared with the nanoamp variant |
+| `codebias` | `cells/codebias.spice` | top level: the core, the sink and the cascode bias, with estimated wire loads |
 
 ## Results
 
@@ -264,6 +265,67 @@ catch.
 In `signoff/codebias.toml` the ladder and the sink have their layout keys, so every bench of the
 generator simulates both extracted (capacitance only), while the other blocks are still schematics.
 
+## Nanoamp variant
+
+`codebias_na` is the same generator for nanoamp bias currents: each output sinks code/127 of about
+150 nA, an LSB near 1.2 nA. Its pins are those of codebias. The strong-inversion core
+(`codebias_core`: reference, mirror, drive, ladder, level, OTA and park) still sets the code. One
+more M0 unit on NGATE, the branch, carries an eighth of M0's current, and sixteen identical
+nfet_01v8 units with a common gate VGN split it. A small loop drives VGN so that the units' common
+source SN sits at NODE, so the branch sees M0's drain voltage at every code, and every unit's drain
+sits under an nfet_01v8_lvt cascode at the same gate, so all sixteen drains share one level. Four
+cascodes drive OUT0 to OUT3 and twelve feed VDD. Equal devices at one gate, source and drain level
+split a current equally at any inversion level, so the split's ratio does not follow the code, as a
+plain R-2R's would in the kit's models.
+
+```
+ C0..C6 ─► codebias_core ──────── NODE (0.18 V), NGATE, ZERO, ZEROB, CTAIL
+           (as in codebias)         │
+      ┌─────────────────────────────┴──────────┐  SN  ┌──────────────────┐
+      │ _nasplit: M0 (drain NODE), Cc + Rz     ├─────►│ _navgn: 5T OTA,  │
+      │ branch: one M0 unit, drain SN          │      │ tail 8 x CTAIL;  │
+      │ 16 units 6/10 um at VGN, sources SN    │◄─────┤ holds SN at NODE │
+      │ 16 lvt cascodes 40/1 um at VGN:        │ VGN  └──────────────────┘
+      │ 4 to the pins (off at code 0), 12 to   │
+      │ VDD                                    │
+      └───────────────────┬────────────────────┘
+                          └── OUT0..OUT3 (0.5 to 1.35 V), code x I_branch / 2048
+```
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| C0..C6 | input | code, C6 is the MSB; static CMOS levels |
+| OUT0..OUT3 | output | sink currents, 0.5 to 1.35 V compliance; no current at code 0 |
+
+| cell | file | contents |
+|---|---|---|
+| `codebias_core` | `cells/codebias_core.spice` | the core's wiring, shared with codebias |
+| `codebias_nasplit` | `cells/codebias_nasplit.spice` | M0, Cc and Rz as in the sink, the branch (one 10/4 um unit), sixteen 6/10 um units, sixteen 40/1 um nfet_01v8_lvt cascodes, the output cascodes' gate switch for code 0 |
+| `codebias_navgn` | `cells/codebias_navgn.spice` | 5T OTA (pfet_01v8 pair of 10/4 um, well at VDD) on eight times CTAIL through a local mirror, driving VGN |
+| `codebias_na` | `cells/codebias_na.spice` | top level with estimated wire loads |
+
+The table below is written by `make results` (`tools/results.py --marker na`) from the
+report.json of `signoff run signoff/codebias_na.toml` in the same CI run as the table above;
+`doc/results_na.md` holds it with the commit and the command. The variant's configuration defines
+the same three corners, and its mismatch rows use 30 fixed-seed samples. Everything but the
+ladder, which is extracted, is simulated from its schematic.
+
+<!-- results na begin -->
+<!-- results na end -->
+
+The split-ratio row reads the units' own currents (`benches/split_na.sp`). The pins' currents
+against the branch's are printed beside it: at 125 C the junction leakage of SN and of each
+output's path adds about half again to the code-1 current, which the code-0, DNL and INL rows
+judge. The split's drain margin is counted from the EKV pinch-off of a copy of one unit at VGN
+(`tools/pinch_na.py`, the source level where U_T g_ms/I is 0.74). The runs at two crossing corners
+are in `doc/crossings.md`.
+
+![codebias_na output against code](doc/plot_na_output.png)
+
+The curve is OUT0 against code at tt, ss_cold and ff_hot, drawn by `tools/curve_na.py` from the
+sweep_na runs that `make plot_na` makes.
+
 ## Use
 
 You need the `signoff` tool, ngspice 45, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, Yosys,
@@ -348,6 +410,9 @@ total 33995 sample sweeps 29690
 | `tools/yield_run.py` | the model's linearity yield over draws from the ladder's mismatch samples (`make yield`) |
 | `tools/supply_ramp.py` | supply levels at which the outputs come up, from the supply_ramp bench |
 | `tools/results.py` | the results tables of `doc/results.md`, README.md and the datasheet from one run's report.json (`make results`) |
+| `tools/pinch_na.py` | the nanoamp split's drain margin past its units' pinch-off, in U_T, from the pinch_na bench |
+| `tools/vgn_margin.py` | the VGN loop's phase margin at each code, its worst and the DC return's sign, from the loop_na bench |
+| `tools/curve_na.py` | the nanoamp variant's output against code at the three corners (`make plot_na`) |
 | `tools/flow_report.py` | routing violations and worst slack from the flow's reports |
 | `tb/run.sh` | the logic bench in Icarus: every code against the switch function, and the reset test |
 | `flow/run.sh` | the switch drive through the stock OpenROAD flow on sky130hd |

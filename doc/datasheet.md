@@ -292,11 +292,34 @@ them. Both pass Magic and KLayout DRC and netgen LVS (`signoff run signoff/ladde
 
 ![Sink layout](sink_layout.png)
 
+## Nanoamp variant codebias_na
+
+codebias_na has the pins of codebias and sinks nanoamps: each output sinks code/127 of about
+150 nA at 1.8 V and 27 C, an LSB near 1.2 nA. The same core sets the code. A branch at an eighth
+of M0's current is split sixteen ways between identical nfet_01v8 units at one gate, whose common
+source a small loop holds at the ladder's output node, and four of the sixteen drive the pins
+through cascodes. The outputs hold from 0.5 to 1.35 V, so a pfet diode biased at a few nanoamps
+can take its current straight from a pin. At code 0 the output cascodes are off, and the pins
+carry only their own junctions' leakage.
+
+<!-- results na begin -->
+<!-- results na end -->
+
+Use the variant where its current is within a factor of a few of the bias you need. The split is
+exact by symmetry, so the linearity is that of the core, and the outputs' mismatch is that of the
+units (sigma about 0.8% for a pair at code 64). At 125 C the junctions of the split's common
+source and of each output's path leak into the outputs, about half of the code-1 current at fast
+process, so the lowest codes read high there. Full scale follows the core's current with
+temperature.
+
 ## What was not measured
 
 - Noise. No noise analysis of the outputs was run.
 - Supply rejection, and the outputs' response to a supply step.
 - The layout of every block except the ladder and the sink, and resistance in their extraction.
+  The nanoamp variant's split and its VGN loop are schematics.
+- The nanoamp variant's response to a code step; its rows judge start-up, the VGN loop's margin
+  and static figures.
 - Mismatch at ss_cold and ff_hot for the output match, which was run at tt only.
 - The spread of full scale under mismatch. Only process corners were run for it.
 - Corners other than the three above are in `doc/crossings.md`, run once, with the ladder and the
