@@ -80,3 +80,35 @@ slow crossings are from the second run; the rest from the first.
 - The INL without mismatch is 0.358 LSB at ff_hot_lv and 0.222 at ff_rc_high. Row `inl_nominal`
   is set at tt and ss_cold only, so these gate nothing.
 - The knee margin, a stretch row, is under 0.15 V at ff_hot_lv and ff_rc_high, as at ff_hot.
+
+## The nanoamp variant
+
+codebias_na's benches were run once, outside CI, at the two crossings that the variant's table
+names: fast process at 1.62 V and 125 C, and slow process at 1.98 V and -40 C. They are defined in
+`doc/crossings/crossings_na.toml`, which includes `signoff/codebias_na.toml`. Command, on commit
+7d4ca2b, with the ladder extracted and the other blocks from their schematics, no mismatch:
+
+    signoff sim doc/crossings/crossings_na.toml sweep_na split_na pinch_na compliance_na \
+        startup_na loop_na hold_na fullscale_na --corner ss_cold_hv,ff_hot_lv --samples 0 -j 8 \
+        --out build/crossings_na
+
+| figure | limit | ss_cold_hv | ff_hot_lv |
+|---|---|---|---|
+| bad codes | 0 | 0 | 0 |
+| DNL, no mismatch (LSB) | 0.5 | 0.152 | 0.259 |
+| INL, no mismatch (LSB) | 1.0 | 0.115 | 0.418 |
+| code-0 output (LSB) | 0.5 | 0.0009 | 0.263 |
+| full scale at the corner's temperature (nA) | | 114.6 | 217.9 |
+| full scale at 27 C (nA) | 100 to 250 | 138.5 | 174.0 |
+| split-share spread, codes 1 to 127 (%) | 0.2 | 0.031 | 0.021 |
+| pins' share against the branch, spread (%), printed | | 0.17 | 52.1 |
+| full-scale change, an output at 0.5 to 1.35 V (%) | 1 (set at ss_cold) | 0.134 | 0.103 |
+| split drains past the units' pinch-off (U_T) | 6 | 6.32 | 6.24 |
+| outputs at 90% after the ramp, code 64 / code 1 (us) | 50 | 19.2 / 29.6 | 10.1 / 20.3 |
+| outputs at 90% from VGN at VSS (us) | 50 | 7.8 | 5.3 |
+| worst phase margin of the VGN loop (deg) | 60 | 74.4 | 75.7 |
+| largest SN less NODE (mV) | 2 | 0.52 | 0.44 |
+
+Every row holds at both crossings. At ff_hot_lv the pins carry the junction leakage of SN and of
+their own paths, which at code 1 adds about half to the split's share (code-1 share of the branch
+0.1006 against 0.0625), and which sets the DNL, the INL and the code-0 output there, as at ff_hot.
