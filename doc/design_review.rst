@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed (findings 1 to 11), again after the first
 cut and the changed plan (findings 12 to 20, the numbers of the design review), by a second
 reading of the plan and the specification (rows 21 and 22), and by a later review of the model
-and the documents and of the plan beyond the specification (rows 23 to 27, 31 and 32). Each fault found is listed below with its
+and the documents and of the plan beyond the specification (rows 23 to 32, 28 to 30 on the
+nanoamp variant). Each fault found is listed below with its
 failing case, its severity, the fix, the bench or test that covers it and the state of that test. A
 state names the run that gave it. Every figure here is from the schematic, at tt unless a corner is
 named.
@@ -299,6 +300,37 @@ named.
      - Passes (``python3 -m pytest tests -q``); on the old loop the 63 to 64 glitch read 14.7 LSB
        and -0.080 pC with the areas against 15.9 LSB and -0.080 pC without them (``signoff sim
        signoff/codebias.toml step --corner tt --samples 0``).
+   * - 28
+     - Nanoamp variant: with every arm but the LSB's ending at VDD, a divider per output takes
+       127/128 of its branch from VDD, about 78 uA at full scale for four outputs.
+     - serious
+     - One branch at an eighth of M0's current (one M0 unit on NGATE) and one sixteen-way split for
+       all four outputs (``codebias_nasplit``); the VGN loop's tail is eight times CTAIL.
+     - Row ``supply_na`` (40 uA at tt, codes 0 and 127, outputs excluded).
+     - Passes: 33.5 uA at tt (``signoff run signoff/codebias_na.toml`` on commit 7d4ca2b).
+   * - 29
+     - Nanoamp variant: with the LSB arm on the output pin, the output's share moved 1.4 to 3.0% as
+       the pin went from 0.9 to 1.35 V (nfet_01v8's output conductance).
+     - serious
+     - Every split drain, the dumps' too, under an nfet_01v8_lvt cascode at the units' gate, so the
+       sixteen drains share one level; the cascodes' drains sit bare on the pins, with no switch.
+     - Rows ``compliance_na`` (1% at ss_cold, each output stepped 0.5 to 1.35 V at code 127) and
+       ``pinch_na`` (6 U_T past the units' pinch-off at codes 1 and 127, every corner).
+     - Passes: 0.135% at ss_cold; 6.12 U_T at ff_hot, 6.45 at tt and ss_cold (the same run), and
+       6.24 and 6.32 U_T at the crossings (``doc/crossings.md``).
+   * - 30
+     - Nanoamp variant: a fixed nfet R-2R fed 156 nA to 20 uA gave +0.5 to +2.8 LSB of INL, because
+       its ratio follows the inversion level in the kit's models.
+     - serious
+     - A split between sixteen identical units at one gate, source and drain level, exact by
+       symmetry at any inversion level; the core's strong-inversion ladder still sets the code.
+     - Row ``split_ratio_na`` (``benches/split_na.sp``: an output unit's share of the sixteen units'
+       current at codes 1, 16, 64 and 127, 0.2%, at tt, ss_cold and ff_hot); rows ``inl_na`` and
+       ``function_na``.
+     - Passes: 0.022 to 0.030% at the three corners; the worst INL of 30 samples is 0.55 LSB, at
+       ff_hot (``signoff sim signoff/codebias_na.toml sweep_na --corner ss_cold,ff_hot --samples
+       30``, and the run above for tt). The pins' own share against the branch is printed beside it (row ``pin_share_na``):
+       0.14% at tt, 51% at ff_hot, where junction leakage adds to the code-1 current.
    * - 31
      - A boost or clamp that ignores code 0 stays boosted for as long as the code is 0, or lets the
        outputs carry current there: NODE sits near VSS at code 0 while VREF stays at 0.18 V.
