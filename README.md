@@ -324,7 +324,7 @@ are in `doc/crossings.md`.
 ![codebias_na output against code](doc/plot_na_output.png)
 
 The curve is OUT0 against code at tt, ss_cold and ff_hot, drawn by `tools/curve_na.py` from the
-sweep_na runs that `make plot_na` makes.
+sweep_na runs that `make plot_na` makes (run on commit e9aef8d).
 
 ## Use
 
