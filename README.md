@@ -343,7 +343,7 @@ ladder and the sink first (`make layout`), because every bench simulates them ex
 CORNER=ff_hot` sweeps another corner. Like `signoff sim`, `make sweep` exits non-zero when a row that
 the sweep prints is missed at that corner. Rows set at fewer corners (`inl_nominal`, `output_ratio`)
 are judged at every corner that you give, so at ff_hot they read as missed.
-A sweep takes about 1.5 minutes at tt on an idle core and several at ss_cold (see the bench
+A sweep takes about 20 s at tt on an idle core and about 30 s at ss_cold (see the bench
 times below).
 
 `make` builds the layout, the model (`build/model/codebias.osdi`) and the switch drive through
