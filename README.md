@@ -413,6 +413,7 @@ total 33995 sample sweeps 29690
 | `tools/pinch_na.py` | the nanoamp split's drain margin past its units' pinch-off, in U_T, from the pinch_na bench |
 | `tools/vgn_margin.py` | the VGN loop's phase margin at each code, its worst and the DC return's sign, from the loop_na bench |
 | `tools/curve_na.py` | the nanoamp variant's output against code at the three corners (`make plot_na`) |
+| `tools/bench_times.py` | each bench's wall time at each corner in a signoff run folder, for the bench-time tables below |
 | `tools/flow_report.py` | routing violations and worst slack from the flow's reports |
 | `tb/run.sh` | the logic bench in Icarus: every code against the switch function, and the reset test |
 | `flow/run.sh` | the switch drive through the stock OpenROAD flow on sky130hd |
