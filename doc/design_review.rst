@@ -26,10 +26,14 @@ named.
      - NODE drives INP, the input on the load's diode side.
      - ``benches/polarity.sp`` (NODE released from 0 V and 0.6 V at codes 1, 64, 127);
        ``benches/loop.sp`` prints ``dc_return_sign``; the planted fault ``ota_inputs_exchanged``
-       (the OTA's inputs swapped, a patch on a copy) must fail row ``polarity``.
+       (the OTA's inputs swapped, a patch on a copy) must fail row ``function_tt`` (it failed row
+       ``polarity`` until the polarity bench's transients took 12 minutes a corner with the fault
+       on the fast-output loop).
      - Passes: NODE within 0.25 to 0.76 mV of VREF in all 18 runs at tt, ss_cold and ff_hot, sign +1
        at every corner (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). With the fault applied, NODE misses VREF by 208 to 1201 mV and the row
-       fails (``signoff run signoff/codebias.toml``, fault section).
+       fails (``signoff run signoff/codebias.toml``, fault section); on the fast-output loop the
+       code sweep at tt reads 83 bad codes with NODE near VSS (``signoff sim
+       signoff/codebias.toml sweep --corner tt --samples 0`` on a copy with the patch applied).
    * - 2
      - A 5 uA tail against 4.6 uS of gm0 at code 1 gives about -75 degrees of phase margin.
      - serious

@@ -483,3 +483,10 @@ units' 0.8 nA then had to pull the drains down. A faster VGN OTA (16 times CTAIL
 outputs now reach 90% within 32 us there. The start-up bench first read 3.5 us at code 1, from a
 few nA that the outputs pass while the pins and NODE come up with the supply; it now takes the
 last rising crossing.
+
+## Planted OTA fault slowed CI
+With the OTA's inputs exchanged (the planted fault `ota_inputs_exchanged`), the polarity bench's
+1.5 ms transients ran for more than 12 minutes a corner on the fast-output loop, where they had
+taken about 30 s, so the fault's reruns alone took longer than the whole of the other rows. The
+fault now names row `function_tt`: the code sweep at tt reads 83 bad codes with NODE near VSS in
+about 20 s. The polarity row still runs on the design in every CI run.
