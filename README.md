@@ -102,13 +102,13 @@ CORNER=CORNER` reruns one bench at one corner.
 | codebias | `function` | at most 0 |  | 0 | 0 | 0 | schematic | met |
 | codebias | `fullscale` | 12 to 34 | uA | 19.63 | 16.98 | 23.32 | schematic | met |
 | codebias | `fullscale_drift` | reported | % | 41.97 | 43.9 | 40.18 | schematic | stretch, printed |
-| codebias | `dnl` | at most 0.5 | LSB | 0.2332 | 0.2129 | 0.2902 | schematic | met |
-| codebias | `inl` | at most 1 | LSB | 0.2707 | 0.284 | 0.3659 | schematic | met |
-| codebias | `inl_stretch` | at most 0.5, stretch | LSB | 0.2707 | 0.284 | 0.3659 | schematic | stretch, printed |
-| codebias | `output_match` | at most 1 | % | 0.5013 |  |  | schematic | met |
+| codebias | `dnl` | at most 0.5 | LSB | 0.2431 | 0.2297 | 0.2957 | schematic | met |
+| codebias | `inl` | at most 1 | LSB | 0.3119 | 0.3415 | 0.3672 | schematic | met |
+| codebias | `inl_stretch` | at most 0.5, stretch | LSB | 0.3119 | 0.3415 | 0.3672 | schematic | stretch, printed |
+| codebias | `output_match` | at most 1 | % | 0.5268 |  |  | schematic | met |
 | codebias | `compliance` | at most 1 | % |  | 0.02321 |  | schematic | met |
-| codebias | `startup` | at most 20 | us | 8.103 | 9.387 | 6.872 | schematic | met |
-| codebias | `no_zero_state` | at most 20 | us | 0.3081 | 0.4192 | 0.2718 | schematic | met |
+| codebias | `startup` | at most 20 | us | 8.103 | 9.386 | 6.872 | schematic | met |
+| codebias | `no_zero_state` | at most 20 | us | 0.308 | 0.4192 | 0.2716 | schematic | met |
 | codebias | `supply_current` | at most 120 | uA | 33.65 |  |  | schematic | met |
 | codebias | `loop_stability` | at least 60 | deg | 67.53 | 71.14 | 63.48 | schematic | met |
 | codebias | `model_agreement` | at most 0.5 | LSB | 0.01635 | 0.004304 |  | model | met |
@@ -117,21 +117,21 @@ CORNER=CORNER` reruns one bench at one corner.
 | codebias | `logic_routed` | at most 0 |  | 0 |  |  | its command, as printed | met |
 | codebias | `logic_slack` | at least 0 | ns | 0.2769 |  |  | its command, as printed | met |
 | codebias | `top_headroom` | at most 1.3 | V |  | 1.092 |  | schematic | met |
-| codebias | `top_saturation_hot` | at least 0.05 | V |  | 0.3827 | 0.4169 | schematic | met |
+| codebias | `top_saturation_hot` | at least 0.05 | V |  | 0.3826 | 0.4168 | schematic | met |
 | codebias | `pinch_margin` | at least 0.15 | V |  |  | 0.2285 | schematic | met |
 | codebias | `pinch_margin_low_supply` | at least 0.15 | V |  |  | 0.1792 | schematic | met |
 | codebias | `pinch_knee` | at least 0.15, stretch | V | 0.195 | 0.155 | 0.1218 | schematic | stretch, printed |
 | codebias | `node_shift` | reported | LSB | -0.02794 | -0.03704 | -0.02773 | schematic | stretch, printed |
 | codebias | `node_window` | 0.15 to 0.3 | V | 0.1785 | 0.181 | 0.1787 | schematic | met |
 | codebias | `code0_leakage` | at most 0.5 | LSB | 5.526e-06 | 7.78e-06 | 0.0002013 | schematic | met |
-| codebias | `mirror_drains` | at least 0 | mV | 2.59 | 3.408 | 1.972 | schematic | met |
+| codebias | `mirror_drains` | at least 0 | mV | 2.59 | 3.408 | 1.971 | schematic | met |
 | codebias | `mirror_drains_hv` | at least 0 | mV | 1.62 | 1.461 |  | schematic | met |
 | codebias | `output_ratio` | at most 0.3 | % | 0.07001 | 0.03016 |  | schematic | met |
-| codebias | `output_match_01` | at most 1 | % | 0.5454 |  |  | schematic | met |
-| codebias | `output_match_02` | at most 1 | % | 0.5613 |  |  | schematic | met |
-| codebias | `output_match_12` | at most 1 | % | 0.4605 |  |  | schematic | met |
-| codebias | `output_match_13` | at most 1 | % | 0.514 |  |  | schematic | met |
-| codebias | `output_match_23` | at most 1 | % | 0.3482 |  |  | schematic | met |
+| codebias | `output_match_01` | at most 1 | % | 0.4743 |  |  | schematic | met |
+| codebias | `output_match_02` | at most 1 | % | 0.5347 |  |  | schematic | met |
+| codebias | `output_match_12` | at most 1 | % | 0.5027 |  |  | schematic | met |
+| codebias | `output_match_13` | at most 1 | % | 0.4188 |  |  | schematic | met |
+| codebias | `output_match_23` | at most 1 | % | 0.5404 |  |  | schematic | met |
 | codebias | `polarity` | at most 5 | mV | 0.6016 | 0.5661 | 0.7594 | schematic | met |
 | codebias | `loop_code1` | at least 60 | deg | 67.53 | 71.14 | 63.48 | schematic | met |
 | codebias | `loop_code2` | at least 60 | deg | 82.31 | 84.22 | 79.93 | schematic | met |
@@ -142,19 +142,19 @@ CORNER=CORNER` reruns one bench at one corner.
 | codebias | `casc_loop` | at least 60 | deg | 82.03 | 81.61 | 81.59 | schematic | met |
 | codebias | `casc_loop_sign` | at least 1 |  | 1 | 1 | 1 | schematic | met |
 | codebias | `ota_gain` | at least 40 | dB | 45.57 | 44.31 | 45.25 | schematic | met |
-| codebias | `model_settling` | at most 1 | us | 0.07027 | 0.05651 |  | model | met |
+| codebias | `model_settling` | at most 1 | us | 0.07031 | 0.0571 |  | model | met |
 | codebias | `copy_split` | at most 0.05 | % | 0.0007292 | 0.0009276 | 0.004521 | schematic | met |
 | codebias | `inl_nominal` | at most 0.15 | LSB | 0.1372 | 0.1118 |  | schematic | met |
 | codebias | `inl_nominal_hv` | at most 0.15 | LSB | 0.1401 | 0.117 |  | schematic | met |
-| codebias | `msb_step_sigma` | at most 0.15, stretch | LSB | 0.05163 | 0.07811 | 0.03351 | schematic | stretch, printed |
+| codebias | `msb_step_sigma` | at most 0.15, stretch | LSB | 0.05057 | 0.07822 | 0.03226 | schematic | stretch, printed |
 | codebias | `unit_superposition` | reported | % | 0.7829 | 1.005 | 1.994 | its command, as printed | stretch, printed |
 | codebias | `unit_overdrive` | reported | V | 0.3923 | 0.3271 | 0.4807 | its command, as printed | stretch, printed |
 | codebias | `gate_net_load` | reported | pF | 2.212 | 2.479 | 1.972 | its command, as printed | stretch, printed |
-| codebias | `step_settle_code0` | at most 10 | us | 6.39 | 8.207 | 5.801 | schematic | met |
-| codebias | `step_settle_63_64` | at most 2 | us | 0.943 | 0.9683 | 1.011 | schematic | met |
-| codebias | `step_overshoot` | at most 10 | % | 2.963 | 3.51 | 4.842 | schematic | met |
-| codebias | `outputs_startup` | at most 20 | us | 12.6 | 14.81 | 10.35 | schematic | met |
-| codebias | `glitch_charge` | reported | pC | -0.05879 | -0.04506 | -0.0833 | schematic | stretch, printed |
+| codebias | `step_settle_code0` | at most 10 | us | 6.754 | 8.455 | 5.716 | schematic | met |
+| codebias | `step_settle_63_64` | at most 2 | us | 0.785 | 0.7829 | 0.889 | schematic | met |
+| codebias | `step_overshoot` | at most 10 | % | 2.71 | 2.673 | 4.428 | schematic | met |
+| codebias | `outputs_startup` | at most 20 | us | 13.14 | 14.89 | 10.41 | schematic | met |
+| codebias | `glitch_charge` | reported | pC | -0.04722 | -0.03445 | -0.07326 | schematic | stretch, printed |
 | ladder | `ladder_dnl` | at most 0.35 | LSB | 0.218 | 0.2091 | 0.2753 | extracted layout | met |
 | sink | `sink_match` | at most 1 | % | 0.5223 |  |  | extracted layout | met |
 <!-- results end -->
@@ -164,11 +164,9 @@ each output pair at code 64 over 30 samples at tt. The knee margin is a stretch 
 crossing corners are in `doc/crossings.md`, the curves in `doc/plots.md` (`make plots`), and the
 datasheet is `doc/datasheet.md`.
 
-In the CI run that `doc/results.md` names, every row of `signoff/ladder.toml`,
-`signoff/sink.toml` and `signoff/codebias.toml` is met, and each run ends SIGNOFF PASS. The row
-`mirror_drains_hv` (the mirror drains at 1.98 V), out of reach with the earlier replica, is met
-since the three replica designs were judged again on the fast-output generator
-(`doc/attempts/mirror-drains-hv-9.md`), and `signoff/pending` is empty.
+In the CI run that `doc/results.md` names (commit 9314ac0), every row of `signoff/ladder.toml`,
+`signoff/sink.toml`, `signoff/codebias.toml` and `signoff/codebias_na.toml` is met, each run ends
+SIGNOFF PASS, and `signoff/pending` is empty.
 
 ## Model and logic
 
@@ -312,6 +310,30 @@ the same three corners, and its mismatch rows use 30 fixed-seed samples. Everyth
 ladder, which is extracted, is simulated from its schematic.
 
 <!-- results na begin -->
+| block | row | limit | unit | tt | ss_cold | ff_hot | from | status |
+|---|---|---|---|---|---|---|---|---|
+| codebias_na | `function_na` | at most 0 |  | 0 | 0 | 0 | schematic | met |
+| codebias_na | `dnl_na` | at most 0.5 | LSB | 0.2406 | 0.2297 | 0.2871 | schematic | met |
+| codebias_na | `inl_na` | at most 1 | LSB | 0.3599 | 0.3852 | 0.5528 | schematic | met |
+| codebias_na | `code0_na` | at most 0.5 | LSB | 0.0007547 | 0.0009976 | 0.2534 | schematic | met |
+| codebias_na | `split_ratio_na` | at most 0.2 | % | 0.02488 | 0.02211 | 0.02954 | schematic | met |
+| codebias_na | `pin_share_na` | reported | % | 0.1372 | 0.185 | 50.67 | schematic | stretch, printed |
+| codebias_na | `match_na` | at most 2 | % | 1.379 |  |  | schematic | met |
+| codebias_na | `match_na_01` | at most 2 | % | 1.458 |  |  | schematic | met |
+| codebias_na | `match_na_02` | at most 2 | % | 1.594 |  |  | schematic | met |
+| codebias_na | `match_na_12` | at most 2 | % | 1.498 |  |  | schematic | met |
+| codebias_na | `match_na_13` | at most 2 | % | 1.698 |  |  | schematic | met |
+| codebias_na | `match_na_23` | at most 2 | % | 1.625 |  |  | schematic | met |
+| codebias_na | `fullscale_na` | 100 to 250 | nA | 153.1 | 132.4 | 181.8 | schematic | met |
+| codebias_na | `fullscale_drift_na` | reported | % | 42.43 | 44.47 | 40.51 | schematic | stretch, printed |
+| codebias_na | `supply_na` | at most 40 | uA | 33.52 |  |  | schematic | met |
+| codebias_na | `loop_na` | at least 60 | deg | 75.5 | 74.77 | 75.65 | schematic | met |
+| codebias_na | `loop_na_sign` | at least 1 |  | 1 | 1 | 1 | schematic | met |
+| codebias_na | `vgn_hold_na` | at most 2 | mV | 0.4706 | 0.5336 | 0.421 | schematic | met |
+| codebias_na | `startup_na` | at most 50 | us | 28.26 | 31.89 | 18.93 | schematic | met |
+| codebias_na | `startup_na_vgn_zero` | at most 50 | us | 6.551 | 8.332 | 5.103 | schematic | met |
+| codebias_na | `compliance_na` | at most 1 | % |  | 0.1348 |  | schematic | met |
+| codebias_na | `pinch_na` | at least 6 | U_T | 6.435 | 6.445 | 6.122 | schematic | met |
 <!-- results na end -->
 
 The split-ratio row reads the units' own currents (`benches/split_na.sp`). The pins' currents
@@ -358,7 +380,7 @@ written again from the same runs with `python3 tools/plots.py --runs`), `make yi
 |---|---|---|
 | `make cards` | the model bench at tt, ss_cold and ff_hot, about 1.5 minutes | `model/codebias_*.mod` |
 | `make yield` | the ladder's 30 mismatch samples at each corner, then the model over 10,000 draws a corner, three times, about 3.5 minutes with `JOBS=3` (the cores) | `doc/yield.md` |
-| `make results COMMIT=HASH` | the results tables from the run's report.json files (`REPORT`, by default the two that `make test` leaves in `build/signoff`), checked against the commit's files | `doc/results.md`, the tables in README.md and `doc/datasheet.md` |
+| `make results COMMIT=HASH` | the results tables from the run's report.json files (`REPORT`, by default those of codebias, the ladder and the sink that `make test` leaves in `build/signoff`, and `REPORT_NA`, codebias_na's), checked against the commit's files | `doc/results.md`, `doc/results_na.md`, the tables in README.md and `doc/datasheet.md` |
 | `make plots` | the sweep, fullscale, compliance and startup benches at the three corners, about 8 minutes beside `make yield`; installs matplotlib | `doc/plot_*.png`, `doc/plots.md` |
 | `make picture` | the ladder's and the sink's layout pictures | `doc/ladder_layout.png`, `doc/sink_layout.png` |
 
@@ -366,34 +388,63 @@ The datasheet is `doc/datasheet.md`.
 
 ## Bench times
 
-The times below are each run's wall time in the CI run of `signoff run signoff/codebias.toml` on
-commit 089a025 (from the times at which its deck and its log were written), with eight runs at a
-time on 8 cores. The codebias rows took 4,467 s (74 min) of wall time, about 34,000 s of run time,
-of which the 90 mismatch sweeps took 29,700 s. A sweep of the fast-output generator needs gmin
-stepping at many more of its points than before (doc/design-notes.md, "Sweeps slower with the fast
-loop"), so the whole `.ci/run` now takes about 1.5 hours on 8 cores, over the 30-minute aim and
-within CI's 2 hours; on the earlier loop (commit a82e544) it took 14 min 40 s.
+The CI run of commit 9314ac0 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 18 min:
+pytest, the layout, the model and the flow, then `signoff run` on each configuration. The tables
+give each run's wall time there, from the times at which its deck (or command) and its log were
+written (`python3 tools/bench_times.py build/signoff/NAME`), with up to eight runs at a time. The
+codebias rows took 483 s of wall time and its four planted faults 164 s, codebias_na's rows 234 s,
+the ladder's 110 s and the sink's 5 s.
 
-| bench | tt (s) | ss_cold (s) | ff_hot (s) | runs in CI |
+The code sweeps step the code in a transient (`benches/code_steps.inc`), because in signoff's
+HSPICE-compatible mode a .dc sweep solves every point from the initial guesses: a generator sweep
+took 180 to 690 s that way, and the CI run 1.5 hours (doc/design-notes.md, "Sweeps slower with the
+fast loop").
+
+codebias:
+
+| bench | tt (s) | ss_cold (s) | ff_hot (s) | runs |
 |---|---|---|---|---|
-| sweep, no mismatch | 263 | 685 | 240 | 3 |
-| sweep at 1.98 V (rows inl_nominal_hv, mirror_drains_hv) | 165 | 416 |  | 2 |
-| sweep, one mismatch sample (mean) | 274 | 535 | 181 | 90 |
-| model (weights, generator, transistor sweep and step, then the model) | 190 | 464 |  | 2 |
-| pinch | 65 | 69 | 47 to 60 | 4 |
-| startup | 73 | 68 | 70 | 3 |
-| compliance |  | 99 |  | 1 |
-| flow | 51 |  |  | 1 |
-| step | 87 | 88 | 85 | 3 |
-| polarity | 32 | 34 | 30 | 3 |
-| fullscale | 70 to 77 | 50 to 105 | 39 to 66 | 8 |
-| loop | 12 | 17 | 12 | 3 |
-| weights | 9 | 8 | 9 | 3 |
-| supply | 14 |  |  | 1 |
-| ota | 80 | 86 | 78 | 3 |
-| match, one sample (mean) | 2 |  |  | 30 |
-total 33995 sample sweeps 29690
-| superposition, gate_load, logic | under 1 | under 1 | under 1 | 7 |
+| compliance |  | 67 |  | 1 |
+| flow | 66 |  |  | 1 |
+| fullscale | 37 to 39 | 39 to 46 | 40 to 45 | 8 |
+| gate_load | 1 | 0 | 0 | 3 |
+| logic | 0 |  |  | 1 |
+| loop | 18 | 26 | 15 | 3 |
+| match, one mismatch sample | 2 (mean) |  |  | 30 |
+| model | 38 | 39 |  | 2 |
+| ota | 77 | 83 | 77 | 3 |
+| pinch | 66 | 74 | 55 to 59 | 4 |
+| polarity | 27 | 28 | 25 | 3 |
+| startup | 65 | 67 | 67 | 3 |
+| step | 74 | 76 | 73 | 3 |
+| superposition | 0 | 0 | 0 | 3 |
+| supply | 13 |  |  | 1 |
+| sweep | 20 to 23 | 19 to 21 | 22 | 5 |
+| sweep, one mismatch sample | 21 (mean) | 19 (mean) | 22 (mean) | 90 |
+| weights | 8 | 8 | 9 | 3 |
+
+codebias_na:
+
+| bench | tt (s) | ss_cold (s) | ff_hot (s) | runs |
+|---|---|---|---|---|
+| compliance_na |  | 6 |  | 1 |
+| fullscale_na | 15 to 16 | 19 to 21 | 12 to 13 | 6 |
+| hold_na | 2 | 2 | 2 | 3 |
+| loop_na | 9 | 11 | 8 | 3 |
+| match_na, one mismatch sample | 1 (mean) |  |  | 30 |
+| pinch_na | 4 | 4 | 4 | 3 |
+| split_na | 2 | 3 | 2 | 3 |
+| startup_na | 30 | 33 | 30 | 3 |
+| supply_na | 7 |  |  | 1 |
+| sweep_na | 19 | 16 | 16 | 3 |
+| sweep_na, one mismatch sample | 16 (mean) | 14 (mean) | 15 (mean) | 90 |
+
+ladder and sink:
+
+| bench | tt (s) | ss_cold (s) | ff_hot (s) | runs |
+|---|---|---|---|---|
+| ladder, one mismatch sample | 8 (mean) | 8 (mean) | 10 (mean) | 90 |
+| sink_match, one mismatch sample | 1 (mean) |  |  | 30 |
 
 ## Scripts
 
@@ -425,6 +476,8 @@ total 33995 sample sweeps 29690
 |---|---|
 | `doc/datasheet.md` | the user's datasheet: pins, operating conditions, electrical table, curves, model and drive |
 | `doc/results.md` | every row's worst figure at each corner in one sign-off run, made by `make results` |
+| `doc/results_na.md` | the same for the nanoamp variant, from the same run |
+| `doc/crossings.md` | the benches at corners beyond the three, run once |
 | `doc/yield.md` | the model's linearity yield, made by `make yield` |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the tests that cover them |
 | `doc/design-notes.md` | failures met during design, with cause and fix |

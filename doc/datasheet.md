@@ -73,13 +73,13 @@ gave the figure.
 | codebias | `function` | at most 0 |  | 0 | 0 | 0 | schematic | met |
 | codebias | `fullscale` | 12 to 34 | uA | 19.63 | 16.98 | 23.32 | schematic | met |
 | codebias | `fullscale_drift` | reported | % | 41.97 | 43.9 | 40.18 | schematic | stretch, printed |
-| codebias | `dnl` | at most 0.5 | LSB | 0.2332 | 0.2129 | 0.2902 | schematic | met |
-| codebias | `inl` | at most 1 | LSB | 0.2707 | 0.284 | 0.3659 | schematic | met |
-| codebias | `inl_stretch` | at most 0.5, stretch | LSB | 0.2707 | 0.284 | 0.3659 | schematic | stretch, printed |
-| codebias | `output_match` | at most 1 | % | 0.5013 |  |  | schematic | met |
+| codebias | `dnl` | at most 0.5 | LSB | 0.2431 | 0.2297 | 0.2957 | schematic | met |
+| codebias | `inl` | at most 1 | LSB | 0.3119 | 0.3415 | 0.3672 | schematic | met |
+| codebias | `inl_stretch` | at most 0.5, stretch | LSB | 0.3119 | 0.3415 | 0.3672 | schematic | stretch, printed |
+| codebias | `output_match` | at most 1 | % | 0.5268 |  |  | schematic | met |
 | codebias | `compliance` | at most 1 | % |  | 0.02321 |  | schematic | met |
-| codebias | `startup` | at most 20 | us | 8.103 | 9.387 | 6.872 | schematic | met |
-| codebias | `no_zero_state` | at most 20 | us | 0.3081 | 0.4192 | 0.2718 | schematic | met |
+| codebias | `startup` | at most 20 | us | 8.103 | 9.386 | 6.872 | schematic | met |
+| codebias | `no_zero_state` | at most 20 | us | 0.308 | 0.4192 | 0.2716 | schematic | met |
 | codebias | `supply_current` | at most 120 | uA | 33.65 |  |  | schematic | met |
 | codebias | `loop_stability` | at least 60 | deg | 67.53 | 71.14 | 63.48 | schematic | met |
 | codebias | `model_agreement` | at most 0.5 | LSB | 0.01635 | 0.004304 |  | model | met |
@@ -88,21 +88,21 @@ gave the figure.
 | codebias | `logic_routed` | at most 0 |  | 0 |  |  | its command, as printed | met |
 | codebias | `logic_slack` | at least 0 | ns | 0.2769 |  |  | its command, as printed | met |
 | codebias | `top_headroom` | at most 1.3 | V |  | 1.092 |  | schematic | met |
-| codebias | `top_saturation_hot` | at least 0.05 | V |  | 0.3827 | 0.4169 | schematic | met |
+| codebias | `top_saturation_hot` | at least 0.05 | V |  | 0.3826 | 0.4168 | schematic | met |
 | codebias | `pinch_margin` | at least 0.15 | V |  |  | 0.2285 | schematic | met |
 | codebias | `pinch_margin_low_supply` | at least 0.15 | V |  |  | 0.1792 | schematic | met |
 | codebias | `pinch_knee` | at least 0.15, stretch | V | 0.195 | 0.155 | 0.1218 | schematic | stretch, printed |
 | codebias | `node_shift` | reported | LSB | -0.02794 | -0.03704 | -0.02773 | schematic | stretch, printed |
 | codebias | `node_window` | 0.15 to 0.3 | V | 0.1785 | 0.181 | 0.1787 | schematic | met |
 | codebias | `code0_leakage` | at most 0.5 | LSB | 5.526e-06 | 7.78e-06 | 0.0002013 | schematic | met |
-| codebias | `mirror_drains` | at least 0 | mV | 2.59 | 3.408 | 1.972 | schematic | met |
+| codebias | `mirror_drains` | at least 0 | mV | 2.59 | 3.408 | 1.971 | schematic | met |
 | codebias | `mirror_drains_hv` | at least 0 | mV | 1.62 | 1.461 |  | schematic | met |
 | codebias | `output_ratio` | at most 0.3 | % | 0.07001 | 0.03016 |  | schematic | met |
-| codebias | `output_match_01` | at most 1 | % | 0.5454 |  |  | schematic | met |
-| codebias | `output_match_02` | at most 1 | % | 0.5613 |  |  | schematic | met |
-| codebias | `output_match_12` | at most 1 | % | 0.4605 |  |  | schematic | met |
-| codebias | `output_match_13` | at most 1 | % | 0.514 |  |  | schematic | met |
-| codebias | `output_match_23` | at most 1 | % | 0.3482 |  |  | schematic | met |
+| codebias | `output_match_01` | at most 1 | % | 0.4743 |  |  | schematic | met |
+| codebias | `output_match_02` | at most 1 | % | 0.5347 |  |  | schematic | met |
+| codebias | `output_match_12` | at most 1 | % | 0.5027 |  |  | schematic | met |
+| codebias | `output_match_13` | at most 1 | % | 0.4188 |  |  | schematic | met |
+| codebias | `output_match_23` | at most 1 | % | 0.5404 |  |  | schematic | met |
 | codebias | `polarity` | at most 5 | mV | 0.6016 | 0.5661 | 0.7594 | schematic | met |
 | codebias | `loop_code1` | at least 60 | deg | 67.53 | 71.14 | 63.48 | schematic | met |
 | codebias | `loop_code2` | at least 60 | deg | 82.31 | 84.22 | 79.93 | schematic | met |
@@ -113,19 +113,19 @@ gave the figure.
 | codebias | `casc_loop` | at least 60 | deg | 82.03 | 81.61 | 81.59 | schematic | met |
 | codebias | `casc_loop_sign` | at least 1 |  | 1 | 1 | 1 | schematic | met |
 | codebias | `ota_gain` | at least 40 | dB | 45.57 | 44.31 | 45.25 | schematic | met |
-| codebias | `model_settling` | at most 1 | us | 0.07027 | 0.05651 |  | model | met |
+| codebias | `model_settling` | at most 1 | us | 0.07031 | 0.0571 |  | model | met |
 | codebias | `copy_split` | at most 0.05 | % | 0.0007292 | 0.0009276 | 0.004521 | schematic | met |
 | codebias | `inl_nominal` | at most 0.15 | LSB | 0.1372 | 0.1118 |  | schematic | met |
 | codebias | `inl_nominal_hv` | at most 0.15 | LSB | 0.1401 | 0.117 |  | schematic | met |
-| codebias | `msb_step_sigma` | at most 0.15, stretch | LSB | 0.05163 | 0.07811 | 0.03351 | schematic | stretch, printed |
+| codebias | `msb_step_sigma` | at most 0.15, stretch | LSB | 0.05057 | 0.07822 | 0.03226 | schematic | stretch, printed |
 | codebias | `unit_superposition` | reported | % | 0.7829 | 1.005 | 1.994 | its command, as printed | stretch, printed |
 | codebias | `unit_overdrive` | reported | V | 0.3923 | 0.3271 | 0.4807 | its command, as printed | stretch, printed |
 | codebias | `gate_net_load` | reported | pF | 2.212 | 2.479 | 1.972 | its command, as printed | stretch, printed |
-| codebias | `step_settle_code0` | at most 10 | us | 6.39 | 8.207 | 5.801 | schematic | met |
-| codebias | `step_settle_63_64` | at most 2 | us | 0.943 | 0.9683 | 1.011 | schematic | met |
-| codebias | `step_overshoot` | at most 10 | % | 2.963 | 3.51 | 4.842 | schematic | met |
-| codebias | `outputs_startup` | at most 20 | us | 12.6 | 14.81 | 10.35 | schematic | met |
-| codebias | `glitch_charge` | reported | pC | -0.05879 | -0.04506 | -0.0833 | schematic | stretch, printed |
+| codebias | `step_settle_code0` | at most 10 | us | 6.754 | 8.455 | 5.716 | schematic | met |
+| codebias | `step_settle_63_64` | at most 2 | us | 0.785 | 0.7829 | 0.889 | schematic | met |
+| codebias | `step_overshoot` | at most 10 | % | 2.71 | 2.673 | 4.428 | schematic | met |
+| codebias | `outputs_startup` | at most 20 | us | 13.14 | 14.89 | 10.41 | schematic | met |
+| codebias | `glitch_charge` | reported | pC | -0.04722 | -0.03445 | -0.07326 | schematic | stretch, printed |
 | ladder | `ladder_dnl` | at most 0.35 | LSB | 0.218 | 0.2091 | 0.2753 | extracted layout | met |
 | sink | `sink_match` | at most 1 | % | 0.5223 |  |  | extracted layout | met |
 <!-- results end -->
@@ -303,6 +303,30 @@ can take its current straight from a pin. At code 0 the output cascodes are off,
 carry only their own junctions' leakage.
 
 <!-- results na begin -->
+| block | row | limit | unit | tt | ss_cold | ff_hot | from | status |
+|---|---|---|---|---|---|---|---|---|
+| codebias_na | `function_na` | at most 0 |  | 0 | 0 | 0 | schematic | met |
+| codebias_na | `dnl_na` | at most 0.5 | LSB | 0.2406 | 0.2297 | 0.2871 | schematic | met |
+| codebias_na | `inl_na` | at most 1 | LSB | 0.3599 | 0.3852 | 0.5528 | schematic | met |
+| codebias_na | `code0_na` | at most 0.5 | LSB | 0.0007547 | 0.0009976 | 0.2534 | schematic | met |
+| codebias_na | `split_ratio_na` | at most 0.2 | % | 0.02488 | 0.02211 | 0.02954 | schematic | met |
+| codebias_na | `pin_share_na` | reported | % | 0.1372 | 0.185 | 50.67 | schematic | stretch, printed |
+| codebias_na | `match_na` | at most 2 | % | 1.379 |  |  | schematic | met |
+| codebias_na | `match_na_01` | at most 2 | % | 1.458 |  |  | schematic | met |
+| codebias_na | `match_na_02` | at most 2 | % | 1.594 |  |  | schematic | met |
+| codebias_na | `match_na_12` | at most 2 | % | 1.498 |  |  | schematic | met |
+| codebias_na | `match_na_13` | at most 2 | % | 1.698 |  |  | schematic | met |
+| codebias_na | `match_na_23` | at most 2 | % | 1.625 |  |  | schematic | met |
+| codebias_na | `fullscale_na` | 100 to 250 | nA | 153.1 | 132.4 | 181.8 | schematic | met |
+| codebias_na | `fullscale_drift_na` | reported | % | 42.43 | 44.47 | 40.51 | schematic | stretch, printed |
+| codebias_na | `supply_na` | at most 40 | uA | 33.52 |  |  | schematic | met |
+| codebias_na | `loop_na` | at least 60 | deg | 75.5 | 74.77 | 75.65 | schematic | met |
+| codebias_na | `loop_na_sign` | at least 1 |  | 1 | 1 | 1 | schematic | met |
+| codebias_na | `vgn_hold_na` | at most 2 | mV | 0.4706 | 0.5336 | 0.421 | schematic | met |
+| codebias_na | `startup_na` | at most 50 | us | 28.26 | 31.89 | 18.93 | schematic | met |
+| codebias_na | `startup_na_vgn_zero` | at most 50 | us | 6.551 | 8.332 | 5.103 | schematic | met |
+| codebias_na | `compliance_na` | at most 1 | % |  | 0.1348 |  | schematic | met |
+| codebias_na | `pinch_na` | at least 6 | U_T | 6.435 | 6.445 | 6.122 | schematic | met |
 <!-- results na end -->
 
 Use the variant where its current is within a factor of a few of the bias you need. The split is
