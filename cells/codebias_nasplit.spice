@@ -15,7 +15,8 @@ xm0 NODE NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 p
 
 * branch, one M0 unit on NGATE with its drain at SN
 * The VGN loop holds SN at NODE, so the branch sees M0's V_DS and carries an eighth of M0's current
-* at every code (2.1 to 2.9 uA at full scale). Its own mismatch against M0 moves full scale only.
+* at every code (2.1 to 2.9 uA at full scale and 27 C, 3.6 uA at ff_hot). Its own mismatch against
+* M0 moves full scale only.
 xbr SN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 
 * split units, sixteen of 6/10 um at gate VGN, sources at SN, bodies at VSS
