@@ -3,21 +3,8 @@ codebias_na split_na: the split's shares at codes 1, 16, 64 and 127, no mismatch
 * supply
 vdd VDD 0 {vdd}
 
-* code pins: codes 1, 16, 64 and 127, each held 1 s with 100 ns edges, each from a 1 kohm source
-vb0 cs0 0 pwl(0 {vdd} 1 {vdd} 1.0000001 0 2 0 2.0000001 0 3 0 3.0000001 {vdd})
-rc0 cs0 C0 1k
-vb1 cs1 0 pwl(0 0 1 0 1.0000001 0 2 0 2.0000001 0 3 0 3.0000001 {vdd})
-rc1 cs1 C1 1k
-vb2 cs2 0 pwl(0 0 1 0 1.0000001 0 2 0 2.0000001 0 3 0 3.0000001 {vdd})
-rc2 cs2 C2 1k
-vb3 cs3 0 pwl(0 0 1 0 1.0000001 0 2 0 2.0000001 0 3 0 3.0000001 {vdd})
-rc3 cs3 C3 1k
-vb4 cs4 0 pwl(0 0 1 0 1.0000001 {vdd} 2 {vdd} 2.0000001 0 3 0 3.0000001 {vdd})
-rc4 cs4 C4 1k
-vb5 cs5 0 pwl(0 0 1 0 1.0000001 0 2 0 2.0000001 0 3 0 3.0000001 {vdd})
-rc5 cs5 C5 1k
-vb6 cs6 0 pwl(0 0 1 0 1.0000001 0 2 0 2.0000001 {vdd} 3 {vdd} 3.0000001 {vdd})
-rc6 cs6 C6 1k
+* code pins at codes 1, 16, 64 and 127, each held 1 s (benches/code_four.inc)
+.include $ROOT/benches/code_four.inc
 
 * outputs held at 0.85 V
 vo0 OUT0 0 0.85
@@ -27,9 +14,6 @@ vo3 OUT3 0 0.85
 
 .include $ROOT/cells/codebias_na.spice
 xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias_na
-
-* Gear with long steps reads each code at its DC operating point, as in benches/code_steps.inc
-.option method=gear maxord=2 trtol=50
 
 .control
 set num_threads=1
