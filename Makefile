@@ -69,15 +69,13 @@ drive_check: flow
 	@cmp -s build/flow/codebias_drive.spice cells/codebias_drive.spice || \
 	  { echo "drive: cells/codebias_drive.spice is not what the flow makes now: run make flow drive"; exit 1; }
 
-# python packages of the measurement scripts, installed once
+# python packages of the measurement scripts and their tests, installed once
+# matplotlib too, since the tests of the curve scripts draw a curve
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
-# matplotlib for the datasheet's curves only
 plot-deps: deps
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 # datasheet curves and doc/plots.md, from the benches at the three corners
 plots: plot-deps layout

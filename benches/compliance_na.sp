@@ -38,6 +38,7 @@ vo3 OUT3 0 pwl(0 0.85 55 0.85 55.0000001 0.5 56 0.5 56.0000001 0.55 57 0.55 57.0
 + 66.0000001 1.05 67 1.05 67.0000001 1.1 68 1.1 68.0000001 1.15 69 1.15 69.0000001 1.2 70 1.2
 + 70.0000001 1.25 71 1.25 71.0000001 1.3 72 1.3 72.0000001 1.35 73 1.35 73.0000001 0.85)
 
+.include $ROOT/cells/codebias_core.spice
 .include $ROOT/cells/codebias_na.spice
 xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias_na
 

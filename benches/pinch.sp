@@ -69,6 +69,7 @@ vo0 OUT0 0 0.85
 vo1 OUT1 0 0.85
 vo2 OUT2 0 0.85
 vo3 OUT3 0 0.85
+.include $ROOT/cells/codebias_core.spice
 .include $ROOT/cells/codebias.spice
 xdut VDDUT 0 D0 D1 D2 D3 D4 D5 D6 OUT0 OUT1 OUT2 OUT3 codebias
 

@@ -17,6 +17,7 @@ vo0 OUT0 0 0.85
 vo1 OUT1 0 0.85
 vo2 OUT2 0 0.85
 vo3 OUT3 0 0.85
+.include $ROOT/cells/codebias_core.spice
 .include $ROOT/cells/codebias.spice
 xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 

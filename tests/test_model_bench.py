@@ -92,12 +92,28 @@ def test_missing_model_sweep_fails(tmp_path):
 def test_deck_keeps_the_top_level_and_drops_listed_cells(tmp_path):
     deck = tmp_path / "bench.sp"
     deck.write_text("title line\n.include $ROOT/cells/codebias_ref.spice\n"
+                    ".include $ROOT/cells/codebias_core.spice\n"
                     ".include $ROOT/cells/codebias.spice\nvdd VDD 0 {vdd}\n.end\n")
-    text = model_bench.deck_text(str(deck), "/project", "/run/header.spice", "/run/cells.spice")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* CODEBIAS_REF, extracted by Magic\n.subckt codebias_ref VDD VSS PB\n.ends\n"
+                     ".SUBCKT codebias_ladder TOP NODE\n.ends\n")
+    text = model_bench.deck_text(str(deck), "/project", "/run/header.spice", str(cells))
     lines = text.splitlines()
-    assert lines[:3] == ["title line", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[:3] == ["title line", ".include /run/header.spice", f".include {cells}"]
     assert ".include /project/cells/codebias.spice" in lines
+    assert ".include /project/cells/codebias_core.spice" in lines
     assert not any("codebias_ref" in line for line in lines)
+
+
+def test_deck_with_a_netlist_of_no_cell_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title line\n.include $ROOT/cells/codebias_core.spice\n.end\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* nothing here\n")
+    with pytest.raises(SweepError):
+        model_bench.deck_text(str(deck), "/project", "/run/header.spice", str(cells))
+    with pytest.raises(OSError):
+        model_bench.deck_text(str(deck), "/project", "/run/header.spice", str(tmp_path / "none"))
 
 
 def test_model_card_carries_every_parameter():

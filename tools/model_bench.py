@@ -15,7 +15,8 @@ from linearity import CODES, SweepError
 OSDI = "build/model/codebias.osdi"
 SOURCE = "model/codebias.va"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
-OWN_CELL = re.compile(r"^\s*\.include\s+\$ROOT/cells/codebias_\w+\.spice\s*$", re.IGNORECASE)
+OWN_CELL = re.compile(r"^\s*\.include\s+\$ROOT/cells/(codebias\w*)\.spice\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 MODEL_COLUMNS = ["scale", "code", "i0", "i1", "i2", "i3", "idd"]
 VOUT = 0.85
 
@@ -27,10 +28,24 @@ STEP_FINAL = 40e-6
 STEP_DRIFT_LSB = 0.05
 
 
+def listed_cells(netlist):
+    """Names of the subcircuits that signoff's netlist defines (the configuration's listed cells)."""
+    with open(netlist) as handle:
+        names = {match.group(1).lower() for match in map(SUBCKT.match, handle) if match}
+    if not names:
+        raise SweepError(f"{netlist} defines no subcircuit")
+    return names
+
+
 def deck_text(path, root, header=None, netlist=None, params=None):
-    """A bench deck made to run on its own: the corner's header and cells ahead of its body."""
+    """A bench deck made to run on its own: the corner's header and cells ahead of its body.
+
+    A deck's include of a cell that the netlist defines is dropped; the levels above the listed
+    cells (codebias_core, the top cells) stay included from cells/.
+    """
     with open(path) as handle:
         lines = handle.read().splitlines()
+    listed = listed_cells(netlist) if netlist else set()
     head = [lines[0]]
     if header:
         head.append(f".include {header}")
@@ -39,7 +54,12 @@ def deck_text(path, root, header=None, netlist=None, params=None):
     for name, value in (params or {}).items():
         head.append(f".{name} {value}")
     # the listed cells come with the netlist
-    body = [line.replace("$ROOT", root) for line in lines[1:] if not OWN_CELL.match(line)]
+    body = []
+    for line in lines[1:]:
+        match = OWN_CELL.match(line)
+        if match and match.group(1).lower() in listed:
+            continue
+        body.append(line.replace("$ROOT", root))
     return "\n".join(head + body) + "\n"
 
 
