@@ -52,11 +52,43 @@ def test_worst_figures_by_corner(project):
     assert table_row(text, "dnl") == ["demo", "`dnl`", "at most 0.5", "LSB", "0.34", "0.41",
                                       "extracted layout", "met"]
     assert table_row(text, "margin")[2:6] == ["at least 0", "mV", "0.72", "0.71"]
-    assert table_row(text, "drains_hv")[4:] == ["", "-0.91", "schematic", "missed"]
+    assert table_row(text, "drains_hv")[4:] == ["", "-0.91", "schematic, ladder and sink extracted",
+                                                 "missed"]
     assert table_row(text, "window")[2:6] == ["0.15 to 0.3", "V", "0.29", "0.17"]
     assert table_row(text, "drift")[2:6] == ["reported", "%", "42.1", "43.5 to 44"]
     assert table_row(text, "match")[4:] == ["0.3", "", "schematic", "met"]
     assert table_row(text, "model_agreement")[4:] == ["0.026", "", "model", "met"]
+
+
+def test_extracted_cells_named_from_the_runs(tmp_path):
+    for where, names in (("tt", ["codebias_sink", "codebias_ladder"]),
+                         ("ss_cold", ["codebias_ladder", "codebias_sink"])):
+        folder = tmp_path / "spec" / "sweep" / where
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(
+            "* The cells of bench sweep\n" + "".join(f"* {name}, extracted by Magic\n" for name in names)
+            + "* codebias_ota\n")
+    assert results.extracted_cells(str(tmp_path), "sweep") == ["codebias_ladder", "codebias_sink"]
+    row = {"name": "x", "figure": "sweep.x", "max": 1.0}
+    assert results.source(row, [(0.1, "schematic", "")], ["codebias_ladder"]) == \
+        "schematic, ladder extracted"
+    assert results.source(row, [(0.1, "schematic", "")], []) == "schematic"
+    assert results.source(row, [(0.1, "layout", "")], ["codebias_ladder"]) == "extracted layout"
+
+
+def test_runs_with_different_extracted_cells_fail(tmp_path):
+    for where, text in (("tt", "* codebias_ladder, extracted by Magic\n"), ("ss_cold", "* codebias_ladder\n")):
+        folder = tmp_path / "spec" / "sweep" / where
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(text)
+    with pytest.raises(results.ResultsError):
+        results.extracted_cells(str(tmp_path), "sweep")
+
+
+def test_bench_without_cells_fails(project, capsys):
+    shutil.rmtree(os.path.join(os.path.dirname(project["report"]), "spec", "match"))
+    assert run(project) == 1
+    assert "no cells.spice of bench match" in capsys.readouterr().out
 
 
 def test_specification_rows_come_first(project):

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import glob
 import hashlib
 import json
 import os
@@ -17,6 +18,7 @@ SOURCES = {"layout": "extracted layout", "schematic": "schematic", "configured":
 STATUSES = {"pass": "met", "fail": "missed"}
 MODEL_BENCH = "model"
 COMMIT = re.compile(r"^[0-9a-f]{7,40}$")
+EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic\s*$")
 
 
 class ResultsError(Exception):
@@ -129,14 +131,34 @@ def worst(row, found):
     return f"{min(numbers, key=lambda value: min(value - low, high - value)):.4g}"
 
 
-def source(row, found):
+def extracted_cells(folder, bench):
+    """Cells that every run of a bench simulated from their extraction, from its cells.spice files."""
+    paths = sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "cells.spice")))
+    if not paths:
+        raise ResultsError(f"no cells.spice of bench {bench} in {folder}/spec")
+    seen = []
+    for path in paths:
+        with open(path) as handle:
+            seen.append(frozenset(match.group(1) for match in map(EXTRACTED.match, handle) if match))
+    if len(set(seen)) != 1:
+        raise ResultsError(f"the runs of bench {bench} simulated different extracted cells")
+    return sorted(seen[0])
+
+
+def source(row, found, extracted=()):
+    """Where a row's figures came from: the model, the schematic (naming its extracted cells), the
+    extracted layout, or a command's print."""
     if row["figure"].split(".")[0] == MODEL_BENCH:
         return "model"
     kinds = sorted({SOURCES[netlist] for _, netlist, _ in found}, reverse=True)
+    if "schematic" in kinds and extracted:
+        names = [name.removeprefix("codebias_") for name in extracted]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        kinds[kinds.index("schematic")] = f"schematic, {listed} extracted"
     return " and ".join(kinds)
 
 
-def table_rows(report, corners, rows, values):
+def table_rows(report, corners, rows, values, folder=None):
     lines = []
     for row in rows:
         name = row["name"]
@@ -153,8 +175,12 @@ def table_rows(report, corners, rows, values):
         else:
             status = "stretch, printed"
         points = [point for corner in found for point in found[corner]]
+        extracted = ()
+        if folder and any(netlist == "schematic" for _, netlist, _ in points) \
+                and row["figure"].split(".")[0] != MODEL_BENCH:
+            extracted = extracted_cells(folder, row["figure"].split(".")[0])
         lines.append(f"| {report['name']} | `{name}` | {limit_text(row)} | {', '.join(sorted(units))} | "
-                     + " | ".join(cells) + f" | {source(row, points)} | {status} |")
+                     + " | ".join(cells) + f" | {source(row, points, extracted)} | {status} |")
     return lines
 
 
@@ -165,7 +191,7 @@ def results_table(runs):
     lines = ["| block | row | limit | unit | " + " | ".join(corners) + " | from | status |",
              "|---|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for run in runs:
-        lines += table_rows(run["report"], corners, run["rows"], run["values"])
+        lines += table_rows(run["report"], corners, run["rows"], run["values"], run.get("folder"))
     return "\n".join(lines)
 
 
@@ -178,7 +204,8 @@ def collect(root, commit, paths):
         if not corners or not rows:
             raise ResultsError(f"signoff/{report['name']}.toml at {commit} has no corners or rows")
         values = read_values(os.path.join(os.path.dirname(path), "spec", "values.csv"), corners)
-        runs.append({"report": report, "corners": corners, "rows": rows, "values": values})
+        runs.append({"report": report, "corners": corners, "rows": rows, "values": values,
+                     "folder": os.path.dirname(path)})
     return runs
 
 
@@ -199,7 +226,8 @@ def document(table, runs, commit, command):
         "nearer to either bound of a window, and the range of a reported row. Mismatch rows give "
         "the worst sample or the row's statistic over the samples. An empty cell is a corner at "
         "which the row was not run. The last columns say whether the figure came from the "
-        "schematic, the extracted layout or the Verilog-A model, and the row's status in the "
+        "schematic (naming the cells that its runs simulated from their extracted layout, as their "
+        "cells.spice reads), the extracted layout or the Verilog-A model, and the row's status in the "
         f"report (verdicts: {verdicts}).",
         "",
         table,
