@@ -25,3 +25,25 @@ cwire_node NODE VSS 100f
 cwire_ngate NGATE VSS 150f
 cwire_vref VREF VSS 50f
 .ends codebias_core
+
+* codebias_core_na
+* The same core for codebias_na, with the OTA's CBOOST output tied off at VDD and RPULL at VSS, so
+* CTAIL carries the mirror's tail alone. The VGN loop multiplies CTAIL by eight, and with the boost
+* on it the VGN OTA's gm rose tenfold while the boost was on, so VGN overshot after a step up and
+* the outputs with it.
+
+.subckt codebias_core_na VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL
+xref VDD VSS PB codebias_ref
+xmir VDD PB TOP ITAIL ILEVEL CTAIL ICMP IPARK codebias_mirror
+xdrv VDD VSS C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D ZERO ZEROB codebias_drive
+xlad TOP NODE VSS VSS VDD GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_ladder
+xlev ILEVEL VREF VSS codebias_level
+xota VDD VSS NODE VREF NGATE ITAIL ICMP NODE VDD VSS codebias_ota
+xpark IPARK NODE ZERO ZEROB VDD VSS codebias_park
+
+* wire estimates, as in codebias_core
+cwire_top TOP VSS 50f
+cwire_node NODE VSS 100f
+cwire_ngate NGATE VSS 150f
+cwire_vref VREF VSS 50f
+.ends codebias_core_na

@@ -5,11 +5,12 @@
 * one M0 unit as a branch at an eighth of its current, split sixteen ways between identical
 * weak-inversion units under cascodes, four to the pins) with the VGN loop (codebias_navgn) that
 * holds the split's common source at NODE. Each output is code x I_LSB / 128.
-* The core's RPULL (the OTA's pull-down for the second loop's sensed node at power-up) is tied to
-* VSS: on SN it would pull the step's excess through the split into the outputs.
+* The core is codebias_core_na: the OTA's RPULL (the pull-down for the second loop's sensed node at
+* power-up) is tied to VSS, since on SN it would pull the step's excess through the split into the
+* outputs, and its CBOOST to VDD, so the VGN loop's tail carries no boost.
 
 .subckt codebias_na VDD VSS C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3
-xcore VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL VSS codebias_core
+xcore VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL codebias_core_na
 xsplit NODE NGATE SN VGN ZERO ZEROB VDD VSS OUT0 OUT1 OUT2 OUT3 codebias_nasplit
 xvgn VDD VSS NODE SN VGN CTAIL codebias_navgn
 

@@ -75,6 +75,17 @@ xtn cg ZEROB VGN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xtp cg ZERO VGN VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xpd cg ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
+* output units' drains held at code 0
+* With the output cascodes off, each output unit's drain fell to SN, and leaving code 0 its cascode
+* had to pull the drain back up by about 0.15 V from the pin: 10 fC, which OUT0 passed as a 74%
+* overshoot of the 0 to 1 step. At code 0 each output unit's drain is joined to a VDD unit's, whose
+* cascode then carries both, so it stays near its level. At other codes the two drains sit at one
+* level, and the off switch passes nothing but its junctions' leakage.
+xh1 d1 ZERO d5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xh2 d2 ZERO d6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xh3 d3 ZERO d7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xh4 d4 ZERO d8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
 * Miller capacitor and nulling resistor, as in codebias_sink
 xcc0 NODE cz sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * ten bars of 0.35 x 60 um, about 550 kohm, so its zero sits near the second pole at code 1
@@ -88,4 +99,14 @@ xrz6 rz6 rz7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz7 rz7 rz8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz8 rz8 rz9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz9 rz9 NGATE VSS sky130_fd_pr__res_high_po w=0.35 l=60
+
+* high-frequency Miller branch, about 1 pF and 50 kohm
+* Above Cc and Rz's corner (about 110 kHz) Rz alone joins NODE to NGATE, and with nothing else on
+* NGATE, M0's gm, Rz and the two nodes' capacitances rang near 1 MHz with a Q of about 4 at high
+* codes. With the boost on the OTA's gm rises up to tenfold and that ring became a limit cycle.
+* This branch keeps a Miller path of about 50 kohm there (well above 1/gm of M0 at full scale,
+* about 5 kohm), so the loop keeps its margin with the boost on from code 8 up. At code 1 Rz's own
+* zero still sets the margin, since Cf's branch only adds 2 pF to Cc.
+xcf NODE cf sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrf cf NGATE VSS sky130_fd_pr__res_high_po w=0.35 l=50
 .ends codebias_nasplit
