@@ -125,6 +125,13 @@ while run < 6
   let deviation = iout - after
   meas tran charge integ deviation from=4u to=4.2u
 
+  * NODE's return within 1 mV of its final level, printed for the record
+  let node_final = -1
+  let tnode = -1
+  meas tran node_final avg v(xdut.node) from=$&last to=$&tend
+  let node_err = abs(v(xdut.node) - node_final)
+  meas tran tnode when node_err=1m cross=LAST from=4u to=$&tend
+
   * settling within 0.25 LSB of the final current
   let err = abs(iout - after)
   let band = 0.25*lsb
@@ -145,6 +152,10 @@ while run < 6
     echo "glitch_{$&cf}_{$&ct}_fc = $&glitch_fc"
     echo "node_pp_{$&cf}_{$&ct}_mv = $&node_mv"
     echo "out_pp_{$&cf}_{$&ct}_lsb = $&out_lsb"
+    if node_final > 0 and tnode > 4u
+      let node_back_us = (tnode - 4u)*1e6
+      echo "node_back_{$&cf}_{$&ct}_us = $&node_back_us"
+    end
     if settle_us > settle_worst
       let settle_worst = settle_us
     end
