@@ -29,8 +29,8 @@ cwire_vref VREF VSS 50f
 * codebias_core_na
 * The same core for codebias_na, with the OTA's CBOOST output tied off at VDD and RPULL at VSS, so
 * CTAIL carries the mirror's tail alone. The VGN loop multiplies CTAIL by eight, and with the boost
-* on it the VGN OTA's gm rose tenfold while the boost was on, so VGN overshot after a step up and
-* the outputs with it.
+* on CTAIL its OTA's gm rose about tenfold during a step up, so VGN overshot and the outputs with
+* it. Keep this wiring in step with codebias_core above.
 
 .subckt codebias_core_na VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL
 xref VDD VSS PB codebias_ref

@@ -4,7 +4,9 @@
 * the split's common source SN, and a sixteen-way split of that branch between identical nfet_01v8
 * units with a common gate VGN. Each unit's drain sits under an nfet_01v8_lvt cascode at the same
 * gate, so all sixteen drains share one level; four cascodes drive OUT0 to OUT3 directly and twelve
-* feed VDD. At code 0 the four output cascodes' gates are switched from VGN to VSS.
+* feed VDD. At code 0 the four output cascodes' gates are switched from VGN to VSS and their units'
+* drains are joined to four VDD units' drains. A second Miller branch (Cf in series with Rf) sits
+* beside Cc and Rz.
 * Every unit, cascode and the branch is its own instance, so each draws its own mismatch.
 
 .subckt codebias_nasplit NODE NGATE SN VGN ZERO ZEROB VDD VSS OUT0 OUT1 OUT2 OUT3
@@ -77,10 +79,10 @@ xpd cg ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * output units' drains held at code 0
 * With the output cascodes off, each output unit's drain fell to SN, and leaving code 0 its cascode
-* had to pull the drain back up by about 0.15 V from the pin: 10 fC, which OUT0 passed as a 74%
-* overshoot of the 0 to 1 step. At code 0 each output unit's drain is joined to a VDD unit's, whose
-* cascode then carries both, so it stays near its level. At other codes the two drains sit at one
-* level, and the off switch passes nothing but its junctions' leakage.
+* pulled it back up by about 0.15 V from the pin, which OUT0 passed as a 74% overshoot of the 0 to 1
+* step. At code 0 each output unit's drain is joined to a VDD unit's, whose cascode then carries
+* both, so the drain stays near its level. At other codes the two drains sit at one level and the
+* switch is off. Narrowest width, since its junction at 125 C leaks about 7 pA into the output.
 xh1 d1 ZERO d5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xh2 d2 ZERO d6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xh3 d3 ZERO d7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
@@ -100,13 +102,12 @@ xrz7 rz7 rz8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz8 rz8 rz9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrz9 rz9 NGATE VSS sky130_fd_pr__res_high_po w=0.35 l=60
 
-* high-frequency Miller branch, about 1 pF and 50 kohm
-* Above Cc and Rz's corner (about 110 kHz) Rz alone joins NODE to NGATE, and with nothing else on
-* NGATE, M0's gm, Rz and the two nodes' capacitances rang near 1 MHz with a Q of about 4 at high
-* codes. With the boost on the OTA's gm rises up to tenfold and that ring became a limit cycle.
-* This branch keeps a Miller path of about 50 kohm there (well above 1/gm of M0 at full scale,
-* about 5 kohm), so the loop keeps its margin with the boost on from code 8 up. At code 1 Rz's own
-* zero still sets the margin, since Cf's branch only adds 2 pF to Cc.
+* high-frequency Miller branch, Cf about 1 pF and Rf about 50 kohm
+* Above Cc and Rz's corner (about 110 kHz) only Rz joined NODE to NGATE, and M0's gm, Rz and the
+* two nodes' capacitances rang near 1 MHz with a Q of about 4 at high codes. The boost raises the
+* OTA's gm up to tenfold, and the ring became a limit cycle. Rf, ten times M0's 1/gm at full scale
+* and a tenth of Rz, damps the ring from code 8 up with the boost on, while Rz's zero still sets
+* the margin at code 1. Keep Cf small: the OTA slews NGATE through Cc and Cf after a step down.
 xcf NODE cf sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrf cf NGATE VSS sky130_fd_pr__res_high_po w=0.35 l=50
 .ends codebias_nasplit

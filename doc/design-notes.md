@@ -490,3 +490,45 @@ With the OTA's inputs exchanged (the planted fault `ota_inputs_exchanged`), the 
 taken about 30 s, so the fault's reruns alone took longer than the whole of the other rows. The
 fault now names row `function_tt`: the code sweep at tt reads 83 bad codes with NODE near VSS in
 about 20 s. The polarity row still runs on the design in every CI run.
+
+## Nanoamp main loop: limit cycle with the boost on
+With the ladder extracted, codebias_na held a limit cycle after a 10 us supply ramp at code 64:
+NODE swung 0.06 to 0.32 V at ss_cold (261 mV peak to peak) and 0.06 to 0.34 V at fs_cold, at 2.1
+and 2.2 MHz, and OUT0 swung 44 to 71 nA around 55 nA. In every period the boost comparator's boost
+side (cz) switched fully between VSS and 0.68 V, while the clamp never passed more than 1 pA and
+NGATE moved only 30 mV. The cycle stayed with the VGN OTA on a fixed 55 nA tail, and it died with
+the boost's mirror cut or with the sink's load (55 kohm and 11 pF) added on NGATE, so the boost
+sustains it and the variant's bare NGATE lets it. The main loop's own margin at code 64 was 129
+degrees, but its gain stayed near 0 dB from 0.3 to 1 MHz: above Cc and Rz's corner only Rz joins
+NODE to NGATE, and M0's gm, Rz and the two nodes' capacitances form a ring near 1 MHz with a Q of
+about 4. With 0.3, 1 and 2 uA added to the OTA's tail, as the boost adds up to 1.8 uA, the margin
+at code 64 fell to 9, -14 and -21 degrees. The boost therefore made the loop unstable whenever NODE
+rang above its threshold, NODE fell far below VREF, and the unboosted loop's recovery overshot past
+the threshold again. In codebias the filtered mirror gates damp that ring, yet the same test gives
+43, 9 and -1 degrees at code 64 and ss_cold, so it has little to spare either.
+
+The variant now has a second Miller branch, 1 pF in series with 50 kohm, beside Cc and Rz. Above
+the ring it keeps NODE and NGATE joined through about 50 kohm, ten times M0's 1/gm at full scale,
+so the margin with 1 uA added is at least 39 degrees from code 8 up at every corner (87 degrees and
+more at codes 64 and 127), and the unboosted margin is 76 to 111 degrees. At codes 1 and 2 no
+practical compensation holds the loop with the boost on, since the boosted OTA's gm then exceeds
+M0's. Start-up runs at codes 2 to 127 at ss_cold and fs_cold, and at four codes at the other
+corners, now end with NODE under 1 mV peak to peak. Rows `mainloop_na_code*` and `mainloop_na_sign`
+hold the loop's own margins (`benches/mainloop_na.sp`), and the start-up and step benches print
+NODE's and OUT0's peak to peak over their last 20 us with a 10 ns maximum step.
+
+The steps from code 0 or 1 to 127 overshot by 34 and 35% at ss_cold. Part of it was the same cycle,
+which ran for about 6 us after the step, and the rest came from VGN: the OTA's CBOOST output feeds
+CTAIL, which the VGN loop multiplies by eight, so its tail rose about tenfold while NODE was high,
+and VGN overshot its level by 80 mV. The variant's core is now `codebias_core_na`, the same wiring
+with CBOOST tied to VDD, and the overshoot is 1.5 and 1.6% at ss_cold. The new step bench then showed
+the step from 0 to 1 overshooting by 74%: at code 0 each output unit's drain fell to SN, and its
+cascode pulled it back up by 0.15 V from the pin. Each output unit's drain is now joined to a VDD
+unit's drain at code 0, which removes the overshoot. The switch's junction adds about 7 pA to each
+output at 125 C, and the off cascode, whose source now sits higher, leaks 23 pA less at code 0.
+
+A step down to code 0 or 1 pulls NODE to VSS, and NODE then climbs back on one LSB of ladder
+current while the OTA slews through the Miller capacitors on its 55 nA tail. It is back within
+1 mV of its level about 48 us after the edge at ss_cold, while OUT0 settles within 0.25 LSB in
+13 us. The step bench therefore runs those two steps 80 us past the edge, so their last 20 us judge
+the settled state. A boost for NODE below VREF in the OTA would shorten this.
