@@ -38,10 +38,11 @@ xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias_na
 set num_threads=1
 
 * each step and its run length after the edge
-* Runs 1 to 5 start from codes whose settled currents the earlier runs read, so each final current
-* is checked against its own code's. The steps down from 127 to 0 and 1 run 80 us after the edge,
-* since NODE, pulled to VSS at the edge, climbs back on one LSB of ladder current and the OTA's
-* slew through the Miller capacitors, which takes about 40 us at ss_cold.
+* In this order each final current at codes 127 and 1 is checked against its code's settled
+* current, read at the start of an earlier run, and at codes 0 and 64 against its own late drift.
+* The steps down from 127 to 0 and 1 run 80 us past the edge: NODE, pulled to VSS at the edge,
+* climbs back on one LSB of ladder current and the OTA's slew through the Miller capacitors, and is
+* back within 1 mV after up to 52 us (sf_cold).
 compose froms values 127 1 0 0 127 63
 compose tos values 0 127 1 127 1 64
 compose spans values 80 40 40 40 80 40

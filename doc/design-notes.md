@@ -529,6 +529,6 @@ output at 125 C, and the off cascode, whose source now sits higher, leaks 23 pA 
 
 A step down to code 0 or 1 pulls NODE to VSS, and NODE then climbs back on one LSB of ladder
 current while the OTA slews through the Miller capacitors on its 55 nA tail. It is back within
-1 mV of its level about 48 us after the edge at ss_cold, while OUT0 settles within 0.25 LSB in
-13 us. The step bench therefore runs those two steps 80 us past the edge, so their last 20 us judge
+1 mV of its level 32 to 52 us after the edge over the five corners (48 us at ss_cold), while OUT0
+settles within 0.25 LSB in 13 us at ss_cold. The step bench therefore runs those two steps 80 us past the edge, so their last 20 us judge
 the settled state. A boost for NODE below VREF in the OTA would shorten this.
