@@ -27,7 +27,7 @@ vo3 OUT3 0 0.85
 
 * variant from its blocks, wired as cells/codebias_na.spice except at SENSE
 .include $ROOT/cells/codebias_core.spice
-xcore VDD 0 C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL codebias_core_na
+xcore VDD 0 C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL VDD 0 codebias_core
 xsplit NODE NGATE SN VGN ZERO ZEROB VDD 0 OUT0 OUT1 OUT2 OUT3 codebias_nasplit
 xvgn VDD 0 NODE SENSE VGN CTAIL codebias_navgn
 

@@ -25,7 +25,7 @@ vo1 OUT1 0 0.85
 vo2 OUT2 0 0.85
 vo3 OUT3 0 0.85
 
-* variant from its blocks, wired as codebias_core_na and codebias_na except at
+* variant from its blocks, wired as codebias_core and codebias_na except at
 * the OTA's INP
 xref VDD 0 PB codebias_ref
 xmir VDD PB TOP ITAIL ILEVEL CTAIL ICMP IPARK codebias_mirror

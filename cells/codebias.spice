@@ -6,7 +6,7 @@
 * mirror drain at NODE.
 
 .subckt codebias VDD VSS C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3
-xcore VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL RDRAIN codebias_core
+xcore VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL CTAIL RDRAIN codebias_core
 xsink NODE NGATE VCASC ZERO ZEROB RDRAIN RCD VDD VSS OUT0 OUT1 OUT2 OUT3 codebias_sink
 xcasc VDD VSS NODE VCASC CTAIL RDRAIN RCD codebias_casc
 

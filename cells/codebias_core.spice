@@ -5,16 +5,17 @@
 * code-0 park. The loop closes through the sink M0 outside this cell: NGATE drives M0, whose drain
 * is NODE. The ladder's gate and DUMP are at VSS, its well at VDD.
 * CTAIL is the mirror's tail for the top cell's second loop (the cascode bias in codebias, the VGN
-* loop in codebias_na), which the OTA's boost also feeds; RPULL is the OTA's pull-down output for
-* that loop's sensed node at power-up.
+* loop in codebias_na). CBOOST is the OTA's boost output for that loop's tail and RPULL its
+* pull-down for that loop's sensed node at power-up; a top cell that wants neither ties CBOOST to
+* VDD and RPULL to VSS.
 
-.subckt codebias_core VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL RPULL
+.subckt codebias_core VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL CBOOST RPULL
 xref VDD VSS PB codebias_ref
 xmir VDD PB TOP ITAIL ILEVEL CTAIL ICMP IPARK codebias_mirror
 xdrv VDD VSS C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D ZERO ZEROB codebias_drive
 xlad TOP NODE VSS VSS VDD GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_ladder
 xlev ILEVEL VREF VSS codebias_level
-xota VDD VSS NODE VREF NGATE ITAIL ICMP NODE CTAIL RPULL codebias_ota
+xota VDD VSS NODE VREF NGATE ITAIL ICMP NODE CBOOST RPULL codebias_ota
 xpark IPARK NODE ZERO ZEROB VDD VSS codebias_park
 
 * wire estimates
@@ -26,24 +27,3 @@ cwire_ngate NGATE VSS 150f
 cwire_vref VREF VSS 50f
 .ends codebias_core
 
-* codebias_core_na
-* The same core for codebias_na, with the OTA's CBOOST output tied off at VDD and RPULL at VSS, so
-* CTAIL carries the mirror's tail alone. The VGN loop multiplies CTAIL by eight, and with the boost
-* on CTAIL its OTA's gm rose about tenfold during a step up, so VGN overshot and the outputs with
-* it. Keep this wiring in step with codebias_core above.
-
-.subckt codebias_core_na VDD VSS C0 C1 C2 C3 C4 C5 C6 TOP NODE VREF NGATE ZERO ZEROB CTAIL
-xref VDD VSS PB codebias_ref
-xmir VDD PB TOP ITAIL ILEVEL CTAIL ICMP IPARK codebias_mirror
-xdrv VDD VSS C0 C1 C2 C3 C4 C5 C6 GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D ZERO ZEROB codebias_drive
-xlad TOP NODE VSS VSS VDD GO0 GO1 GO2 GO3 GO4 GO5A GO5B GO6A GO6B GO6C GO6D GD0 GD1 GD2 GD3 GD4 GD5A GD5B GD6A GD6B GD6C GD6D codebias_ladder
-xlev ILEVEL VREF VSS codebias_level
-xota VDD VSS NODE VREF NGATE ITAIL ICMP NODE VDD VSS codebias_ota
-xpark IPARK NODE ZERO ZEROB VDD VSS codebias_park
-
-* wire estimates, as in codebias_core
-cwire_top TOP VSS 50f
-cwire_node NODE VSS 100f
-cwire_ngate NGATE VSS 150f
-cwire_vref VREF VSS 50f
-.ends codebias_core_na

@@ -520,8 +520,8 @@ NODE's and OUT0's peak to peak over their last 20 us with a 10 ns maximum step.
 The steps from code 0 or 1 to 127 overshot by 34 and 35% at ss_cold. Part of it was the same cycle,
 which ran for about 6 us after the step, and the rest came from VGN: the OTA's CBOOST output feeds
 CTAIL, which the VGN loop multiplies by eight, so its tail rose about tenfold while NODE was high,
-and VGN overshot its level by 80 mV. The variant's core is now `codebias_core_na`, the same wiring
-with CBOOST tied to VDD, and the overshoot is 1.5 and 1.6% at ss_cold. The new step bench then showed
+and VGN overshot its level by 80 mV. The variant now ties the core's CBOOST to VDD (a port of `codebias_core`,
+which codebias joins to CTAIL), and the overshoot is 1.5 and 1.6% at ss_cold. The new step bench then showed
 the step from 0 to 1 overshooting by 74%: at code 0 each output unit's drain fell to SN, and its
 cascode pulled it back up by 0.15 V from the pin. Each output unit's drain is now joined to a VDD
 unit's drain at code 0, which removes the overshoot. The switch's junction adds about 7 pA to each
