@@ -113,20 +113,28 @@ def test_compliance_short_sweep_fails(tmp_path):
 def test_startup_known_answer(tmp_path):
     time, current = plots.read_startup(
         folder_with(tmp_path, "startup_out0.txt", "startup_out0.txt"))
-    assert plots.startup_time(time, current) == pytest.approx(230.0, abs=1e-6)
+    assert plots.startup_time(time, current) == pytest.approx(13.03, abs=1e-6)
 
 
-def test_startup_first_rise_is_taken():
+def test_startup_early_spike_is_skipped():
     time, current = plots.read_columns(case("startup_out0.txt"), "start-up")
     current = current.copy()
-    current[(time > 300e-6) & (time < 310e-6)] = 8e-6
-    assert plots.startup_time(time, current) == pytest.approx(230.0, abs=1e-6)
+    current[(time > 6e-6) & (time < 6.5e-6)] = 9.5e-6
+    assert plots.startup_time(time, current) == pytest.approx(13.03, abs=1e-6)
+
+
+def test_startup_late_dip_moves_the_time():
+    time, current = plots.read_columns(case("startup_out0.txt"), "start-up")
+    current = current.copy()
+    dip = (time > 20.05e-6) & (time < 21.05e-6)
+    current[dip] = 8e-6
+    assert plots.startup_time(time, current) == pytest.approx(21.05, abs=1e-6)
 
 
 def test_startup_unsettled_fails():
     time, current = plots.read_columns(case("startup_out0.txt"), "start-up")
     with pytest.raises(plots.PlotError, match="settle"):
-        plots.startup_time(time, current * (1 + 0.5 * (time > 560e-6)))
+        plots.startup_time(time, current * (1 + 0.5 * (time > 50e-6)))
 
 
 def test_startup_already_up_fails():
@@ -199,8 +207,8 @@ def test_collect_every_corner(tmp_path):
         assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-9)
         assert figures["fs_room_ua"] == pytest.approx(20.0, rel=1e-9)
         assert figures["shift_pct"] == pytest.approx(0.07, rel=1e-9)
-        assert figures["t90_us"] == pytest.approx(230.0, abs=1e-6)
-    assert "| 16.65 | 20.00 | 24.90 | 41.2 | 0.070 | 230.0 |" in text
+        assert figures["t90_us"] == pytest.approx(13.03, abs=1e-6)
+    assert "| 16.65 | 20.00 | 24.90 | 41.2 | 0.070 | 13.0 |" in text
 
 
 def test_script_fails_on_a_missing_run(tmp_path):

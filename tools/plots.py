@@ -26,12 +26,12 @@ COMMAND = " ".join(SIMULATE)
 # grids that the benches write
 TEMPERATURES = np.arange(-40, 126, 5.0)
 VOLTAGES = np.round(np.arange(0.5, 1.2001, 0.05), 3)
-TIMES = np.arange(601) * 1e-6
+TIMES = np.arange(601) * 1e-7
 
 # read-off points
 NOMINAL_VOLTAGE = 0.85
-SETTLED_FROM, SETTLED_TO = 560e-6, 600e-6
-LATE_FROM = 520e-6
+SETTLED_FROM, SETTLED_TO = 50e-6, 60e-6
+LATE_FROM = 40e-6
 
 PICTURES = {
     "dnl_inl": "doc/plot_dnl_inl.png",
@@ -142,17 +142,21 @@ def compliance_shift(voltage, current):
 
 
 def startup_time(time, current):
-    """First rise through 90% of the settled current, in us."""
+    """Last rise through 90% of the settled current, in us.
+
+    The switches' charge can carry OUT0 through 90% for a moment while the supply still ramps, so
+    the time is where the output reaches that level for good.
+    """
     settled = float(np.mean(current[(time >= SETTLED_FROM) & (time <= SETTLED_TO)]))
     late = float(np.mean(current[(time >= LATE_FROM) & (time < SETTLED_FROM)]))
     if not settled > 0 or abs(settled - late) > 0.01 * settled:
-        raise PlotError("the output did not settle by 600 us")
+        raise PlotError("the output did not settle by 60 us")
     threshold = 0.9 * settled
     above = current >= threshold
     rises = np.nonzero(above[1:] & ~above[:-1])[0]
     if not len(rises):
         raise PlotError("the output never rises through 90% of its settled current")
-    k = rises[0]
+    k = rises[-1]
     crossing = time[k] + (threshold - current[k]) / (current[k + 1] - current[k]) * (
         time[k + 1] - time[k])
     return crossing * 1e6
@@ -269,7 +273,7 @@ def draw(data, corners):
     axes.axvspan(0, 10, color="0.85", lw=0, label="supply ramp, 0 to 10 us")
     axes.set_xlabel("time from the start of the supply ramp (us)")
     axes.set_ylabel("OUT0 current at code 64 (uA)")
-    axes.set_xlim(0, 600)
+    axes.set_xlim(0, 60)
     axes.legend(loc="lower right")
     finish(figure, "OUT0 current at code 64 after the supply ramp, 90% points marked",
            PICTURES["startup"])
@@ -315,8 +319,8 @@ DNL and INL are the largest magnitudes of the endpoint figures over the four out
 is OUT0 at code 127 with the outputs at 0.85 V, swept over temperature at the corner's process and
 supply, and its drift is the spread from -40 to 125 C over the value at 27 C. The shift is the
 spread of OUT0 at code 127 as OUT0 sweeps 0.5 to 1.2 V, over its value at 0.85 V. Start-up is the
-time from the start of the 10 us supply ramp until OUT0 at code 64 first reaches 90% of its
-current settled over 560 to 600 us.
+time from the start of the 10 us supply ramp until OUT0 at code 64 last rises through 90% of its
+current settled over 50 to 60 us.
 
 | file | curve |
 |---|---|
