@@ -33,28 +33,37 @@ xdut VDD 0 C0 C1 C2 C3 C4 C5 C6 OUT0 OUT1 OUT2 OUT3 codebias
 
 * gear integration
 * The trapezoidal rule rings point to point on the currents of the held outputs, by 0.4 LSB after
-* the 63 to 64 step, which the final average then reads as a slow tail.
-.options method=gear
+* the 63 to 64 step, which the final average then reads as a slow tail. KLU takes about 15% less
+* time than the default solver at the runs' 10 ns steps.
+.options method=gear klu
 
 .control
 set num_threads=1
 save i(vo0) v(xdut.node) v(xdut.vref)
 compose froms values 127 0 0 1 63
 compose tos values 0 1 127 0 64
+
+* run lengths
+* Every run steps at 10 ns at most, which resolves a 10 MHz cycle. The step to code 0 from full
+* scale runs to 120 us, because NODE takes about 60 us to come back to VREF after it, the others
+* to 70 us; the last 20 us of each give the final current and the peak-to-peak figures.
+compose stops values 120u 70u 70u 70u 70u
 let lsb = 0
 let run = 0
 while run < 5
   let cf = froms[run]
   let ct = tos[run]
+  let tstop = stops[run]
+  let tlast = tstop - 20u
   echo "step: code $&cf to $&ct"
   alterparam cfrom = $&cf
   alterparam cto = $&ct
   reset
-  tran 20n 120u
+  tran 10n $&tstop 0 10n
   let iout = -i(vo0)
   meas tran before avg iout from=10u to=19u
-  meas tran after avg iout from=100u to=120u
-  meas tran vref_final avg v(xdut.vref) from=100u to=120u
+  meas tran after avg iout from=$&tlast to=$&tstop
+  meas tran vref_final avg v(xdut.vref) from=$&tlast to=$&tstop
 
   * LSB from the full-scale run, which goes first
   if run = 0
@@ -80,8 +89,8 @@ while run < 5
   meas tran glitch_dip min iout from=20u to=$&tglitch
   let deviation = iout - after
   meas tran charge integ deviation from=20u to=$&tglitch
-  meas tran peak max iout from=$&tglitch to=120u
-  meas tran dip min iout from=$&tglitch to=120u
+  meas tran peak max iout from=$&tglitch to=$&tstop
+  meas tran dip min iout from=$&tglitch to=$&tstop
 
   * settling within 0.25 LSB of the final current
   let err = abs(iout - after)
@@ -130,6 +139,20 @@ while run < 5
     end
   else
     echo "ERROR: step $&cf to $&ct not measured"
+  end
+
+  * peak to peak over the last 20 us, OUT0 in the full-scale run's LSB
+  let node_pp = -1
+  let out_pp = -1
+  meas tran node_pp pp v(xdut.node) from=$&tlast to=$&tstop
+  meas tran out_pp pp iout from=$&tlast to=$&tstop
+  if node_pp >= 0 and out_pp >= 0 and lsb > 0
+    let node_pp_mv = node_pp*1e3
+    let out_pp_lsb = out_pp/lsb
+    echo "node_pp_mv = $&node_pp_mv"
+    echo "out_pp_lsb = $&out_pp_lsb"
+  else
+    echo "ERROR: no peak to peak after the step $&cf to $&ct"
   end
   let run = run + 1
 end
