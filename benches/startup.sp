@@ -162,14 +162,20 @@ tran 10n 50u 0 10n
 let iout = -i(vo0)
 let tzero = -1
 let vzfin = -1
+let vzstart = 1
 meas tran vzfin avg v(xdut.xcore.xref.rtop) from=45u to=50u
 let thz = 0.9*vzfin
 meas tran tzero when v(xdut.xcore.xref.rtop)=$&thz rise=1
-if tzero > 0
+
+* check that the run starts from the zero-current state
+* When the held operating point fails, ngspice falls back to a transient one that drops the .ic
+* and starts from the running reference, as it once did at ss_cold.
+meas tran vzstart find v(xdut.xcore.xref.rtop) at=0
+if tzero > 0 and vzfin > 0 and vzstart < 0.1*vzfin
   let zero_exit_us = tzero*1e6
   echo "zero_exit_us = $&zero_exit_us"
 else
-  echo "ERROR: zero_exit not measured"
+  echo "ERROR: zero_exit not measured, or the run did not start from the zero-current state"
 end
 let ifinal = 0
 let node_pp = -1
