@@ -490,3 +490,52 @@ With the OTA's inputs exchanged (the planted fault `ota_inputs_exchanged`), the 
 taken about 30 s, so the fault's reruns alone took longer than the whole of the other rows. The
 fault now names row `function_tt`: the code sweep at tt reads 83 bad codes with NODE near VSS in
 about 20 s. The polarity row still runs on the design in every CI run.
+
+## Start-up, steps and loops at the cross corners
+The start-up and step benches now read NODE and OUT0 peak to peak over the last 20 us of every run
+at 10 ns steps, and the start-up bench ramps the supply at codes 1, 64 and 127. These failures were
+met on the way (`signoff sim signoff/codebias.toml startup step loop --corner
+tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0 -j 2`).
+
+- At 10 ns steps the code-1 ramp's first rise through 90% came 6 us after the ramp's start, where
+  the switches' charge carries OUT0 through 90% for about 0.1 us while the supply still ramps. The
+  output itself came up at 17.7 us at sf_cold, and the 50 ns bench had read 6.0 us there too. The
+  bench now takes the last rise, and `tools/plots.py` does the same.
+- At code 127 and sf_cold the outputs reached 90% 18.4 us after the ramp's start, though NGATE was
+  at its level by 14 us. The cascode-bias OTA slewed VCASC (4 to 5 pF) on its 55 nA tail, so when
+  the main OTA's boost, which also feeds that tail, ended at 15.5 us, VCASC was at 0.62 V of its
+  0.82 V and rose on at 14 mV/us. With VCASC forced to its level in a plain copy of the deck (not
+  kept) the outputs came up at 13.2 us. The OTA now runs on twice its tail through a local mirror:
+  13.6 us at sf_cold, and at most 13.7 us at codes 64 and 127 at the five corners. Its load is
+  twice as wide, because with the old 4 um load the load's diode sat higher at twice the current,
+  the mirror drains rose 0.2 mV and INL without mismatch at tt, 1.98 V went from 0.140 to 0.142
+  LSB. With the 8 um load the drains sit within 0.07 mV of their old level and INL without
+  mismatch within 0.002 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/codebias.toml sweep
+  supply polarity --corner tt,ss_cold,ff_hot --samples 0 -j 2`, and the sweep `--at vdd=1.98`).
+  The cascode loop now crosses at 50 to 70 kHz, with 70 to 73 degrees at code 1 (80 to 82 before),
+  and the output-node loop gained up to 1.2 degrees at code 1. The 0 to 127 step settles in 9.7 us
+  at fs_cold against 8.4 us before (9.4 us at sf_cold before, 8.7 us now), which is still the main
+  loop's slow NODE tail after the clamp, copied by the mirror drains.
+- A tail boost of the cascode-bias OTA, driven by a comparator on SENSE and NODE, was tried first
+  in plain copies of the decks (not kept). It brought full scale up in 13.7 to 14.8 us at sf_cold,
+  but VCASC then followed NODE's excursion above VREF while the clamp holds it. With the rise
+  boosted alone, VCASC came back down at the bare tail's rate and OUT0 still moved up to 0.38 LSB
+  over the last 20 us of a 60 us run; boosted both ways, the 0 to 127 step settled in 10.4 to 15.4
+  us at sf_cold, or with a faster fall than rise in up to 10.9 us at fs_cold. The comparator's
+  copies on NODE and SENSE also took 1.2 to 2.1 degrees off the output-node loop at code 1, ff_hot.
+- At ss_cold the zero-current run of the bench as it stood read no zero_exit: its held operating
+  point failed (gmin and source stepping), and ngspice fell back to a transient one that dropped the
+  .ic, so the run started from the running reference. The bench now checks that RTOP starts at 0.
+  With the OTA on its plain tail, that run also read 2.7 mV at NODE and 0.16 LSB at OUT0 over 30 to
+  50 us at ss_cold, where the outputs were still settling.
+- At 10 ns steps the runs of the old lengths (600 us at code 64) would have taken minutes. The ramp
+  runs now last 60 us and the zero-current run 50 us, and both benches use KLU, which gives the
+  same figures to the digits printed and takes about 15% less time. Run two at a time, the start-up
+  bench takes 58 to 59 s a corner against 57 to 70 s before, the step bench 100 to 102 s against 85
+  to 94 s. A first cut saved the reference's device current ahead of its loop of runs and read it
+  as 0, because each `reset` drops it; the bench saves after each reset, as the supply bench does.
+
+The outputs at code 1 reach 90% 17.5 us after the ramp's start at sf_cold (16.3 and 16.1 us at
+fs_cold and ss_cold). NGATE sets that time: from 10 to 18 us NODE hovers at the boost comparator's
+threshold, the boost turns on and off, and NGATE rises in steps of 20 to 40 mV. That lies in
+`codebias_ota` and was not changed here.
