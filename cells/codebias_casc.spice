@@ -26,7 +26,7 @@ xto tail feed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 
 * mirror load
 * long L for gain, as in the main OTA; twice the 4 um width that ITAIL alone had, so that at twice
-* the current dx sits where it did and the mirror drains stay within 0.05 mV of their old level
+* the current dx sits where it did and the mirror drains stay within 0.07 mV of their old level
 xn1 dx dx VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xn2 VCASC dx VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 
