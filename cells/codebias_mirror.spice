@@ -28,9 +28,9 @@ xtail1 ITAIL PB tailmid VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174
 xctail0 ctailmid PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48 nrs=0.48
 xctail1 CTAIL PB ctailmid VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48 nrs=0.48
 
-* boost comparator tail, about 1.2 uA
-* half a unit's W/L: 8/8 um
-xcmp ICMP PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+* boost comparator tail, about 2.4 uA
+* one unit, 16/8 um: the up-step and down-step pairs share it, 1.2 uA each
+xcmp ICMP PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 
 * park current, about one LSB
 * three 2/8 um devices in series, about I_ref/16

@@ -1,9 +1,10 @@
 * codebias_ota
-* Five-transistor OTA (pfet_01v8_hvt input pair, nfet_01v8 mirror load) with an up-slew boost and
-* a NODE clamp: a small pfet comparator on the same inputs lets a current through an excess diode
-* once INP runs above INN, and mirrors add a multiple of it to this tail and the cascode-bias
-* OTA's, and at a larger error sink the code step's excess from NODE. INP drives the device on the
-* load's diode side, so OUT rises with INP.
+* Five-transistor OTA (pfet_01v8_hvt input pair, nfet_01v8 mirror load) with an up-slew boost, a
+* NODE clamp and a down-step pass device: a small pfet comparator on the same inputs lets a current
+* through an excess diode once INP runs above INN, and mirrors add a multiple of it to this tail
+* and the cascode-bias OTA's, and at a larger error sink the code step's excess from NODE. A second
+* pair on the comparator's tail does the same once INP runs below INN, into a pass device from OUT
+* to CLAMP (NODE). INP drives the device on the load's diode side, so OUT rises with INP.
 
 .subckt codebias_ota VDD VSS INP INN OUT ITAIL ICMP CLAMP CBOOST RPULL
 * input pair, own well at the tail
@@ -26,13 +27,16 @@ xn1 dx dx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.
 xn2 OUT dx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
 
 * boost comparator, hvt like the input pair for the same headroom
-* One device on INP against two on INN, 1.2 uA of tail in all, so its outputs slew a few V/us into
-* the clamp and boost gates and catch NODE within tens of nanoseconds of a large up-step. At
-* balance the INP side takes half the tail and each INN side a quarter.
+* One device on INP against two on INN, so its outputs slew a few V/us into the clamp and boost
+* gates and catch NODE within tens of nanoseconds of a large up-step. The down-step pair below
+* shares the 2.4 uA tail: once INP is well above INN these three carry what they did on their own
+* 1.2 uA, and at balance about 7% more.
 xc1 ca INP ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xc2 cz INN ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
 xc3 cy INN ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
-xcwell VSS ICMP sky130_fd_pr__model__parasitic__diode_pd2nw area=80 perim=36
+
+* the comparator's n-well, around all five devices
+xcwell VSS ICMP sky130_fd_pr__model__parasitic__diode_pd2nw area=150 perim=50
 
 * comparator loads
 * cz's side sinks twice the INP side's current and cy's six times it, so the boost (cz) starts
@@ -79,4 +83,33 @@ xrp RPULL cz VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 xtr tr OUT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 xtd tr tr VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xtm ITAIL tr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* down-step pair on the comparator's tail
+* 8/1 um on INN into a diode against 6/1 um on INP, loaded with twice the INN side's current, so
+* the pass starts once INP is n UT ln(8/3) below INN: 49 mV at tt and 41 mV at fs_cold at 1 nA of
+* pass current, 4 mV sigma over 30 mismatch draws. A higher threshold (64 mV) held NODE so far
+* below VREF after a step down that the OTA's own slew pulled OUT 0.26 LSB under code 1 at fs_cold.
+xc4 cb INN ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+xc6 cv INP ICMP ICMP sky130_fd_pr__pfet_01v8_hvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048
+xe1 cb cb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xe3 cv cb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=2 m=2
+
+* pass excess diode, source at NODE
+* Its source sits on CLAMP like the pass device's, so the pass carries 40 times the excess at any
+* NODE level. At balance cv sits near VSS, 0.18 V under the pass device's source.
+xdv cv cv CLAMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* pass filter, about 0.5 pF MIM
+* Holds the pass off for about half a microsecond. The up clamp pulls NODE 60 to 80 mV under VREF
+* for about 0.1 us at code 16, and without this the pass answered each dip and the two sides kept
+* NODE swinging by 0.3 V at 2 MHz (fs_cold).
+xccv cv VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* down-step pass, K = 40, OUT to CLAMP
+* A step down must take Cc times the fall of OUT (about 2 pC from code 127 to 1) into NODE, and the
+* ladder's single LSB at code 1 needs over 10 us for that. The pass moves the charge from OUT
+* straight to NODE, which lowers OUT and refills NODE in one path. A tail boost for NODE below
+* VREF ran away instead: its own Miller current held NODE down and the boost on until OUT reached
+* VSS (the 16 to 1 step).
+xpd OUT cv CLAMP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
 .ends codebias_ota
