@@ -52,7 +52,9 @@ mirror drain sits at NODE's level at every code. Each output sinks the code curr
 
 The outputs start and step fast. A small comparator on the OTA's inputs boosts the OTA's tail (and
 the cascode-bias OTA's) while NODE runs above VREF after a step up or at power-up, and above a
-second threshold it clamps NODE, so the charge of a large step never reaches the outputs. The
+second threshold it clamps NODE, so the charge of a large step never reaches the outputs. A
+second pair on the same comparator tail opens a pass device from NGATE to NODE while NODE runs
+below VREF after a step down, so NGATE falls and NODE refills in one path. The
 OTA's tail also follows the code current, so the loop speeds up with the code as its second pole
 does. At code 0 the drive's decode (ZERO, ZEROB) steers a park current of about one LSB into NODE,
 so the loop holds M0 near its code-1 current, and steers each output's current from its pin to VDD.
@@ -72,12 +74,12 @@ M0's gate alone.
 | cell | file | contents |
 |---|---|---|
 | `codebias_ref` | `cells/codebias_ref.spice` | beta multiplier, 8:1 nfet pair, res_high_po, start-up |
-| `codebias_mirror` | `cells/codebias_mirror.spice` | pfet_01v8 mirror of 16/8 um units; TOP, ILEVEL, two narrow tails, the boost comparator's 1.2 uA tail and the park current |
+| `codebias_mirror` | `cells/codebias_mirror.spice` | pfet_01v8 mirror of 16/8 um units; TOP, ILEVEL, two narrow tails, the boost comparator's 2.4 uA tail and the park current |
 | `codebias_ladder` | `cells/codebias_ladder.spice` | eight 4-bit R-2R copies, 144 pfet_01v8_lvt units of 10/20 um; written by `cells/codebias_ladder.py`; drawn by `layout/codebias_ladder.tcl` |
 | `codebias_level` | `cells/codebias_level.spice` | nfet_01v8 diode over a PTAT res_high_po drop, tap string; VREF 0.18 V, nearly flat, with a 2 pF MIM |
-| `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet_01v8_hvt input pair of 10/4 um, 55 nA tail plus one that follows the code; boost comparator with the tail boosts, the NODE clamp and the replica drain's pull-down |
+| `codebias_ota` | `cells/codebias_ota.spice` | five-transistor OTA, pfet_01v8_hvt input pair of 10/4 um, 55 nA tail plus one that follows the code; boost comparator with the tail boosts, the NODE clamp and the replica drain's pull-down; a second comparator pair with the down-step pass from NGATE to NODE |
 | `codebias_sink` | `cells/codebias_sink.spice` | M0 and four mirrors of eight 10/4 um units each, under cascodes of eighteen 4/2 um units, with the replica branch's one mirror and two cascode units; output switch pairs, Miller Cc and Rz, mirror gate filter; drawn by `layout/codebias_sink.tcl` |
-| `codebias_casc` | `cells/codebias_casc.spice` | 5T OTA driving VCASC so that the replica's mirror drain sits at NODE (replica at 1.125 times the outputs' density), 0.9 pF MIM, pfet diode feeding the replica cascode's drain |
+| `codebias_casc` | `cells/codebias_casc.spice` | 5T OTA on twice CTAIL driving VCASC so that the replica's mirror drain sits at NODE (replica at 1.125 times the outputs' density), 0.9 pF MIM, pfet diode feeding the replica cascode's drain |
 | `codebias_park` | `cells/codebias_park.spice` | pfet steering pair: the park current into NODE at code 0, to VSS otherwise |
 | `codebias_drive` | `cells/codebias_drive.spice` | sky130_fd_sc_hd cells, written by `cells/codebias_drive.py` from the routed netlist of the stock OpenROAD flow (`flow/run.sh`): a buffer on each of the 22 gate nets, sized for its load, and the code-0 decode (ZERO, ZEROB); each cell's equal parallel fingers written as one device with mult and m (162 transistors in place of 798), with junction areas from each finger's width |
 | `codebias_core` | `cells/codebias_core.spice` | the core's wiring (reference, mirror, drive, ladder, level, OTA, park), shared with the nanoamp variant |
@@ -299,7 +301,7 @@ plain R-2R's would in the kit's models.
 | cell | file | contents |
 |---|---|---|
 | `codebias_core` | `cells/codebias_core.spice` | the core's wiring, shared with codebias |
-| `codebias_nasplit` | `cells/codebias_nasplit.spice` | M0, Cc and Rz as in the sink, the branch (one 10/4 um unit), sixteen 6/10 um units, sixteen 40/1 um nfet_01v8_lvt cascodes, the output cascodes' gate switch for code 0 |
+| `codebias_nasplit` | `cells/codebias_nasplit.spice` | M0, Cc and Rz as in the sink with a second Miller branch (1 pF, 50 kohm), the branch (one 10/4 um unit), sixteen 6/10 um units, sixteen 40/1 um nfet_01v8_lvt cascodes, the output cascodes' gate switch for code 0 and the switches that hold the output units' drains there |
 | `codebias_navgn` | `cells/codebias_navgn.spice` | 5T OTA (pfet_01v8 pair of 10/4 um, well at VDD) on eight times CTAIL through a local mirror, driving VGN |
 | `codebias_na` | `cells/codebias_na.spice` | top level with estimated wire loads |
 
