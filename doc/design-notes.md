@@ -490,3 +490,57 @@ With the OTA's inputs exchanged (the planted fault `ota_inputs_exchanged`), the 
 taken about 30 s, so the fault's reruns alone took longer than the whole of the other rows. The
 fault now names row `function_tt`: the code sweep at tt reads 83 bad codes with NODE near VSS in
 about 20 s. The polarity row still runs on the design in every CI run.
+
+## Steps down to low codes
+The step matrix (`benches/step_matrix_a.sp` to `_d.sp`, every step between codes 0, 1, 16, 112 and
+127) found the steps down slow with the up-slew boost alone. In plain ngspice copies of the decks
+with 40 us a step (not kept), 127 to 1 and 112 to 1 were not within 0.25 LSB after 40 us at four of
+the five corners, 16 to 1 took 9 to 12 us (over 40 us at fs_cold), and 127 to 16 and 112 to 16 took
+up to 11.6 us. A step down leaves M0 sinking the old code's current, so NODE falls to about 0 V
+within 50 ns, and NGATE can only fall as fast as Cc is discharged. Moving NGATE from its code-127
+level to its code-1 level takes about 2 pC through Cc into NODE, and the ladder's single LSB at code
+1 needs more than 10 us to supply it, while the OTA slews NGATE on its 55 nA tail.
+
+A mirror image of the up side was tried first: a second comparator pair for NODE below VREF, adding
+three times its excess to the OTA's tail at n U_T ln 4 and pulling NODE up from VDD at n U_T ln 12.
+The 127 to 1 step then took 5.6 us at tt but 10 to 15 us at the other corners, and 16 to 1 and 112
+to 1 took 7 to 16 us. The boost's own Miller current held NODE below VREF, so the boost stayed on
+until NGATE was far below its code-1 level, and NODE then overshot into the up clamp. A pull-up from
+VDD near VREF lifted NGATE with NODE through Cc and set the two sides ringing.
+
+The OTA now has a pass device from OUT to CLAMP (NGATE to NODE), 40 times the excess of a second
+comparator pair that turns on once INP is n U_T ln(8/3) below INN. The pass moves the charge of Cc
+from NGATE straight to NODE, so it lowers NGATE and refills NODE in one path, and it cannot run
+away. Its excess diode has its source on NODE, like the pass device, so the ratio holds at any NODE
+level. The pair shares the comparator's tail, which is now 2.4 uA, so the up-side devices carry what
+they did before once INP is well above INN. Steps down now settle within 5.2 us at every corner
+(`signoff sim signoff/codebias.toml step_matrix_a --corner fs_cold --samples 0`).
+
+With the pass turning on at 64 mV (a 4/1 um device on INP), NODE was held that far under VREF while
+the OTA, fully steered, kept pulling NGATE down, and OUT0 fell 0.26 LSB under its code-1 current at
+fs_cold (12.4 us). A 6/1 um device puts the threshold at 49 mV at tt and 41 mV at fs_cold, with 4 mV
+sigma over 30 mismatch draws of the OTA alone at tt.
+
+At 49 mV the pass locked with the up clamp into a limit cycle at code 16 at fs_cold: the clamp
+pulled NODE 60 to 80 mV under VREF for about 0.1 us, the pass answered, and NODE swung by 0.33 V at
+about 2 MHz with OUT0 at 5.5 LSB peak to peak. A 0.5 pF MIM capacitor on the pass device's gate
+holds it off for about half a microsecond, so it no longer answers those dips.
+
+The step matrix first ran 40 us a step and read NODE at 3 to 10 mV peak to peak over the last 20 us
+after steps down to codes 0 and 1. That was no cycle but the loop's slow crossing at those codes,
+which brings NODE back over about 30 us. Each step now runs 60 us, and NODE reads under 0.25 mV peak
+to peak at every corner.
+
+Steps up to code 16 still overshoot by 10.0 to 10.6% at ss_cold, sf_cold and fs_cold, against at
+most 10% (the old OTA read 10.4 to 10.5% at ss_cold and fs_cold). The peak is set by the boost's
+bursts while the up clamp releases NODE. The attempts are in
+`doc/attempts/step-matrix-overshoot.md`.
+
+With the new OTA the nanoamp variant's start-up at ss_cold and code 64 ends in a limit cycle at
+about 2.1 MHz: NODE swings from 0.06 to 0.33 V and OUT0 by 30 nA peak to peak, and `signoff sim
+signoff/codebias_na.toml startup_na --corner ss_cold --samples 0` reports that the outputs did not
+settle. The cycle is the up boost and clamp alone (cz reaches 0.68 V each period), while the pass
+stays off, its gate under 0.15 V. The old OTA reaches the same cycle when the supply ramp takes 8 or
+15 us in place of 10 us (plain ngspice copies of the bench, not kept), so the cycle sits beside the
+stable state in the variant and the new OTA only changes where the 10 us ramp lands. codebias itself
+settles after the ramp at ss_cold and fs_cold, with NODE flat to 0.1 nV over the last 20 us.
