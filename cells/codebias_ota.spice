@@ -109,7 +109,7 @@ xccv cv VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * A step down must take Cc times the fall of OUT (about 2 pC from code 127 to 1) into NODE, and the
 * ladder's single LSB at code 1 needs over 10 us for that. The pass moves the charge from OUT
 * straight to NODE, which lowers OUT and refills NODE in one path. A tail boost for NODE below
-* VREF ran away instead: its own Miller current held NODE down and the boost on until OUT reached
-* VSS (the 16 to 1 step).
+* VREF ran away instead: its own Miller current held NODE down and the boost on until OUT was
+* 0.27 V under its code-1 level (the 16 to 1 step).
 xpd OUT cv CLAMP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
 .ends codebias_ota
