@@ -544,3 +544,11 @@ stays off, its gate under 0.15 V. The old OTA reaches the same cycle when the su
 15 us in place of 10 us (plain ngspice copies of the bench, not kept), so the cycle sits beside the
 stable state in the variant and the new OTA only changes where the 10 us ramp lands. codebias itself
 settles after the ramp at ss_cold and fs_cold, with NODE flat to 0.1 nV over the last 20 us.
+
+The planted fault `ota_inputs_exchanged` is no longer caught by `function_tt` with the new OTA. With
+the old OTA the faulty loop sat with NODE near VSS and the tt sweep read 83 bad codes. Now the pass
+lifts NODE out of that state, the faulty loop ends in a cycle under the up clamp (NODE 0.26 to
+0.55 V, NGATE near VSS), and the sweep finds no code settled and writes no points, so the row is
+not measured (`signoff sim signoff/codebias.toml sweep --corner tt --samples 0` on a copy with the
+patch applied). The loop and ota benches give no value on that copy either, and the polarity bench
+took over 9 minutes for half of its tt runs. The fault needs a row that measures the new symptom.
