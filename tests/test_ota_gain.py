@@ -61,8 +61,24 @@ def test_worst_level_is_taken(tmp_path, gains):
     assert figures["gain_db"] < 20 * np.log10(61)
 
 
-def test_wrong_sign_fails(tmp_path):
-    write_run(tmp_path, [-200, 200, 200])
+def test_right_sign_reads_plus_one(tmp_path):
+    write_run(tmp_path, [200, 200, 200])
+    assert ota_gain.analyse(str(tmp_path))["dc_sign"] == 1
+
+
+@pytest.mark.parametrize("gains", [[-200, 200, 200], [200, 200, -200], [-200, -200, -200]])
+def test_wrong_sign_reads_minus_one_and_no_gain(tmp_path, gains):
+    write_run(tmp_path, gains)
+    figures = ota_gain.analyse(str(tmp_path))
+    assert figures["dc_sign"] == -1
+    assert not any(key.startswith("gain_") for key in figures)
+
+
+def test_flat_transfer_fails(tmp_path):
+    write_run(tmp_path, [200, 200, 200])
+    output = np.full(len(DIFFERENCE), 0.5)
+    data = np.column_stack([DIFFERENCE, output, sink(output), np.full(len(output), TOP)])
+    np.savetxt(os.path.join(tmp_path, "ota_inputs_0.txt"), data)
     with pytest.raises(SweepError):
         ota_gain.analyse(str(tmp_path))
 

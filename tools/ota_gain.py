@@ -36,24 +36,42 @@ def worst_gain(difference, output, low, high):
     return float(gain[inside].min())
 
 
+def polarity(difference, output, low, high):
+    """+1 where OUT falls as INN rises (so rises with INP) between low and high, -1 where it rises."""
+    inside = (output >= low) & (output <= high)
+    if np.count_nonzero(inside) < 3:
+        raise SweepError(f"OUT has too few points between {low:.3f} and {high:.3f} V")
+    return 1 if np.median(np.gradient(output, difference)[inside]) < 0 else -1
+
+
 def analyse(folder):
+    """Gain and polarity at each input level. An OTA whose output follows INN has no gain figure,
+    only dc_sign = -1, since its loop would be positive."""
     with open(os.path.join(folder, "run.log")) as handle:
         check_log(handle.read())
     figures = {}
+    signs = []
     for level in LEVELS:
         data = read_table(os.path.join(folder, f"ota_inputs_{level}.txt"), 4, "OTA transfer")
         if len(data) < 100 or not np.all(np.diff(data[:, 0]) > 0):
             raise SweepError(f"inputs at {level.replace('p', '.')} V: the sweep is short or out of order")
         difference, output, sink, top = data.T
         low, high = output_levels(output, sink, float(np.median(top)))
+        sign = polarity(difference, output, low, high)
+        signs.append(sign)
+        figures[f"ngate_low_{level}_v"] = low
+        figures[f"ngate_high_{level}_v"] = high
+        if sign < 0:
+            continue
         gain = worst_gain(difference, output, low, high)
         if not gain > 0:
-            raise SweepError(f"inputs at {level.replace('p', '.')} V: no gain, or the wrong sign, inside the range")
-        name = level
-        figures[f"gain_{name}_db"] = 20 * np.log10(gain)
-        figures[f"ngate_low_{name}_v"] = low
-        figures[f"ngate_high_{name}_v"] = high
-    figures["gain_db"] = min(value for key, value in figures.items() if key.startswith("gain_"))
+            raise SweepError(f"inputs at {level.replace('p', '.')} V: no gain inside the range")
+        figures[f"gain_{level}_db"] = 20 * np.log10(gain)
+    figures["dc_sign"] = min(signs)
+    if figures["dc_sign"] > 0:
+        figures["gain_db"] = min(value for key, value in figures.items() if key.startswith("gain_"))
+    else:
+        figures = {key: value for key, value in figures.items() if not key.startswith("gain_")}
     return figures
 
 
