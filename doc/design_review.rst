@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was designed (findings 1 to 11), again after the first
 cut and the changed plan (findings 12 to 20, the numbers of the design review), by a second
-reading of the plan and the specification (rows 21 and 22), and by a later review of the model
+reading of the plan and the specification (rows 21 and 22), by a later review of the model
 and the documents and of the plan beyond the specification (rows 23 to 32, 28 to 30 on the
-nanoamp variant). Each fault found is listed below with its
+nanoamp variant), and by a review of the fast outputs and the nanoamp variant run outside CI
+(rows 33 to 38). Each fault found is listed below with its
 failing case, its severity, the fix, the bench or test that covers it and the state of that test. A
 state names the run that gave it. Every figure here is from the schematic, at tt unless a corner is
 named.
@@ -26,14 +27,18 @@ named.
      - NODE drives INP, the input on the load's diode side.
      - ``benches/polarity.sp`` (NODE released from 0 V and 0.6 V at codes 1, 64, 127);
        ``benches/loop.sp`` prints ``dc_return_sign``; the planted fault ``ota_inputs_exchanged``
-       (the OTA's inputs swapped, a patch on a copy) must fail row ``function_tt`` (it failed row
-       ``polarity`` until the polarity bench's transients took 12 minutes a corner with the fault
-       on the fast-output loop).
+       (the OTA's inputs swapped, a patch on a copy) must fail row ``ota_sign`` (the OTA bench's
+       polarity). It failed row ``polarity`` until the polarity bench's transients took 12 minutes
+       a corner with the fault on the fast-output loop, then row ``function_tt`` until the
+       down-step pass lifted the faulty loop into a cycle in which the sweep measures nothing.
      - Passes: NODE within 0.25 to 0.76 mV of VREF in all 18 runs at tt, ss_cold and ff_hot, sign +1
        at every corner (``signoff sim signoff/codebias.toml loop step startup polarity fullscale compliance supply pinch superposition gate_load --corner tt,ss_cold,ff_hot -j 4``). With the fault applied, NODE misses VREF by 208 to 1201 mV and the row
        fails (``signoff run signoff/codebias.toml``, fault section); on the fast-output loop the
        code sweep at tt reads 83 bad codes with NODE near VSS (``signoff sim
-       signoff/codebias.toml sweep --corner tt --samples 0`` on a copy with the patch applied).
+       signoff/codebias.toml sweep --corner tt --samples 0`` on a copy with the patch applied). With
+       the down-step pass the OTA bench reads ``dc_sign`` -1 at tt, ss_cold and ff_hot on a copy
+       with the patch applied (``signoff sim signoff/codebias.toml ota --corner tt,ss_cold,ff_hot
+       --samples 0``).
    * - 2
      - A 5 uA tail against 4.6 uS of gm0 at code 1 gives about -75 degrees of phase margin.
      - serious
@@ -359,3 +364,78 @@ named.
        ``step_settle_63_64``, ``step_overshoot``, ``outputs_startup`` and the output match rows.
      - Passes in the CI run that ``doc/results.md`` names. The output pairs' sigma at code 64 rose
        from about 0.25% to about 0.5% with the smaller units, inside the 1% rows.
+   * - 33
+     - CI fails on a fresh machine: ``tests/test_curve_na.py`` runs ``tools/curve_na.py``, which
+       imports matplotlib, and ``.ci/run`` installed only numpy, scipy and pytest.
+     - serious
+     - ``.ci/run`` and ``make deps`` install every package that the tests and the make targets
+       import, matplotlib too.
+     - ``.ci/run`` on a clean clone with an empty HOME, on a machine without matplotlib.
+     - Passes in the CI run that ``doc/results.md`` names: matplotlib, numpy, scipy and pytest were
+       removed from the machine's Python before that run.
+   * - 34
+     - With ``codebias_core`` listed as a cell, the listed parent hid its child's layout: every
+       bench simulated the ladder's schematic, while the DNL and INL rows are set on the
+       extracted ladder.
+     - serious
+     - Leaf cells only in ``[library] cells`` of both generator configurations and in the model
+       bench's ``cell`` list; the decks include ``cells/codebias_core.spice``, and the model bench
+       keeps the include of every cell that signoff's netlist does not define.
+     - Each run's ``cells.spice`` reads "codebias_ladder, extracted by Magic" (and the sink's in
+       codebias); ``tools/results.py`` names the extracted cells in the "from" column from those
+       files (``tests/test_results.py``).
+     - Passes: the results tables read "schematic, ladder and sink extracted" for codebias and
+       "schematic, ladder extracted" for codebias_na (CI run that ``doc/results.md`` names).
+   * - 35
+     - Steps down that avoid code 0 were slow: full scale to code 1 took 20 to 39 us to come within
+       0.25 LSB, because the boost acted only while NODE was above VREF and NGATE slewed down through
+       Cc on the small tail of the falling code.
+     - serious
+     - A second comparator pair on the boost comparator's tail (2.4 uA in all) opens a pass device
+       from NGATE to NODE once NODE is about 45 mV below VREF, behind a 0.5 pF filter; it carries
+       femtoamps at balance. A mirrored tail boost was tried first and ran away.
+     - Step matrix (``benches/step_matrix_a.sp`` to ``_d.sp``): every step between codes 0, 1, 16,
+       112 and 127 both ways, rows ``step_matrix_settle_*`` (10 us), ``step_matrix_overshoot_*``
+       (10%) and the peak-to-peak rows, at five corners.
+     - Steps down now settle within 7 us at every corner. Open: the steps up to code 16 overshoot by
+       10.1 to 10.9% at the cold corners, and the large steps up are near 10 us at fs_cold
+       (``signoff/pending``, ``doc/attempts/step-matrix-overshoot.md``).
+   * - 36
+     - The outputs' start-up at code 127 reached 90% 20.0 us after the ramp at sf, 1.62 V, -40 C,
+       and no row judged code 127.
+     - moderate
+     - The cascode-bias OTA runs on twice CTAIL, so VCASC follows the start-up; the start-up bench
+       ramps at codes 1, 64 and 127 and takes the outputs' last rise through 90%.
+     - Row ``outputs_startup`` at codes 1, 64 and 127 at five corners.
+     - Passes: the worst is 17.5 us, at code 1 and sf_cold; code 127 reaches 90% within 13.7 us at
+       every corner (``signoff sim signoff/codebias.toml startup step loop --corner
+       tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0 -j 4``).
+   * - 37
+     - Nanoamp variant: steps from code 0 or 1 to 127 overshot by 12 to 30% of the step, and no
+       bench of the variant ran a step.
+     - serious
+     - The VGN loop's tail no longer carries the OTA's boost (the core's CBOOST tied to VDD), since
+       its eightfold tail let VGN overshoot; the output units' drains are held at a dump unit's
+       drain at code 0, which removed a 74% overshoot of the step from 0 to 1.
+     - ``benches/step_na.sp``: steps 127 to 0, 0 to 1, 0 to 127, 1 to 127, 127 to 1 and 63 to 64;
+       rows ``step_na_settle`` (20 us), ``step_na_overshoot`` (10%), ``step_na_node_pp`` and
+       ``step_na_out_pp`` at five corners.
+     - Passes: settling 11.8 us and overshoot 7.0% at worst (``signoff sim signoff/codebias_na.toml
+       startup_na step_na mainloop_na loop_na --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0
+       -j 2``).
+   * - 38
+     - Nanoamp variant: after a supply ramp at code 64 the main loop held a 2.1 MHz limit cycle,
+       NODE 253 mV peak to peak at ss_cold and 280 mV at fs, 1.62 V, -40 C, once the ladder was
+       simulated extracted; the start-up bench judged averages.
+     - serious
+     - The up boost sustained it: above Cc and Rz's corner only Rz joined NODE to NGATE, and M0, Rz
+       and the nodes' capacitances rang near 1 MHz, which the boosted gm turned unstable. A second
+       Miller branch of 1 pF and 50 kohm beside Cc and Rz holds the margin with the boost on from
+       code 8 up.
+     - Every start-up and step bench of both tops prints NODE's and OUT0's peak to peak over its
+       last 20 us at a 10 ns step (rows ``*_node_pp``, 2 mV, and ``*_out_pp``, 0.1 LSB, at five
+       corners); ``benches/mainloop_na.sp`` gives the variant's main loop its rows
+       ``mainloop_na_code1`` to ``_code127`` and ``mainloop_na_sign``.
+     - Passes: NODE under 0.02 mV peak to peak after every start-up of the variant and under 0.2 mV
+       after every step; main-loop margin 75.9 degrees at worst, at code 1 and ff_hot (the run of
+       row 37).

@@ -174,13 +174,24 @@ VREF it adds up to a few microamps to the OTA's tail and to the cascode-bias OTA
 the outputs. In steady state both are off: the supply bench reads picoamps in them at tt and under
 1 nA at ff_hot, at codes 0, 1 and 127 (run B).
 
+Large steps down are carried by a second pair on the same comparator. Once NODE runs about 45 mV
+below VREF it opens a pass device from NGATE to NODE, so NGATE falls and NODE refills from the same
+charge, and a step from full scale to code 1 settles within about 5 us. The pass gate sits behind a
+0.5 pF filter, so it ignores the short dip of the up clamp's release. At balance it carries
+femtoamps at tt and picoamps at ff_hot.
+
 At code 0 the outputs are steered from their pins to VDD, and a park current of about one LSB
 flows into NODE, so the loop keeps M0 and the mirrors near their code-1 current. A step to code 0
 therefore takes the outputs off within nanoseconds, and a step from code 0 starts at the code-1
 level. The rows `step_settle_code0` (127 to 0, 0 to 1, 0 to 127 and 1 to 0, at most 10 us),
 `step_settle_63_64` (at most 2 us), `step_overshoot` (at most 10%, read after the glitch) and
-`outputs_startup` (90% within 20 us of the start of a 10 us supply ramp, codes 64 and 1) hold these
-behaviours in the table above.
+`outputs_startup` (90% within 20 us of the start of a 10 us supply ramp, codes 1, 64 and 127) hold
+these behaviours in the table above. The step-matrix rows (`step_matrix_settle_*` and
+`step_matrix_overshoot_*`) run every step between codes 0, 1, 16, 112 and 127 in both directions,
+and the rows `*_node_pp` and `*_out_pp` hold NODE and OUT0 quiet over the last 20 us of every
+start-up and step run, read at a 10 ns step. These rows also run at sf and fs, 1.62 V, -40 C. The
+steps up to code 16 overshoot by 10 to 11% at the cold corners, against 10%, and stay listed in
+`signoff/pending`.
 
 The sinks are built of 10/4 um units, a quarter of the area that the loop's second pole allowed
 before the boost and park, so the output pairs' sigma at code 64 is about 0.5% (rows
@@ -342,8 +353,6 @@ temperature.
 - Supply rejection, and the outputs' response to a supply step.
 - The layout of every block except the ladder and the sink, and resistance in their extraction.
   The nanoamp variant's split and its VGN loop are schematics.
-- The nanoamp variant's response to a code step; its rows judge start-up, the VGN loop's margin
-  and static figures.
 - Mismatch at ss_cold and ff_hot for the output match, which was run at tt only.
 - The spread of full scale under mismatch. Only process corners were run for it.
 - Corners other than the three above are in `doc/crossings.md`, run once, with the ladder and the
