@@ -55,8 +55,8 @@ xdy cy cy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 * tail boosts, K = 3 into this tail and 0.375 into the cascode-bias OTA's (CBOOST)
 * The pfets are wide for a low V_SG at 2 uA, so the mirror into the tail, near 1.4 V, stays
 * saturated at 1.62 V. The cascode-bias OTA doubles what CBOOST carries, so its boosted tail is
-* 0.75 times the excess, as it was on its own 55 nA. With twice that, the large steps up took
-* 10.1 to 10.4 us at fs_cold; with none, VCASC lagged the start-up and the outputs missed.
+* 0.75 times the excess, as it was on its own 55 nA. Twice that slowed the large steps up at fs_cold
+* by 0.2 us, and with none VCASC lagged the start-up so far that the outputs did not settle.
 xdk bp cz VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
 xbp1 bp bp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xbp2 ITAIL bp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018

@@ -47,19 +47,40 @@ def run(tmp_path):
 def test_times_by_corner(run):
     text, total = bench_times.table(bench_times.collect(str(run / "spec")))
     print(text)
-    assert row(text, "sweep") == ["sweep", "30", "80", "", "2"]
+    assert row(text, "sweep") == ["sweep", "30", "80", "", "", "", "2"]
     assert row(text, "sweep, one mismatch sample") == ["sweep, one mismatch sample", "",
-                                                      "15 (mean)", "", "2"]
+                                                      "15 (mean)", "", "", "", "2"]
     # the range in both orders of the folders' names
-    assert row(text, "fullscale") == ["fullscale", "5 to 7", "", "3 to 9", "4"]
-    assert row(text, "model") == ["model", "40", "", "", "1"]
+    assert row(text, "fullscale") == ["fullscale", "5 to 7", "", "3 to 9", "", "", "4"]
+    assert row(text, "model") == ["model", "40", "", "", "", "", "1"]
     assert total == pytest.approx(30 + 80 + 10 + 20 + 7 + 5 + 3 + 9 + 40)
+
+
+def test_cross_corners_have_their_columns(run):
+    make_run(run / "spec", "step", "fs_cold", 12)
+    make_run(run / "spec", "step", "sf_cold", 21)
+    text, total = bench_times.table(bench_times.collect(str(run / "spec")))
+    assert row(text, "step") == ["step", "", "", "", "21", "12", "2"]
+    assert total == pytest.approx(204 + 33)
+
+
+def test_run_at_an_unknown_corner_fails(run):
+    make_run(run / "spec", "step", "nokit_corner", 12)
+    with pytest.raises(bench_times.TimesError):
+        bench_times.collect(str(run / "spec"))
+
+
+def test_corners_option_sets_the_columns(run):
+    result = subprocess.run([sys.executable, TOOL, str(run), "--corners", "tt,ss_cold,ff_hot"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "| sweep | 30 | 80 |  | 2 |" in result.stdout
 
 
 def test_command_line_prints_the_table(run):
     result = subprocess.run([sys.executable, TOOL, str(run)], capture_output=True, text=True)
     assert result.returncode == 0
-    assert "| sweep | 30 | 80 |  | 2 |" in result.stdout
+    assert "| sweep | 30 | 80 |  |  |  | 2 |" in result.stdout
     assert "run time of all bench runs: 204 s" in result.stdout
 
 

@@ -7,7 +7,7 @@ import re
 import statistics
 import sys
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold")
 # a run folder is CORNER, CORNER_sample_N or CORNER_NAME_VALUE (an `at` or a swept parameter)
 SAMPLE = re.compile(r"^(?P<corner>.+?)_sample_\d+$")
 
@@ -52,8 +52,10 @@ def collect(spec, corners=CORNERS):
         for name in sorted(os.listdir(path)):
             found = corner_of(name, corners)
             seconds = run_time(os.path.join(path, name))
-            if found is None or seconds is None:
+            if seconds is None:
                 continue
+            if found is None:
+                raise TimesError(f"{path}/{name}: a run at a corner outside {', '.join(corners)}")
             times.setdefault(bench, {}).setdefault(found, []).append(seconds)
     if not times:
         raise TimesError(f"{spec}: no bench runs")
@@ -86,10 +88,13 @@ def table(times, corners=CORNERS):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a signoff run folder (build/signoff/NAME)")
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="the table's corners, with commas between them")
     args = parser.parse_args(argv)
+    corners = tuple(corner for corner in args.corners.split(",") if corner)
     print(f"bench_times: reading {args.run}", file=sys.stderr, flush=True)
     try:
-        text, total = table(collect(os.path.join(args.run, "spec")))
+        text, total = table(collect(os.path.join(args.run, "spec"), corners), corners)
     except (TimesError, OSError) as error:
         print(f"ERROR: {error}")
         return 1

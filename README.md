@@ -92,9 +92,11 @@ report.json and spec/values.csv that `signoff run` leaves for each configuration
 commit that the run was made on. `doc/results.md` holds the same table with that commit and the
 command. Each row of `signoff/codebias.toml` and `signoff/ladder.toml` gives its limit and its worst
 figure at each corner where it runs: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
-1.98 V, 125 C). Every run simulates the ladder from its extracted layout (capacitance only) and the
-other blocks from their schematics, and the column "from" says which of them, or the Verilog-A
-model, gave the figure. Mismatch rows use 30 fixed-seed samples. `make bench BENCH=NAME
+1.98 V, 125 C), and for the start-up, step, peak-to-peak and loop rows the cross corners sf_cold and
+fs_cold (sf and fs, 1.62 V, -40 C, resistors and capacitors high). Every run simulates the ladder and
+the sink from their extracted layouts (capacitance only) and the other blocks from their
+schematics, and the column "from" names the cells that a row's runs simulated extracted, as each
+run's cells.spice reads, or says that the Verilog-A model gave the figure. Mismatch rows use 30 fixed-seed samples. `make bench BENCH=NAME
 CORNER=CORNER` reruns one bench at one corner.
 
 <!-- results begin -->
@@ -344,6 +346,16 @@ output's path adds about half again to the code-1 current, which the code-0, DNL
 judge. The split's drain margin is counted from the EKV pinch-off of a copy of one unit at VGN
 (`tools/pinch_na.py`, the source level where U_T g_ms/I is 0.74). The runs at two crossing corners
 are in `doc/crossings.md`.
+
+The variant's NGATE carries M0 and the branch with no filtered mirror gates behind it, so a second
+Miller branch (1 pF in series with 50 kohm) beside Cc and Rz keeps the main loop's margin while the
+OTA's up boost is on. Without it the loop held a 2.1 MHz limit cycle after a supply ramp at code 64
+at the cold corners. The VGN loop's tail takes no share of the boost (the core's CBOOST is tied to
+VDD), and at code 0 the output units' drains are joined to dump units' drains, so that leaving
+code 0 does not overshoot. The main loop has its own loop bench (`benches/mainloop_na.sp`, broken
+at the OTA's INP like `benches/loop.sp`), and `benches/step_na.sp` runs the steps 127 to 0, 0 to
+1, 0 to 127, 1 to 127, 127 to 1 and 63 to 64. Both, and the start-up bench, run at all five
+corners.
 
 ![codebias_na output against code](doc/plot_na_output.png)
 
