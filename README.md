@@ -374,7 +374,7 @@ On a fresh machine two commands do the set-up and the work:
     make sweep      # whole generator, all 128 codes at tt, prints bad_codes, DNL and INL
     make test       # pytest, then signoff run on each configuration in signoff/
 
-Both install the Python packages (numpy, scipy, pytest) if they are missing, and both draw the
+Both install the Python packages (numpy, scipy, pytest, matplotlib) if they are missing, and both draw the
 ladder and the sink first (`make layout`), because every bench simulates them extracted. `make sweep
 CORNER=ff_hot` sweeps another corner. Like `signoff sim`, `make sweep` exits non-zero when a row that
 the sweep prints is missed at that corner. Rows set at fewer corners (`inl_nominal`, `output_ratio`)
@@ -395,47 +395,55 @@ written again from the same runs with `python3 tools/plots.py --runs`), `make yi
 | `make cards` | the model bench at tt, ss_cold and ff_hot, about 1.5 minutes | `model/codebias_*.mod` |
 | `make yield` | the ladder's 30 mismatch samples at each corner, then the model over 10,000 draws a corner, three times, about 3.5 minutes with `JOBS=3` (the cores) | `doc/yield.md` |
 | `make results COMMIT=HASH` | the results tables from the run's report.json files (`REPORT`, by default those of codebias, the ladder and the sink that `make test` leaves in `build/signoff`, and `REPORT_NA`, codebias_na's), checked against the commit's files | `doc/results.md`, `doc/results_na.md`, the tables in README.md and `doc/datasheet.md` |
-| `make plots` | the sweep, fullscale, compliance and startup benches at the three corners, about 8 minutes beside `make yield`; installs matplotlib | `doc/plot_*.png`, `doc/plots.md` |
+| `make plots` | the sweep, fullscale, compliance and startup benches at the three corners, about 8 minutes beside `make yield` | `doc/plot_*.png`, `doc/plots.md` |
 | `make picture` | the ladder's and the sink's layout pictures | `doc/ladder_layout.png`, `doc/sink_layout.png` |
 
 The datasheet is `doc/datasheet.md`.
 
 ## Bench times
 
-The CI run of commit 9314ac0 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 18 min:
-pytest, the layout, the model and the flow, then `signoff run` on each configuration. The tables
-give each run's wall time there, from the times at which its deck (or command) and its log were
-written (`python3 tools/bench_times.py build/signoff/NAME`), with up to eight runs at a time. The
-codebias rows took 483 s of wall time and its four planted faults 164 s, codebias_na's rows 234 s,
-the ladder's 110 s and the sink's 5 s.
+`.ci/run` on a clean clone of commit 517f9b9 with an empty HOME, on a machine without matplotlib,
+scipy or pytest (8 cores), ran pytest, the layout, the model and the flow, then `signoff run
+signoff/codebias.toml`, whose rows took 1,206 s of wall time and its four planted faults 426 s, in
+28 min from the start. That run stopped there, since one planted fault (`ota_boost_unconnected`)
+was not caught: its row, `step_settle_code0`, gave no value at sf_cold with the fault applied. The
+fault now names `step_node_pp`. The tables give each run's wall time from the times at which its
+deck (or command) and its log were written (`python3 tools/bench_times.py build/signoff/NAME`),
+with up to eight runs at a time. With the cross corners, the step matrix and the 10 ns steps of
+the start-up and step benches, a whole CI run takes about 40 minutes, over the 30-minute aim
+(`signoff/pending`).
 
 The code sweeps step the code in a transient (`benches/code_steps.inc`), because in signoff's
 HSPICE-compatible mode a .dc sweep solves every point from the initial guesses: a generator sweep
 took 180 to 690 s that way, and the CI run 1.5 hours (doc/design-notes.md, "Sweeps slower with the
 fast loop").
 
-codebias:
+codebias (CI run of 517f9b9):
 
-| bench | tt (s) | ss_cold (s) | ff_hot (s) | runs |
-|---|---|---|---|---|
-| compliance |  | 67 |  | 1 |
-| flow | 66 |  |  | 1 |
-| fullscale | 37 to 39 | 39 to 46 | 40 to 45 | 8 |
-| gate_load | 1 | 0 | 0 | 3 |
-| logic | 0 |  |  | 1 |
-| loop | 18 | 26 | 15 | 3 |
-| match, one mismatch sample | 2 (mean) |  |  | 30 |
-| model | 38 | 39 |  | 2 |
-| ota | 77 | 83 | 77 | 3 |
-| pinch | 66 | 74 | 55 to 59 | 4 |
-| polarity | 27 | 28 | 25 | 3 |
-| startup | 65 | 67 | 67 | 3 |
-| step | 74 | 76 | 73 | 3 |
-| superposition | 0 | 0 | 0 | 3 |
-| supply | 13 |  |  | 1 |
-| sweep | 20 to 23 | 19 to 21 | 22 | 5 |
-| sweep, one mismatch sample | 21 (mean) | 19 (mean) | 22 (mean) | 90 |
-| weights | 8 | 8 | 9 | 3 |
+| bench | tt (s) | ss_cold (s) | ff_hot (s) | sf_cold (s) | fs_cold (s) | runs |
+|---|---|---|---|---|---|---|
+| compliance |  | 110 |  |  |  | 1 |
+| flow | 54 |  |  |  |  | 1 |
+| fullscale | 44 to 50 | 48 to 55 | 47 to 55 | 53 to 54 | 42 to 43 | 12 |
+| gate_load | 0 | 0 | 0 |  |  | 3 |
+| logic | 0 |  |  |  |  | 1 |
+| loop | 14 | 22 | 15 | 19 | 22 | 5 |
+| match, one mismatch sample | 2 (mean) |  |  |  |  | 30 |
+| model | 50 | 48 |  |  |  | 2 |
+| ota | 147 | 102 | 115 |  |  | 3 |
+| pinch | 126 | 99 | 73 to 79 |  |  | 4 |
+| polarity | 43 | 47 | 39 |  |  | 3 |
+| startup | 91 | 91 | 92 | 92 | 91 | 5 |
+| step | 136 | 137 | 146 | 147 | 131 | 5 |
+| step_matrix_a | 153 | 141 | 147 | 135 | 141 | 5 |
+| step_matrix_b | 161 | 145 | 144 | 145 | 141 | 5 |
+| step_matrix_c | 135 | 147 | 141 | 152 | 131 | 5 |
+| step_matrix_d | 146 | 136 | 153 | 137 | 145 | 5 |
+| superposition | 0 | 0 | 0 |  |  | 3 |
+| supply | 17 |  |  |  |  | 1 |
+| sweep | 28 to 32 | 30 to 35 | 33 | 30 | 33 | 7 |
+| sweep, one mismatch sample | 31 (mean) | 31 (mean) | 32 (mean) |  |  | 90 |
+| weights | 9 | 9 | 10 |  |  | 3 |
 
 codebias_na:
 

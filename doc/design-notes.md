@@ -643,3 +643,17 @@ lifts NODE out of that state, the faulty loop ends in a cycle under the up clamp
 not measured (`signoff sim signoff/codebias.toml sweep --corner tt --samples 0` on a copy with the
 patch applied). The loop and ota benches give no value on that copy either, and the polarity bench
 took over 9 minutes for half of its tt runs. The fault needs a row that measures the new symptom.
+
+## Planted OTA faults on the new loop
+The OTA bench now prints the OTA's polarity on its own (`dc_sign`, +1 where NGATE rises with INP),
+and row `ota_sign` holds it at +1. The fault `ota_inputs_exchanged` aims there: on a copy with the
+patch applied the bench reads -1 at tt, ss_cold and ff_hot (`signoff sim signoff/codebias.toml ota
+--corner tt,ss_cold,ff_hot --samples 0`), where the sweep, the loop bench and the polarity bench
+measure nothing or take minutes.
+
+The fault `ota_boost_unconnected` aimed at `step_settle_code0`, which now runs at five corners. With
+the fault applied the step bench's operating point at sf_cold failed and ngspice started the
+transient from a state far from regulation, so the run's LSB came out near zero, the 63 to 64 step
+was not measured, and the row gave no value there, which signoff does not count as a catch (the CI
+run of 517f9b9). The same runs read NODE 639 mV peak to peak over their last 20 us, so the fault
+now names `step_node_pp`.
