@@ -406,8 +406,8 @@ The datasheet is `doc/datasheet.md`.
 scipy or pytest (8 cores), ran pytest, the layout, the model and the flow, then `signoff run
 signoff/codebias.toml`, whose rows took 1,206 s of wall time and its four planted faults 426 s, in
 28 min from the start. That run stopped there, since one planted fault (`ota_boost_unconnected`)
-was not caught: its row, `step_settle_code0`, gave no value at sf_cold with the fault applied. The
-fault now names `step_node_pp`. The tables give each run's wall time from the times at which its
+was not caught: its row, `step_settle_code0`, failed at four corners with the fault applied but gave
+no value at sf_cold (`signoff/pending`). The tables give each run's wall time from the times at which its
 deck (or command) and its log were written (`python3 tools/bench_times.py build/signoff/NAME`),
 with up to eight runs at a time. With the cross corners, the step matrix and the 10 ns steps of
 the start-up and step benches, a whole CI run takes about 40 minutes, over the 30-minute aim

@@ -651,9 +651,11 @@ patch applied the bench reads -1 at tt, ss_cold and ff_hot (`signoff sim signoff
 --corner tt,ss_cold,ff_hot --samples 0`), where the sweep, the loop bench and the polarity bench
 measure nothing or take minutes.
 
-The fault `ota_boost_unconnected` aimed at `step_settle_code0`, which now runs at five corners. With
-the fault applied the step bench's operating point at sf_cold failed and ngspice started the
-transient from a state far from regulation, so the run's LSB came out near zero, the 63 to 64 step
-was not measured, and the row gave no value there, which signoff does not count as a catch (the CI
-run of 517f9b9). The same runs read NODE 639 mV peak to peak over their last 20 us, so the fault
-now names `step_node_pp`.
+The fault `ota_boost_unconnected` aims at `step_settle_code0`, which now runs at five corners. With
+the fault applied the step from 0 to 127 settles in 17.4 us at tt, 14.0 us at ss_cold, 23.2 us at
+ff_hot and 13.6 us at fs_cold, against 10 us. At sf_cold the step bench's operating point fails
+with the fault, ngspice starts the transient from a state far from regulation, the run's LSB comes
+out near zero and the 63 to 64 step is not measured, so that run is void and the row gives no value
+there, which signoff does not count as a catch (the CI run of 517f9b9, and `signoff run
+signoff/codebias.toml --only faults`). The fault stays listed in `signoff/pending` until the step
+bench starts each run from a regulated state that it checks.
