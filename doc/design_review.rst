@@ -371,8 +371,8 @@ named.
      - ``.ci/run`` and ``make deps`` install every package that the tests and the make targets
        import, matplotlib too.
      - ``.ci/run`` on a clean clone with an empty HOME, on a machine without matplotlib.
-     - Passes in the CI run that ``doc/results.md`` names: matplotlib, numpy, scipy and pytest were
-       removed from the machine's Python before that run.
+     - Passes in the CI run that ``doc/results.md`` names: matplotlib, scipy and pytest were removed
+       from the machine's Python before that run, which installed them and passed 259 tests.
    * - 34
      - With ``codebias_core`` listed as a cell, the listed parent hid its child's layout: every
        bench simulated the ladder's schematic, while the DNL and INL rows are set on the
@@ -384,8 +384,9 @@ named.
      - Each run's ``cells.spice`` reads "codebias_ladder, extracted by Magic" (and the sink's in
        codebias); ``tools/results.py`` names the extracted cells in the "from" column from those
        files (``tests/test_results.py``).
-     - Passes: the results tables read "schematic, ladder and sink extracted" for codebias and
-       "schematic, ladder extracted" for codebias_na (CI run that ``doc/results.md`` names).
+     - Passes: the results tables read "schematic, ladder and sink extracted" for codebias
+       (``doc/results.md``) and "schematic, ladder extracted" for codebias_na
+       (``doc/results_na.md``).
    * - 35
      - Steps down that avoid code 0 were slow: full scale to code 1 took 20 to 39 us to come within
        0.25 LSB, because the boost acted only while NODE was above VREF and NGATE slewed down through
@@ -407,9 +408,8 @@ named.
      - The cascode-bias OTA runs on twice CTAIL, so VCASC follows the start-up; the start-up bench
        ramps at codes 1, 64 and 127 and takes the outputs' last rise through 90%.
      - Row ``outputs_startup`` at codes 1, 64 and 127 at five corners.
-     - Passes: the worst is 17.5 us, at code 1 and sf_cold; code 127 reaches 90% within 13.7 us at
-       every corner (``signoff sim signoff/codebias.toml startup step loop --corner
-       tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0 -j 4``).
+     - Passes: the worst is 16.7 us, at sf_cold; code 127 reaches 90% within 13.6 us at every corner
+       (the CI run that ``doc/results.md`` names).
    * - 37
      - Nanoamp variant: steps from code 0 or 1 to 127 overshot by 12 to 30% of the step, and no
        bench of the variant ran a step.
@@ -420,9 +420,8 @@ named.
      - ``benches/step_na.sp``: steps 127 to 0, 0 to 1, 0 to 127, 1 to 127, 127 to 1 and 63 to 64;
        rows ``step_na_settle`` (20 us), ``step_na_overshoot`` (10%), ``step_na_node_pp`` and
        ``step_na_out_pp`` at five corners.
-     - Passes: settling 11.8 us and overshoot 7.0% at worst (``signoff sim signoff/codebias_na.toml
-       startup_na step_na mainloop_na loop_na --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0
-       -j 2``).
+     - Passes: settling 11.8 us and overshoot 7.0% at worst (``signoff run
+       signoff/codebias_na.toml``, ``doc/results_na.md``).
    * - 38
      - Nanoamp variant: after a supply ramp at code 64 the main loop held a 2.1 MHz limit cycle,
        NODE 253 mV peak to peak at ss_cold and 280 mV at fs, 1.62 V, -40 C, once the ladder was
@@ -437,5 +436,6 @@ named.
        corners); ``benches/mainloop_na.sp`` gives the variant's main loop its rows
        ``mainloop_na_code1`` to ``_code127`` and ``mainloop_na_sign``.
      - Passes: NODE under 0.02 mV peak to peak after every start-up of the variant and under 0.2 mV
-       after every step; main-loop margin 75.9 degrees at worst, at code 1 and ff_hot (the run of
-       row 37).
+       after every step, and under 0.9 mV after every start-up and step of codebias; main-loop
+       margin 75.9 degrees at worst, at code 1 and ff_hot (``doc/results.md``,
+       ``doc/results_na.md``).

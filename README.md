@@ -100,67 +100,88 @@ run's cells.spice reads, or says that the Verilog-A model gave the figure. Misma
 CORNER=CORNER` reruns one bench at one corner.
 
 <!-- results begin -->
-| block | row | limit | unit | tt | ss_cold | ff_hot | from | status |
-|---|---|---|---|---|---|---|---|---|
-| codebias | `function_tt` | at most 0 |  | 0 |  |  | schematic | met |
-| codebias | `function` | at most 0 |  | 0 | 0 | 0 | schematic | met |
-| codebias | `fullscale` | 12 to 34 | uA | 19.63 | 16.98 | 23.32 | schematic | met |
-| codebias | `fullscale_drift` | reported | % | 41.97 | 43.9 | 40.18 | schematic | stretch, printed |
-| codebias | `dnl` | at most 0.5 | LSB | 0.2431 | 0.2297 | 0.2957 | schematic | met |
-| codebias | `inl` | at most 1 | LSB | 0.3119 | 0.3415 | 0.3672 | schematic | met |
-| codebias | `inl_stretch` | at most 0.5, stretch | LSB | 0.3119 | 0.3415 | 0.3672 | schematic | stretch, printed |
-| codebias | `output_match` | at most 1 | % | 0.5268 |  |  | schematic | met |
-| codebias | `compliance` | at most 1 | % |  | 0.02321 |  | schematic | met |
-| codebias | `startup` | at most 20 | us | 8.103 | 9.386 | 6.872 | schematic | met |
-| codebias | `no_zero_state` | at most 20 | us | 0.308 | 0.4192 | 0.2716 | schematic | met |
-| codebias | `supply_current` | at most 120 | uA | 33.65 |  |  | schematic | met |
-| codebias | `loop_stability` | at least 60 | deg | 67.53 | 71.14 | 63.48 | schematic | met |
-| codebias | `model_agreement` | at most 0.5 | LSB | 0.01635 | 0.004304 |  | model | met |
-| codebias | `logic_bench` | at most 0 |  | 0 |  |  | its command, as printed | met |
-| codebias | `logic_reset` | at most 0 |  | 0 |  |  | its command, as printed | met |
-| codebias | `logic_routed` | at most 0 |  | 0 |  |  | its command, as printed | met |
-| codebias | `logic_slack` | at least 0 | ns | 0.2769 |  |  | its command, as printed | met |
-| codebias | `top_headroom` | at most 1.3 | V |  | 1.092 |  | schematic | met |
-| codebias | `top_saturation_hot` | at least 0.05 | V |  | 0.3826 | 0.4168 | schematic | met |
-| codebias | `pinch_margin` | at least 0.15 | V |  |  | 0.2285 | schematic | met |
-| codebias | `pinch_margin_low_supply` | at least 0.15 | V |  |  | 0.1792 | schematic | met |
-| codebias | `pinch_knee` | at least 0.15, stretch | V | 0.195 | 0.155 | 0.1218 | schematic | stretch, printed |
-| codebias | `node_shift` | reported | LSB | -0.02794 | -0.03704 | -0.02773 | schematic | stretch, printed |
-| codebias | `node_window` | 0.15 to 0.3 | V | 0.1785 | 0.181 | 0.1787 | schematic | met |
-| codebias | `code0_leakage` | at most 0.5 | LSB | 5.526e-06 | 7.78e-06 | 0.0002013 | schematic | met |
-| codebias | `mirror_drains` | at least 0 | mV | 2.59 | 3.408 | 1.971 | schematic | met |
-| codebias | `mirror_drains_hv` | at least 0 | mV | 1.62 | 1.461 |  | schematic | met |
-| codebias | `output_ratio` | at most 0.3 | % | 0.07001 | 0.03016 |  | schematic | met |
-| codebias | `output_match_01` | at most 1 | % | 0.4743 |  |  | schematic | met |
-| codebias | `output_match_02` | at most 1 | % | 0.5347 |  |  | schematic | met |
-| codebias | `output_match_12` | at most 1 | % | 0.5027 |  |  | schematic | met |
-| codebias | `output_match_13` | at most 1 | % | 0.4188 |  |  | schematic | met |
-| codebias | `output_match_23` | at most 1 | % | 0.5404 |  |  | schematic | met |
-| codebias | `polarity` | at most 5 | mV | 0.6016 | 0.5661 | 0.7594 | schematic | met |
-| codebias | `loop_code1` | at least 60 | deg | 67.53 | 71.14 | 63.48 | schematic | met |
-| codebias | `loop_code2` | at least 60 | deg | 82.31 | 84.22 | 79.93 | schematic | met |
-| codebias | `loop_code8` | at least 60 | deg | 100.6 | 100.4 | 100.7 | schematic | met |
-| codebias | `loop_code64` | at least 60 | deg | 122.7 | 124.8 | 118.1 | schematic | met |
-| codebias | `loop_code127` | at least 60 | deg | 101.9 | 93.17 | 111.4 | schematic | met |
-| codebias | `loop_sign` | at least 1 |  | 1 | 1 | 1 | schematic | met |
-| codebias | `casc_loop` | at least 60 | deg | 82.03 | 81.61 | 81.59 | schematic | met |
-| codebias | `casc_loop_sign` | at least 1 |  | 1 | 1 | 1 | schematic | met |
-| codebias | `ota_gain` | at least 40 | dB | 45.57 | 44.31 | 45.25 | schematic | met |
-| codebias | `model_settling` | at most 1 | us | 0.07031 | 0.0571 |  | model | met |
-| codebias | `copy_split` | at most 0.05 | % | 0.0007292 | 0.0009276 | 0.004521 | schematic | met |
-| codebias | `inl_nominal` | at most 0.15 | LSB | 0.1372 | 0.1118 |  | schematic | met |
-| codebias | `inl_nominal_hv` | at most 0.15 | LSB | 0.1401 | 0.117 |  | schematic | met |
-| codebias | `msb_step_sigma` | at most 0.15, stretch | LSB | 0.05057 | 0.07822 | 0.03226 | schematic | stretch, printed |
-| codebias | `unit_superposition` | reported | % | 0.7829 | 1.005 | 1.994 | its command, as printed | stretch, printed |
-| codebias | `unit_overdrive` | reported | V | 0.3923 | 0.3271 | 0.4807 | its command, as printed | stretch, printed |
-| codebias | `gate_net_load` | reported | pF | 2.212 | 2.479 | 1.972 | its command, as printed | stretch, printed |
-| codebias | `step_settle_code0` | at most 10 | us | 6.754 | 8.455 | 5.716 | schematic | met |
-| codebias | `step_settle_63_64` | at most 2 | us | 0.785 | 0.7829 | 0.889 | schematic | met |
-| codebias | `step_overshoot` | at most 10 | % | 2.71 | 2.673 | 4.428 | schematic | met |
-| codebias | `outputs_startup` | at most 20 | us | 13.14 | 14.89 | 10.41 | schematic | met |
-| codebias | `glitch_charge` | reported | pC | -0.04722 | -0.03445 | -0.07326 | schematic | stretch, printed |
-| ladder | `ladder_dnl` | at most 0.35 | LSB | 0.218 | 0.2091 | 0.2753 | extracted layout | met |
-| sink | `sink_match` | at most 1 | % | 0.5223 |  |  | extracted layout | met |
+| block | row | limit | unit | tt | ss_cold | ff_hot | sf_cold | fs_cold | from | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| codebias | `function_tt` | at most 0 |  | 0 |  |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `function` | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic, ladder and sink extracted | met |
+| codebias | `fullscale` | 12 to 34 | uA | 19.63 | 16.98 | 23.32 | 16.69 | 16.87 | schematic, ladder and sink extracted | met |
+| codebias | `fullscale_drift` | reported | % | 41.96 | 43.89 | 40.17 | 43.99 | 43.39 | schematic, ladder and sink extracted | stretch, printed |
+| codebias | `dnl` | at most 0.5 | LSB | 0.2336 | 0.2123 | 0.2899 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `inl` | at most 1 | LSB | 0.2584 | 0.2635 | 0.3353 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `inl_stretch` | at most 0.5, stretch | LSB | 0.2584 | 0.2635 | 0.3353 |  |  | schematic, ladder and sink extracted | stretch, printed |
+| codebias | `output_match` | at most 1 | % | 0.5057 |  |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `compliance` | at most 1 | % |  | 0.02328 |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `startup` | at most 20 | us | 8.109 | 9.392 | 6.88 | 9.484 | 9.009 | schematic, ladder and sink extracted | met |
+| codebias | `no_zero_state` | at most 20 | us | 0.314 | 0.4264 | 0.2769 | 0.3917 | 0.3767 | schematic, ladder and sink extracted | met |
+| codebias | `supply_current` | at most 120 | uA | 35.05 |  |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `loop_stability` | at least 60 | deg | 67.83 | 71.06 | 64.07 | 72.27 | 69.54 | schematic, ladder and sink extracted | met |
+| codebias | `model_agreement` | at most 0.5 | LSB | 0.01608 | 0.004238 |  |  |  | model | met |
+| codebias | `logic_bench` | at most 0 |  | 0 |  |  |  |  | its command, as printed | met |
+| codebias | `logic_reset` | at most 0 |  | 0 |  |  |  |  | its command, as printed | met |
+| codebias | `logic_routed` | at most 0 |  | 0 |  |  |  |  | its command, as printed | met |
+| codebias | `logic_slack` | at least 0 | ns | 0.2769 |  |  |  |  | its command, as printed | met |
+| codebias | `top_headroom` | at most 1.3 | V |  | 1.092 |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `top_saturation_hot` | at least 0.05 | V |  | 0.3827 | 0.4169 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `pinch_margin` | at least 0.15 | V |  |  | 0.2283 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `pinch_margin_low_supply` | at least 0.15 | V |  |  | 0.179 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `pinch_knee` | at least 0.15, stretch | V | 0.195 | 0.155 | 0.1216 |  |  | schematic, ladder and sink extracted | stretch, printed |
+| codebias | `node_shift` | reported | LSB | -0.02794 | -0.03704 | -0.02777 |  |  | schematic, ladder and sink extracted | stretch, printed |
+| codebias | `node_window` | 0.15 to 0.3 | V | 0.1785 | 0.181 | 0.1794 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `code0_leakage` | at most 0.5 | LSB | 5.526e-06 | 7.78e-06 | 0.0002014 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `mirror_drains` | at least 0 | mV | 2.548 | 3.343 | 1.946 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `mirror_drains_hv` | at least 0 | mV | 1.585 | 1.413 |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `output_ratio` | at most 0.3 | % | 0.06896 | 0.03004 |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `output_match_01` | at most 1 | % | 0.565 |  |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `output_match_02` | at most 1 | % | 0.3957 |  |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `output_match_12` | at most 1 | % | 0.473 |  |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `output_match_13` | at most 1 | % | 0.4371 |  |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `output_match_23` | at most 1 | % | 0.4777 |  |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `polarity` | at most 5 | mV | 0.5986 | 0.5619 | 0.1891 |  |  | schematic, ladder and sink extracted | met |
+| codebias | `loop_code1` | at least 60 | deg | 67.83 | 71.06 | 64.07 | 72.27 | 69.54 | schematic, ladder and sink extracted | met |
+| codebias | `loop_code2` | at least 60 | deg | 82.21 | 83.83 | 80.12 | 84.46 | 83.96 | schematic, ladder and sink extracted | met |
+| codebias | `loop_code8` | at least 60 | deg | 100 | 99.63 | 100.3 | 99.24 | 102.4 | schematic, ladder and sink extracted | met |
+| codebias | `loop_code64` | at least 60 | deg | 123.3 | 124.7 | 119.9 | 128.3 | 108.1 | schematic, ladder and sink extracted | met |
+| codebias | `loop_code127` | at least 60 | deg | 101 | 91.39 | 111.5 | 98.09 | 75.05 | schematic, ladder and sink extracted | met |
+| codebias | `loop_sign` | at least 1 |  | 1 | 1 | 1 | 1 | 1 | schematic, ladder and sink extracted | met |
+| codebias | `casc_loop` | at least 60 | deg | 72.72 | 71.86 | 71.87 | 72.88 | 70.01 | schematic, ladder and sink extracted | met |
+| codebias | `casc_loop_sign` | at least 1 |  | 1 | 1 | 1 | 1 | 1 | schematic, ladder and sink extracted | met |
+| codebias | `ota_gain` | at least 40 | dB | 45.56 | 44.3 | 46.93 |  |  | schematic, sink extracted | met |
+| codebias | `ota_sign` | at least 1 |  | 1 | 1 | 1 |  |  | schematic, sink extracted | met |
+| codebias | `model_settling` | at most 1 | us | 0.09915 | 0.06071 |  |  |  | model | met |
+| codebias | `copy_split` | at most 0.05 | % | 0.0007292 | 0.0009276 | 0.004521 |  |  | schematic, ladder extracted | met |
+| codebias | `inl_nominal` | at most 0.15 | LSB | 0.1369 | 0.1117 |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `inl_nominal_hv` | at most 0.15 | LSB | 0.1399 | 0.1169 |  |  |  | schematic, ladder and sink extracted | met |
+| codebias | `msb_step_sigma` | at most 0.15, stretch | LSB | 0.05165 | 0.07813 | 0.03356 |  |  | schematic, ladder and sink extracted | stretch, printed |
+| codebias | `unit_superposition` | reported | % | 0.7829 | 1.005 | 1.994 |  |  | its command, as printed | stretch, printed |
+| codebias | `unit_overdrive` | reported | V | 0.3923 | 0.3271 | 0.4807 |  |  | its command, as printed | stretch, printed |
+| codebias | `gate_net_load` | reported | pF | 2.212 | 2.479 | 1.972 |  |  | its command, as printed | stretch, printed |
+| codebias | `step_settle_code0` | at most 10 | us | 7.625 | 9.701 | 4.612 | 8.904 | 9.944 | schematic, ladder and sink extracted | met |
+| codebias | `step_settle_63_64` | at most 2 | us | 0.9148 | 0.9523 | 0.94 | 1.002 | 0.9903 | schematic, ladder and sink extracted | met |
+| codebias | `step_overshoot` | at most 10 | % | 2.966 | 1.957 | 4.756 | 1.932 | 1.673 | schematic, ladder and sink extracted | met |
+| codebias | `outputs_startup` | at most 20 | us | 12.7 | 16.3 | 9.583 | 16.73 | 15.62 | schematic, ladder and sink extracted | met |
+| codebias | `startup_node_pp` | at most 2 | mV | 0.009737 | 0.2336 | 0.02265 | 0.8424 | 0.2113 | schematic, ladder and sink extracted | met |
+| codebias | `startup_out_pp` | at most 0.1 | LSB | 0.0001987 | 0.005263 | 0.0001964 | 0.009634 | 0.01936 | schematic, ladder and sink extracted | met |
+| codebias | `step_node_pp` | at most 2 | mV | 0.0136 | 0.006315 | 0.04677 | 0.009543 | 0.003107 | schematic, ladder and sink extracted | met |
+| codebias | `step_out_pp` | at most 0.1 | LSB | 0.0001467 | 0.0002452 | 0.0001303 | 0.0005361 | 0.0001322 | schematic, ladder and sink extracted | met |
+| codebias | `glitch_charge` | reported | pC | -0.05971 | -0.04582 | -0.08678 | -0.042 | -0.04533 | schematic, ladder and sink extracted | stretch, printed |
+| codebias | `step_matrix_settle_a` | at most 10 | us | 7.613 | 9.828 | 4.518 | 8.963 | 10.16 | schematic, ladder and sink extracted | missed |
+| codebias | `step_matrix_overshoot_a` | at most 10 | % | 9.189 | 4.643 | 7.288 | 10.56 | 10.36 | schematic, ladder and sink extracted | missed |
+| codebias | `step_matrix_node_pp_a` | at most 2 | mV | 0.007097 | 0.02776 | 0.011 | 0.05888 | 0.0183 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_out_pp_a` | at most 0.1 | LSB | 0.000139 | 0.000259 | 7.285e-05 | 0.0005077 | 0.0001325 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_settle_b` | at most 10 | us | 7.617 | 9.693 | 4.986 | 8.85 | 9.948 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_overshoot_b` | at most 10 | % | 0.7595 | 1.834 | 0.2752 | 1.696 | 1.409 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_node_pp_b` | at most 2 | mV | 0.004811 | 0.02479 | 0.0005686 | 0.04249 | 0.01221 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_out_pp_b` | at most 0.1 | LSB | 3.188e-05 | 0.0002384 | 4.335e-05 | 0.0003724 | 0.0001332 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_settle_c` | at most 10 | us | 1.938 | 2.012 | 2.147 | 2.107 | 2.038 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_overshoot_c` | at most 10 | % | 2.967 | 1.073 | 4.758 | 1.46 | 1.674 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_node_pp_c` | at most 2 | mV | 0.0253 | 0.00914 | 0.05351 | 0.01372 | 0.008816 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_out_pp_c` | at most 0.1 | LSB | 5.884e-06 | 3.025e-06 | 8.008e-06 | 7.273e-07 | 9.257e-07 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_settle_d` | at most 10 | us | 7.631 | 9.838 | 4.607 | 9.005 | 10.13 | schematic, ladder and sink extracted | missed |
+| codebias | `step_matrix_overshoot_d` | at most 10 | % | 8.801 | 10.32 | 7.361 | 10.15 | 9.727 | schematic, ladder and sink extracted | missed |
+| codebias | `step_matrix_node_pp_d` | at most 2 | mV | 0.02426 | 0.02791 | 0.05164 | 0.05935 | 0.01258 | schematic, ladder and sink extracted | met |
+| codebias | `step_matrix_out_pp_d` | at most 0.1 | LSB | 3.963e-05 | 0.0002604 | 4.331e-05 | 0.0005119 | 0.0001305 | schematic, ladder and sink extracted | met |
+| ladder | `ladder_dnl` | at most 0.35 | LSB | 0.218 | 0.2091 | 0.2753 |  |  | extracted layout | met |
+| sink | `sink_match` | at most 1 | % | 0.5223 |  |  |  |  | extracted layout | met |
 <!-- results end -->
 
 An empty cell is a corner at which that row was not run. The output match rows are the sigma of
@@ -168,9 +189,13 @@ each output pair at code 64 over 30 samples at tt. The knee margin is a stretch 
 crossing corners are in `doc/crossings.md`, the curves in `doc/plots.md` (`make plots`), and the
 datasheet is `doc/datasheet.md`.
 
-In the CI run that `doc/results.md` names (commit 9314ac0), every row of `signoff/ladder.toml`,
-`signoff/sink.toml`, `signoff/codebias.toml` and `signoff/codebias_na.toml` is met, each run ends
-SIGNOFF PASS, and `signoff/pending` is empty.
+The codebias rows come from the CI run of commit 517f9b9 (`.ci/run` on a clean clone), the ladder's
+and codebias_na's from `signoff run signoff/ladder.toml` and `signoff run signoff/codebias_na.toml`
+on the same commit's files (both SIGNOFF PASS), and the sink's from `signoff run
+signoff/sink.toml` on commit b76e719, whose sink files are the same. Every row is met except the
+four step-matrix rows marked missed (steps up to code 16 overshoot by up to 10.6% at the cold
+corners, and the steps up to 112 settle in up to 10.16 us at fs_cold), which `signoff/pending`
+lists with three recorded attempts each, so that codebias's run ends SIGNOFF OPEN.
 
 ## Model and logic
 
@@ -314,30 +339,42 @@ the same three corners, and its mismatch rows use 30 fixed-seed samples. Everyth
 ladder, which is extracted, is simulated from its schematic.
 
 <!-- results na begin -->
-| block | row | limit | unit | tt | ss_cold | ff_hot | from | status |
-|---|---|---|---|---|---|---|---|---|
-| codebias_na | `function_na` | at most 0 |  | 0 | 0 | 0 | schematic | met |
-| codebias_na | `dnl_na` | at most 0.5 | LSB | 0.2406 | 0.2297 | 0.2871 | schematic | met |
-| codebias_na | `inl_na` | at most 1 | LSB | 0.3599 | 0.3852 | 0.5528 | schematic | met |
-| codebias_na | `code0_na` | at most 0.5 | LSB | 0.0007547 | 0.0009976 | 0.2534 | schematic | met |
-| codebias_na | `split_ratio_na` | at most 0.2 | % | 0.02488 | 0.02211 | 0.02954 | schematic | met |
-| codebias_na | `pin_share_na` | reported | % | 0.1372 | 0.185 | 50.67 | schematic | stretch, printed |
-| codebias_na | `match_na` | at most 2 | % | 1.379 |  |  | schematic | met |
-| codebias_na | `match_na_01` | at most 2 | % | 1.458 |  |  | schematic | met |
-| codebias_na | `match_na_02` | at most 2 | % | 1.594 |  |  | schematic | met |
-| codebias_na | `match_na_12` | at most 2 | % | 1.498 |  |  | schematic | met |
-| codebias_na | `match_na_13` | at most 2 | % | 1.698 |  |  | schematic | met |
-| codebias_na | `match_na_23` | at most 2 | % | 1.625 |  |  | schematic | met |
-| codebias_na | `fullscale_na` | 100 to 250 | nA | 153.1 | 132.4 | 181.8 | schematic | met |
-| codebias_na | `fullscale_drift_na` | reported | % | 42.43 | 44.47 | 40.51 | schematic | stretch, printed |
-| codebias_na | `supply_na` | at most 40 | uA | 33.52 |  |  | schematic | met |
-| codebias_na | `loop_na` | at least 60 | deg | 75.5 | 74.77 | 75.65 | schematic | met |
-| codebias_na | `loop_na_sign` | at least 1 |  | 1 | 1 | 1 | schematic | met |
-| codebias_na | `vgn_hold_na` | at most 2 | mV | 0.4706 | 0.5336 | 0.421 | schematic | met |
-| codebias_na | `startup_na` | at most 50 | us | 28.26 | 31.89 | 18.93 | schematic | met |
-| codebias_na | `startup_na_vgn_zero` | at most 50 | us | 6.551 | 8.332 | 5.103 | schematic | met |
-| codebias_na | `compliance_na` | at most 1 | % |  | 0.1348 |  | schematic | met |
-| codebias_na | `pinch_na` | at least 6 | U_T | 6.435 | 6.445 | 6.122 | schematic | met |
+| block | row | limit | unit | tt | ss_cold | ff_hot | sf_cold | fs_cold | from | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| codebias_na | `function_na` | at most 0 |  | 0 | 0 | 0 |  |  | schematic, ladder extracted | met |
+| codebias_na | `dnl_na` | at most 0.5 | LSB | 0.2394 | 0.219 | 0.2901 |  |  | schematic, ladder extracted | met |
+| codebias_na | `inl_na` | at most 1 | LSB | 0.4146 | 0.4549 | 0.5237 |  |  | schematic, ladder extracted | met |
+| codebias_na | `code0_na` | at most 0.5 | LSB | 0.0007376 | 0.0009976 | 0.2405 |  |  | schematic, ladder extracted | met |
+| codebias_na | `split_ratio_na` | at most 0.2 | % | 0.02495 | 0.02221 | 0.03043 |  |  | schematic, ladder extracted | met |
+| codebias_na | `pin_share_na` | reported | % | 0.1653 | 0.2242 | 51.09 |  |  | schematic, ladder extracted | stretch, printed |
+| codebias_na | `match_na` | at most 2 | % | 1.394 |  |  |  |  | schematic, ladder extracted | met |
+| codebias_na | `match_na_01` | at most 2 | % | 1.665 |  |  |  |  | schematic, ladder extracted | met |
+| codebias_na | `match_na_02` | at most 2 | % | 1.507 |  |  |  |  | schematic, ladder extracted | met |
+| codebias_na | `match_na_12` | at most 2 | % | 1.855 |  |  |  |  | schematic, ladder extracted | met |
+| codebias_na | `match_na_13` | at most 2 | % | 1.873 |  |  |  |  | schematic, ladder extracted | met |
+| codebias_na | `match_na_23` | at most 2 | % | 1.671 |  |  |  |  | schematic, ladder extracted | met |
+| codebias_na | `fullscale_na` | 100 to 250 | nA | 153.1 | 132.4 | 181.8 |  |  | schematic, ladder extracted | met |
+| codebias_na | `fullscale_drift_na` | reported | % | 42.43 | 44.48 | 40.52 | 44.53 | 44.01 | schematic, ladder extracted | stretch, printed |
+| codebias_na | `supply_na` | at most 40 | uA | 34.71 |  |  |  |  | schematic, ladder extracted | met |
+| codebias_na | `loop_na` | at least 60 | deg | 75.45 | 74.72 | 75.54 | 75.86 | 74.08 | schematic, ladder extracted | met |
+| codebias_na | `loop_na_sign` | at least 1 |  | 1 | 1 | 1 | 1 | 1 | schematic, ladder extracted | met |
+| codebias_na | `mainloop_na_code1` | at least 60 | deg | 78.53 | 80.39 | 75.85 | 80.93 | 79.71 | schematic, ladder extracted | met |
+| codebias_na | `mainloop_na_code2` | at least 60 | deg | 85.83 | 86.8 | 84.28 | 86.97 | 87.19 | schematic, ladder extracted | met |
+| codebias_na | `mainloop_na_code8` | at least 60 | deg | 93.91 | 94.09 | 93.25 | 93.8 | 95.8 | schematic, ladder extracted | met |
+| codebias_na | `mainloop_na_code64` | at least 60 | deg | 109.1 | 110.9 | 105.8 | 110.4 | 111.1 | schematic, ladder extracted | met |
+| codebias_na | `mainloop_na_code127` | at least 60 | deg | 106.1 | 107.7 | 102.5 | 108.6 | 104.5 | schematic, ladder extracted | met |
+| codebias_na | `mainloop_na_sign` | at least 1 |  | 1 | 1 | 1 | 1 | 1 | schematic, ladder extracted | met |
+| codebias_na | `vgn_hold_na` | at most 2 | mV | 0.4706 | 0.5336 | 0.4217 |  |  | schematic, ladder extracted | met |
+| codebias_na | `startup_na` | at most 50 | us | 27.88 | 32.1 | 18.88 | 35.19 | 31.45 | schematic, ladder extracted | met |
+| codebias_na | `startup_na_vgn_zero` | at most 50 | us | 6.548 | 8.329 | 5.1 | 8.43 | 7.373 | schematic, ladder extracted | met |
+| codebias_na | `startup_na_node_pp` | at most 2 | mV | 0.0004 | 0.0062 | 0.0002 | 0.0123 | 0.0017 | schematic, ladder extracted | met |
+| codebias_na | `startup_na_out_pp` | at most 0.1 | LSB | 8.552e-07 | 3.616e-05 | 3.757e-07 | 9.958e-05 | 1.194e-05 | schematic, ladder extracted | met |
+| codebias_na | `compliance_na` | at most 1 | % |  | 0.1348 |  |  |  | schematic, ladder extracted | met |
+| codebias_na | `pinch_na` | at least 6 | U_T | 6.435 | 6.445 | 6.122 |  |  | schematic, ladder extracted | met |
+| codebias_na | `step_na_settle` | at most 20 | us | 9.517 | 11.18 | 8.109 | 10.96 | 11.77 | schematic, ladder extracted | met |
+| codebias_na | `step_na_overshoot` | at most 10 | % | 4.086 | 7.016 | 0.7713 | 3.469 | 6.441 | schematic, ladder extracted | met |
+| codebias_na | `step_na_node_pp` | at most 2 | mV | 0.1273 | 0.1009 | 0.0554 | 0.1646 | 0.0556 | schematic, ladder extracted | met |
+| codebias_na | `step_na_out_pp` | at most 0.1 | LSB | 0.000916 | 0.001643 | 0.0004446 | 0.003105 | 0.002145 | schematic, ladder extracted | met |
 <!-- results na end -->
 
 The split-ratio row reads the units' own currents (`benches/split_na.sp`). The pins' currents
@@ -445,23 +482,26 @@ codebias (CI run of 517f9b9):
 | sweep, one mismatch sample | 31 (mean) | 31 (mean) | 32 (mean) |  |  | 90 |
 | weights | 9 | 9 | 10 |  |  | 3 |
 
-codebias_na:
+codebias_na (`signoff run signoff/codebias_na.toml` on the files of 517f9b9, four runs at a time beside
+another signoff run, so each time reads high):
 
-| bench | tt (s) | ss_cold (s) | ff_hot (s) | runs |
-|---|---|---|---|---|
-| compliance_na |  | 6 |  | 1 |
-| fullscale_na | 15 to 16 | 19 to 21 | 12 to 13 | 6 |
-| hold_na | 2 | 2 | 2 | 3 |
-| loop_na | 9 | 11 | 8 | 3 |
-| match_na, one mismatch sample | 1 (mean) |  |  | 30 |
-| pinch_na | 4 | 4 | 4 | 3 |
-| split_na | 2 | 3 | 2 | 3 |
-| startup_na | 30 | 33 | 30 | 3 |
-| supply_na | 7 |  |  | 1 |
-| sweep_na | 19 | 16 | 16 | 3 |
-| sweep_na, one mismatch sample | 16 (mean) | 14 (mean) | 15 (mean) | 90 |
+| bench | tt (s) | ss_cold (s) | ff_hot (s) | sf_cold (s) | fs_cold (s) | runs |
+|---|---|---|---|---|---|---|
+| compliance_na |  | 9 |  |  |  | 1 |
+| fullscale_na | 26 to 27 | 31 | 29 to 30 | 33 | 29 | 8 |
+| hold_na | 3 | 3 | 3 |  |  | 3 |
+| loop_na | 12 | 15 | 11 | 14 | 17 | 5 |
+| mainloop_na | 8 | 11 | 8 | 10 | 12 | 5 |
+| match_na, one mismatch sample | 2 (mean) |  |  |  |  | 30 |
+| pinch_na | 7 | 6 | 6 |  |  | 3 |
+| split_na | 3 | 3 | 3 |  |  | 3 |
+| startup_na | 124 | 123 | 124 | 124 | 103 | 5 |
+| step_na | 95 | 98 | 94 | 97 | 97 | 5 |
+| supply_na | 9 |  |  |  |  | 1 |
+| sweep_na | 23 | 21 | 23 |  |  | 3 |
+| sweep_na, one mismatch sample | 26 (mean) | 23 (mean) | 24 (mean) |  |  | 90 |
 
-ladder and sink:
+ladder and sink (the CI run of 9314ac0; neither block has changed since):
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) | runs |
 |---|---|---|---|---|
