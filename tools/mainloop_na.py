@@ -1,43 +1,14 @@
 #!/usr/bin/env python3
 # Phase margin of the codebias_na output-node loop
 
-import os
 import sys
 
-from phase_margin import CODES, LoopDataError, loop_figures, read_loop
+import vgn_margin
 
 
-# Each mainloop_codeN.txt holds T = -v(NODE)/v(INP), in the wrdata layout that phase_margin reads.
-def read_codes(folder):
-    results = {}
-    for code in CODES:
-        path = os.path.join(folder, f"mainloop_code{code}.txt")
-        results[code] = loop_figures(*read_loop(path))
-        print(f"mainloop_na: code {code}, unity crossing at {results[code]['crossing_hz']:.4g} Hz, "
-              f"DC return sign {results[code]['dc_return_sign']:+d}")
-    return results
-
-
+# Each mainloop_codeN.txt holds T = -v(NODE)/v(INP), read as the VGN loop's files are.
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-
-    # read every code before printing, so a bad file prints no figure
-    try:
-        results = read_codes(folder)
-    except LoopDataError as error:
-        print(f"ERROR mainloop_na: {error}")
-        return 1
-
-    # print each code's margin under its own row's name, then the worst
-    for code in CODES:
-        print(f"pm_code{code}_deg = {results[code]['pm_deg']:.3f}")
-        print(f"dc_loop_gain_code{code}_db = {results[code]['dc_loop_gain_db']:.3f}")
-        print(f"crossing_code{code}_khz = {results[code]['crossing_hz'] / 1e3:.4g}")
-    worst_code = min(CODES, key=lambda code: results[code]["pm_deg"])
-    print(f"pm_worst_code = {worst_code}")
-    print(f"pm_deg = {results[worst_code]['pm_deg']:.3f}")
-    print(f"dc_return_sign = {min(results[code]['dc_return_sign'] for code in CODES)}")
-    return 0
+    return vgn_margin.main(argv, "mainloop", "mainloop_na")
 
 
 if __name__ == "__main__":

@@ -8,24 +8,25 @@ from phase_margin import CODES, LoopDataError, loop_figures, read_loop
 
 
 # Each vgn_codeN.txt holds T = -v(SN)/v(SENSE), in the wrdata layout that phase_margin reads.
-def read_codes(folder):
+# tools/mainloop_na.py reads the main loop's mainloop_codeN.txt the same way.
+def read_codes(folder, prefix="vgn", name="vgn_margin"):
     results = {}
     for code in CODES:
-        path = os.path.join(folder, f"vgn_code{code}.txt")
+        path = os.path.join(folder, f"{prefix}_code{code}.txt")
         results[code] = loop_figures(*read_loop(path))
-        print(f"vgn_margin: code {code}, unity crossing at {results[code]['crossing_hz']:.4g} Hz, "
+        print(f"{name}: code {code}, unity crossing at {results[code]['crossing_hz']:.4g} Hz, "
               f"DC return sign {results[code]['dc_return_sign']:+d}")
     return results
 
 
-def main(argv):
+def main(argv, prefix="vgn", name="vgn_margin"):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
 
     # read every code before printing, so a bad file prints no figure
     try:
-        results = read_codes(folder)
+        results = read_codes(folder, prefix, name)
     except LoopDataError as error:
-        print(f"ERROR vgn_margin: {error}")
+        print(f"ERROR {name}: {error}")
         return 1
 
     # print each code's margin, then the worst under the row's own name
