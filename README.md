@@ -225,8 +225,8 @@ loaded by its switches' capacitance from the gate_load bench and ZERO and ZEROB 
 
 | figure | limit | value | run |
 |---|---|---|---|
-| model against transistors, worst (LSB) | 0.5 at tt and ss_cold | 0.026 at tt, 0.010 at ss_cold, 0.142 at ff_hot | `make cards` |
-| 0 to 64 step, settling within 0.25 LSB (us), transistors and model | 1.0 apart at tt and ss_cold | 284.4 at tt, 299.2 at ss_cold, 207.4 at ff_hot for both, within 0.001 us (tau 51.3, 54.0 and 37.4 us) | `make cards` |
+| model against transistors, worst (LSB) | 0.5 at tt and ss_cold | 0.023 at tt, 0.033 at ss_cold, 0.10 at ff_hot | `make cards` on commit ed1d9f8, which made the shipped cards |
+| 0 to 64 step, settling within 0.25 LSB (us), transistors and model | 1.0 apart at tt and ss_cold | 5.29 at tt, 7.91 at ss_cold, 5.27 at ff_hot on the transistors, the model's own step within 0.09 us of each (tau 0.95, 1.43 and 0.95 us) | `make cards` on commit ed1d9f8, which made the shipped cards |
 | copies' split error, no mismatch (%) | 0.05 | 0.0007 at tt, 0.0009 at ss_cold, 0.0045 at ff_hot | `signoff sim signoff/codebias.toml supply loop step polarity pinch gate_load weights ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/datasheet` |
 | model's linearity yield, 10,000 draws a corner | reported | every draw passes at every corner, also with the covariance at its 95% upper bound (worst DNL 0.459 LSB, ss_cold); this bounds the model's draws from a Gaussian fitted to 30 ladder samples, not silicon | `make yield JOBS=3` (`doc/yield.md`) |
 | logic bench failures, unknown outputs | 0, 0 | 0 of 4,704 checks, 0 | `signoff sim signoff/codebias.toml logic flow -j 2` |

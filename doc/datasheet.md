@@ -375,7 +375,7 @@ carry only their own junctions' leakage.
 
 Use the variant where its current is within a factor of a few of the bias you need. The split is
 exact by symmetry, so the linearity is that of the core, and the outputs' mismatch is that of the
-units (sigma 1.4 to 1.7% for a pair at code 64 at tt). At 125 C the junctions of the split's common
+units (sigma 1.4 to 1.9% for a pair at code 64 at tt). At 125 C the junctions of the split's common
 source and of each output's path leak into the outputs, about half of the code-1 current at fast
 process, so the lowest codes read high there. Full scale follows the core's current with
 temperature.
